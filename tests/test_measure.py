@@ -1,0 +1,159 @@
+import math
+
+import numpy as np
+import pytest
+
+from wancal import measure
+from wancal.benches import convert, wake_post
+
+HIGH, LOW = 1.2, 0.0
+
+
+def levels(code):
+    return [HIGH if code >> (9 - bit) & 1 else LOW for bit in range(10)]
+
+
+def test_code_reads_msb_first():
+    assert measure.code_from_levels(levels(512), 0.6) == 512
+    assert measure.code_from_levels(levels(1), 0.6) == 1
+    assert measure.code_from_levels(levels(0b1100000011), 0.6) == 0b1100000011
+
+
+def test_code_rejects_an_undecided_level_and_a_short_bus():
+    undecided = levels(512)
+    undecided[3] = 0.62
+    with pytest.raises(measure.MeasureError):
+        measure.code_from_levels(undecided, 0.6)
+    with pytest.raises(measure.MeasureError):
+        measure.code_from_levels(levels(512)[:9], 0.6)
+    with pytest.raises(measure.MeasureError):
+        measure.code_from_levels([math.nan] + levels(512)[1:], 0.6)
+
+
+def test_best_fit_of_a_straight_line_is_zero():
+    inputs = [-460.5, -158.5, 148.5, 450.5]
+    codes = [512 + value - 0.5 for value in inputs]
+    assert measure.best_fit_error(inputs, codes) == pytest.approx(0, abs=1e-9)
+
+
+def test_best_fit_error_known_answer_in_both_orders():
+    inputs = [0.0, 1.0, 2.0, 3.0]
+    # a bump of 4 at one end leaves residuals 0.8, -0.4, -1.6, 1.2 from the least-squares line
+    end = measure.best_fit_error(inputs, [0, 0, 0, 4])
+    start = measure.best_fit_error(inputs, [4, 0, 0, 0])
+    assert end == pytest.approx(1.6)
+    assert start == pytest.approx(1.6)
+    assert measure.best_fit_error(inputs, [0, 0, 0, 8]) == pytest.approx(3.2)
+
+
+def test_best_fit_rejects_garbled_input():
+    with pytest.raises(measure.MeasureError):
+        measure.best_fit_error([0, 1, 2], [0, 1])
+    with pytest.raises(measure.MeasureError):
+        measure.best_fit_error([0, 1, math.nan], [0, 1, 2])
+    with pytest.raises(measure.MeasureError):
+        measure.best_fit_error([1, 1, 1], [0, 1, 2])
+
+
+def test_offset_sign_and_scale():
+    assert measure.offset_lsb(512, 0.5) == 0
+    assert measure.offset_lsb(514, 0.5) == 2
+    assert measure.offset_lsb(510, 0.5) == -2
+    assert measure.offset_lsb(512, -1.5) == 2
+
+
+def test_offset_rejects_a_non_code():
+    for wrong in (1024, -1, 512.5, "512"):
+        with pytest.raises(measure.MeasureError):
+            measure.offset_lsb(wrong, 0.5)
+
+
+def test_worst_phase_bound_known_answer():
+    assert measure.worst_phase_bound_ns(340, 300, 500, 100) == 1240
+    assert measure.worst_phase_bound_ns(300, 340, 500, 100) == 1240
+    with pytest.raises(measure.MeasureError):
+        measure.worst_phase_bound_ns(340, 450, 500, 100)
+    with pytest.raises(measure.MeasureError):
+        measure.worst_phase_bound_ns(math.nan, 300, 500, 100)
+
+
+def test_average_of_a_ramp_and_a_step():
+    time = np.linspace(0, 1e-6, 101)
+    assert measure.average(time, time * 2e6, 0, 1e-6) == pytest.approx(1.0)
+    step = np.where(time < 0.5e-6, 0.0, 3.0)
+    assert measure.average(time, step, 0.6e-6, 0.9e-6) == pytest.approx(3.0)
+    with pytest.raises(measure.MeasureError):
+        measure.average(time, step, 0.5e-6, 2e-6)
+
+
+def test_measures_parses_ngspice_lines_and_marks_failures():
+    text = "t_done              =  9.123400e-07\nlevel9 = 1.19e+00 at= 1e-07\nt_ready = failed\njunk line\n"
+    found = measure.measures(text)
+    assert found["t_done"] == pytest.approx(9.1234e-7)
+    assert found["level9"] == pytest.approx(1.19)
+    assert math.isnan(found["t_ready"])
+    with pytest.raises(measure.MeasureError):
+        measure.need(found, "t_ready")
+    with pytest.raises(measure.MeasureError):
+        measure.need(found, "t_absent")
+
+
+def wake_log(code=512, t_done=910e-9, trim=37):
+    lines = ["tclk_ns = 500", "tsamp_ns = 100", "tfirst_ns = 100", "vin_in_lsb = 0.5",
+             "t_en = 2.01e-08", "t_ready = 3.01e-07", f"t_done = {t_done}"]
+    lines += [f"level{9 - bit} = {value}" for bit, value in enumerate(levels(code))]
+    lines += [f"trim{5 - bit} = {HIGH if trim >> (5 - bit) & 1 else LOW}" for bit in range(6)]
+    return "\n".join(lines)
+
+
+def test_wake_figures_known_answer():
+    found = wake_post.figures(measure.measures(wake_log(code=513)), 1.2)
+    assert found["code"] == 513
+    assert found["trim_code"] == 37
+    assert found["offset_lsb"] == 1
+    assert found["t_ready_ns"] == pytest.approx(280.9)
+    assert found["t_conv_ns"] == pytest.approx(910 - 700.1)
+    assert found["t_valid_max_ns"] == pytest.approx(280.9 + 600 + 209.9)
+
+
+def test_wake_figures_fail_without_done():
+    text = "\n".join(line for line in wake_log().split("\n") if not line.startswith("t_done"))
+    with pytest.raises(measure.MeasureError):
+        wake_post.figures(measure.measures(text), 1.2)
+
+
+def test_conversion_time_takes_the_last_sample_edge():
+    assert wake_post.conversion_time_ns(1410e-9, 100e-9, 100e-9, 500e-9) == pytest.approx(209.9)
+    with pytest.raises(measure.MeasureError):
+        wake_post.conversion_time_ns(150e-9, 100e-9, 100e-9, 500e-9)
+
+
+def convert_found(times, codes):
+    found = {"i_vdd_avg": 25e-6, "q_vrefp": 4e-12}
+    for index, (time, code) in enumerate(zip(times, codes)):
+        found[f"t_done{index}"] = time
+        found |= {f"level{index}_{9 - bit}": value for bit, value in enumerate(levels(code))}
+    return found
+
+
+def test_convert_figures_pick_the_slowest_conversion_in_both_orders():
+    period, track, starts = 500e-9, 100e-9, [600e-9, 1100e-9, 1600e-9, 2100e-9]
+    codes = [51, 353, 660, 962]
+    slow_first = convert.figures(convert_found([1000e-9, 1400e-9, 1900e-9, 2400e-9], codes), 1.2, period, track, starts)
+    slow_last = convert.figures(convert_found([900e-9, 1400e-9, 1900e-9, 2500e-9], codes), 1.2, period, track, starts)
+    assert slow_first["t_conv_ns"] == pytest.approx(299.9)
+    assert slow_last["t_conv_ns"] == pytest.approx(299.9)
+    assert slow_first["p_vdd_uw"] == pytest.approx(30.0)
+    assert slow_first["q_ref_pc"] == pytest.approx(1.0)
+    assert slow_first["code_err_lsb"] == pytest.approx(0, abs=1e-9)
+
+
+def test_convert_figures_fail_on_a_missing_done():
+    period, track, starts = 500e-9, 100e-9, [600e-9, 1100e-9, 1600e-9, 2100e-9]
+    found = convert_found([900e-9, 1400e-9, 1900e-9, 2400e-9], [51, 353, 660, 962])
+    found["t_done3"] = math.nan
+    with pytest.raises(measure.MeasureError):
+        convert.figures(found, 1.2, period, track, starts)
+    found["t_done3"] = 2700e-9
+    with pytest.raises(measure.MeasureError):
+        convert.figures(found, 1.2, period, track, starts)

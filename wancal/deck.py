@@ -1,0 +1,63 @@
+"""Whole-converter decks for command benches, run in ngspice with the sign-off tool's models and cells."""
+
+import os
+import re
+import subprocess
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+ERRORS = re.compile(r"^\s*(error|fatal)\b|timestep too small|simulation\(s\) aborted|no such vector|"
+                    r"unable to open|measure .* failed|could not find", re.I | re.M)
+
+
+class SimulationError(RuntimeError):
+    pass
+
+
+def environment():
+    """SIGNOFF_DIR, SIGNOFF_HEADER and SIGNOFF_NETLIST, which the sign-off tool sets for a command bench."""
+    try:
+        return {name: os.environ[f"SIGNOFF_{name.upper()}"] for name in ("dir", "header", "netlist", "vdd")}
+    except KeyError as missing:
+        raise SimulationError(f"{missing} is not set: run this bench through the sign-off tool") from None
+
+
+def top_level(folder):
+    """The core and the wrapper, with the controller's compiled model linked into the run folder.
+
+    ngspice lowers the case of a path in sim_args, so the model is linked under a short lower-case name.
+    """
+    model = ROOT / "build/rtl/startup_ctrl.vvp"
+    if not model.is_file():
+        raise SimulationError(f"{model} is missing: run make first")
+    link = Path(folder) / "ctrl.vvp"
+    link.unlink(missing_ok=True)
+    link.symlink_to(model)
+    text = (ROOT / "spice/wancal_core.spice").read_text() + (ROOT / "spice/wancal.spice").read_text()
+    return text.replace("$ROOT/build/rtl/startup_ctrl.vvp", "./ctrl.vvp")
+
+
+def run(title, body, name="run"):
+    """Run the deck in SIGNOFF_DIR and return the log's text."""
+    settings = environment()
+    folder = Path(settings["dir"])
+    deck = folder / f"{name}.sp"
+    deck.write_text("\n".join([
+        f"* {title}",
+        f".include {settings['header']}",
+        f".include {settings['netlist']}",
+        top_level(folder),
+        (ROOT / "benches/board.spice").read_text(),
+        body,
+        ".end",
+        "",
+    ]))
+    log = folder / f"{name}.log"
+    with open(log, "w") as stream:
+        done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=stream, stderr=subprocess.STDOUT,
+                              stdin=subprocess.DEVNULL)
+    text = log.read_text(errors="replace")
+    if done.returncode or ERRORS.search(text):
+        found = ERRORS.search(text)
+        raise SimulationError(f"ngspice failed ({found[0].strip() if found else f'exit {done.returncode}'}); see {log}")
+    return text

@@ -1,0 +1,106 @@
+"""Figures of the whole-converter benches, computed from simulated quantities."""
+
+import math
+import re
+
+import numpy as np
+
+LSB = 2.0 / 1024
+MID_CODE = 512
+FULL_CODE = 1023
+
+
+class MeasureError(ValueError):
+    """A figure could not be computed from what the simulation gave."""
+
+
+def _finite(values, what):
+    array = np.asarray(values, dtype=float)
+    if array.size == 0 or not np.all(np.isfinite(array)):
+        raise MeasureError(f"{what} holds no value or a value that is not finite")
+    return array
+
+
+def code_from_levels(levels, threshold):
+    """Offset-binary code from the output voltages D9 first; a level near the threshold is no code."""
+    volts = _finite(levels, "the output levels")
+    if volts.size != 10:
+        raise MeasureError(f"a code needs 10 output levels, got {volts.size}")
+    margin = 0.2 * threshold
+    if np.any(np.abs(volts - threshold) < margin):
+        raise MeasureError(f"an output level lies within {margin:.3g} V of the threshold")
+    return int(sum(1 << (9 - index) for index, volts in enumerate(volts) if volts > threshold))
+
+
+def best_fit_error(inputs, codes):
+    """Largest distance in LSB of a code from the least-squares line through all (input, code) pairs."""
+    volts, found = _finite(inputs, "the inputs"), _finite(codes, "the codes")
+    if volts.size != found.size or volts.size < 3:
+        raise MeasureError("a best-fit line needs three or more inputs, each with its code")
+    if np.ptp(volts) <= 0:
+        raise MeasureError("the inputs are all equal")
+    slope, intercept = np.polyfit(volts, found, 1)
+    return float(np.max(np.abs(found - (slope * volts + intercept))))
+
+
+def offset_lsb(code, input_lsb):
+    """Input-referred offset in LSB: the centre of the code's bin less the input.
+
+    Code c holds the inputs from (c - 512) to (c - 511) LSB, so an input half an LSB above zero reads 512
+    with no offset.
+    """
+    if not isinstance(code, (int, np.integer)) or not 0 <= code <= FULL_CODE:
+        raise MeasureError(f"{code!r} is no code of 0 to {FULL_CODE}")
+    if not math.isfinite(input_lsb):
+        raise MeasureError("the input is not finite")
+    return float(code - (MID_CODE - 0.5) - input_lsb)
+
+
+def worst_phase_bound_ns(t_ready_ns, t_conv_ns, period_ns, track_ns):
+    """Enable to first valid code when READY lands just after a rising edge of CLK.
+
+    READY then waits a whole period for the flip-flop, tracks for the high phase and converts.
+    """
+    for name, value in (("t_ready", t_ready_ns), ("t_conv", t_conv_ns), ("period", period_ns), ("track", track_ns)):
+        if not math.isfinite(value) or value <= 0:
+            raise MeasureError(f"{name} must be a positive time, got {value!r}")
+    if track_ns >= period_ns or t_conv_ns >= period_ns - track_ns:
+        raise MeasureError("tracking and conversion must fit in one period")
+    return t_ready_ns + period_ns + track_ns + t_conv_ns
+
+
+def average(times, values, start, stop):
+    """Time average of a sampled waveform over [start, stop], by the trapezoid rule."""
+    time, value = _finite(times, "the time axis"), _finite(values, "the waveform")
+    if time.size != value.size or time.size < 2 or np.any(np.diff(time) < 0):
+        raise MeasureError("the waveform needs rising time points, one for each value")
+    if not time[0] <= start < stop <= time[-1]:
+        raise MeasureError(f"the window {start:g} to {stop:g} s lies outside the run")
+    inside = (time > start) & (time < stop)
+    grid = np.concatenate([[start], time[inside], [stop]])
+    return float(np.trapezoid(np.interp(grid, time, value), grid) / (stop - start))
+
+
+def measures(text):
+    """{name: value} of the lines 'name = number' that ngspice's meas and print write."""
+    found = {}
+    for line in text.splitlines():
+        match = re.match(r"\s*([A-Za-z_]\w*)\s*=\s*(\S+)", line)
+        if not match:
+            continue
+        try:
+            found[match[1].lower()] = float(match[2])
+        except ValueError:
+            found[match[1].lower()] = math.nan
+    return found
+
+
+def need(found, *names):
+    """The named values, or MeasureError naming the first that is missing or failed."""
+    values = []
+    for name in names:
+        value = found.get(name)
+        if value is None or not math.isfinite(value):
+            raise MeasureError(f"the simulation gave no value for {name}")
+        values.append(value)
+    return values
