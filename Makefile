@@ -16,12 +16,19 @@ build/rtl/startup_ctrl.vvp: $(RTL)
 
 # the generators type out the committed netlists again, and sign-off compares the two
 netlists:
-	mkdir -p build/netlists
-	$(PYTHON) scripts/gen_cdac.py build/netlists/wancal_cdac.spice
-	$(PYTHON) scripts/gen_sar.py build/netlists
+	mkdir -p build/netlists/spice
+	$(PYTHON) scripts/gen_cdac.py build/netlists/spice/wancal_cdac.spice
+	$(PYTHON) scripts/gen_sar.py --quiet --out build/netlists --sdf build/sar/wancal_sar_cells.sdf
+
+KIT_VERILOG = $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog
 
 test: build
 	$(PYTHON) -m pytest -q tests
+	iverilog -g2012 -gspecify -DSDF_FILE='"build/sar/wancal_sar_cells.sdf"' -o build/sar/tb_sar \
+	  tests/sar/tb_sar.v rtl/wancal_sar_cells.v $(KIT_VERILOG)/sg13g2_stdcell.v $(KIT_VERILOG)/sg13g2_udp.v
+	vvp -n build/sar/tb_sar
+	$(PYTHON) -m wancal.benches.ctrl | tee build/ctrl.log
+	grep -qx "failures = 0" build/ctrl.log && grep -qx "unknown_outputs = 0" build/ctrl.log
 
 convert: build
 	$(SIGNOFF) sim signoff/wancal.toml convert --corner $(CORNER)

@@ -7,8 +7,8 @@ from wancal import deck, measure
 
 # bin centres over 0.9 of full scale, at the three allowed common modes
 INPUTS = [(-460.5, 0.500), (-158.5, 0.475), (148.5, 0.525), (450.5, 0.500)]
-ENABLE = 20e-9
-FIRST_RISE = 100e-9
+ENABLE = 300e-9
+FIRST_RISE = 300e-9
 READY_ALLOWANCE = 480e-9
 
 
@@ -38,7 +38,8 @@ def stimulus(period, track, starts):
         f"ven en_source 0 pwl(0 0 {ENABLE:.4e} 0 {ENABLE + 200e-12:.4e} {{vdd}})",
         f"vinp inp_source 0 pwl({source(+1)})",
         f"vinn inn_source 0 pwl({source(-1)})",
-        f".tran 100p {stop:.4e}",
+        ".ic v(ibias)=0.35",
+        f".tran 100p {stop:.4e} uic",
         ".save v(done) v(ready) " + " ".join(f"v(d{bit})" for bit in range(10)) + " i(vvdd) i(vvrefp)",
         ".meas tran t_ready when v(ready)='vdd/2' rise=1",
     ]

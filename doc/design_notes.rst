@@ -1,0 +1,79 @@
+Design notes
+============
+
+Failures met while the converter was designed, each with its cause and the fix. Figures come from
+the schematic unless a note says otherwise.
+
+Flip-flop leakage against the power-down budget
+-----------------------------------------------
+
+One ``sg13g2_dfrbp_1`` was simulated alone at ff, 1.32 V and 85 C, with its supply current averaged
+over the last 100 ns of a 200 ns transient. It draws 21.3 nA held in reset and 31.1 nA with D high
+and the clock low. The plan counted 0.5 uA for the SAR logic and the output register and 0.3 uA for
+the controller. The SAR logic holds 33 flip-flops, which alone leak about 0.8 uA, and its
+gates and drivers add to that. The controller's six trim flip-flops and its counter add about
+0.3 uA once its gate-level netlist replaces the RTL in the power-down bench. The power-down row
+is therefore tighter than the plan's 1.0 uA estimate, and the SAR logic's cell count and drive
+strengths are kept low for it.
+
+Bootstrap latch state at power-up
+---------------------------------
+
+The sampling switch's gate driver runs from the boost capacitor and is steered by a floating latch
+that a kick capacitor flips on each edge of CKS. In the first cut the operating point settled with
+the switch on. A weak restore PMOS now sets the latch to hold whenever the boost capacitor sits
+between VSS and VDD, which makes hold the only DC state. The restore device is enabled through three
+kit delay cells after the bottom plate has been discharged, because an earlier enable put 1.72 V
+across it.
+
+Bootstrap kick too weak
+-----------------------
+
+The kick did not flip the latch at ss_cold. The kick is now buffered, the kick capacitor is 6 by
+6 um, and the latch inverter has a high trip point (PMOS 1 um, NMOS 0.3 um).
+
+Gate overstress at the start of tracking
+----------------------------------------
+
+The bottom plate of the boost capacitor rose faster than VOUT, so the switch saw more than VDD from
+gate to drain. The input device that lifts the bottom plate is now slow (0.3 by 0.3 um). A second
+cause was the bottom-plate discharge, which shorted VIN through the input device. The discharge is
+now delayed until the switch is off. Spikes of 0.04 V (tt) to 0.11 V (ss_cold) above the local
+supply remain for well under a nanosecond, and at ff the supply itself rings 8% above 1.32 V on
+its bond wire. This is listed as open.
+
+Trim carry error
+----------------
+
+With trim drivers of one size, the large trim groups lost weight through the driver's resistance,
+and the step from code 31 to 32 went negative (-3.6 mV). Each driver is now sized in proportion to
+its bit. Multi-finger trim capacitors also skewed the binary weights, because the model gives a
+32-finger device about 8% less capacitance a finger. Each bit is now one wide finger, with the MSB
+made 0.23 unit short.
+
+Comparator start and tail
+-------------------------
+
+During reset the sources of the input pair floated up to about VCM, so integration started late.
+Pulling them to VSS instead left a static current path. The CLKC switch now sits above the tail
+mirror, so the mirror drain rests at 0 V. Reservoir capacitors on the mirror drains sped up the
+start but shunted the degeneration resistor and widened the spread of trim gain over corners, so
+they were removed.
+
+Supply decoupling leakage
+-------------------------
+
+A first supply decoupling of about 10 pF of thin-oxide NMOS gate (four devices of 40 by 5 um) drew
+790 nA a device at ff and 85 C, and the power-down bench read 5.3 uA. The decoupling is now two
+5 pF MIM capacitors, each behind about 22 ohm of silicided poly that damps the ring of the supply
+bond wires. The power-down bench then read 2.14 uA (schematic, ff, 85 C).
+
+Bias node after a cold start
+----------------------------
+
+The first whole-converter runs started from an operating point that does not converge (the floating
+bootstrap latch and the flip-flops), so the transient started from rest. IBIAS then charged its
+1 pF pad and the diode with 1 uA, and NBIAS was still 0.2 V at 200 ns, so the first decisions of
+the trim search ran on a fraction of the tail current. The benches now set IBIAS near its operating
+point (0.35 V) at the start and raise EN 300 ns later, once the diode has settled. The bias diode
+lies between 0.27 V (ff, 85 C) and 0.48 V (ss, -40 C).

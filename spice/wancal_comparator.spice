@@ -1,0 +1,120 @@
+.subckt wancal_comparator INP INN CLKC OUTP OUTN TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 NBIAS PD VDD VSS
+
+* clock gating
+xclock_inv clock_b CLKC VDD VSS wancal_comparator_inv
+xevaluate evaluate clock_b PD VDD VSS wancal_comparator_nor
+xevaluate_inv evaluate_b evaluate VDD VSS wancal_comparator_inv
+
+* precharge
+* in power-down the integration nodes are parked at VSS, not VDD, because the gate
+* leakage of the trim and load capacitors reached 0.26 uA at ff and 85 c
+xprecharge_nor precharge_n CLKC PD VDD VSS wancal_comparator_nor
+xprecharge_inv precharge precharge_n VDD VSS wancal_comparator_inv
+xprecharge_p integ_p precharge VDD VDD sg13_lv_pmos w=1u l=0.13u
+xprecharge_n integ_n precharge VDD VDD sg13_lv_pmos w=1u l=0.13u
+xpark_p integ_p PD VSS VSS sg13_lv_nmos w=0.15u l=0.13u
+xpark_n integ_n PD VSS VSS sg13_lv_nmos w=0.15u l=0.13u
+xpark_latch_p latch_p PD VSS VSS sg13_lv_nmos w=0.15u l=0.13u
+xpark_latch_n latch_n PD VSS VSS sg13_lv_nmos w=0.15u l=0.13u
+
+* input pair at about 26 uA a side
+* the short channel flattens I/gm over temperature, and the width keeps the gate-source
+* voltage low enough for the tail at 0.475 V common mode and ss_cold
+xinput_p integ_p INP source_p VSS sg13_lv_nmos w=20u l=0.25u ng=4
+xinput_n integ_n INN source_n VSS sg13_lv_nmos w=20u l=0.25u ng=4
+
+* split tail with degeneration
+* the resistor carries no dc current, so it costs no headroom. It makes the trim gain
+* follow I*R more than the pair's I/gm, which rises with temperature, and rhigh is used
+* because its negative temperature coefficient offsets part of that rise.
+xdegenerate source_p source_n VSS rhigh w=0.5u l=1.28u
+xtail_switch_p source_p evaluate mirror_p VSS sg13_lv_nmos w=3u l=0.13u
+xtail_switch_n source_n evaluate mirror_n VSS sg13_lv_nmos w=3u l=0.13u
+* 26 times the bias diode (0.5u/0.25u), same length
+xtail_p mirror_p NBIAS VSS VSS sg13_lv_nmos w=13u l=0.25u ng=4
+xtail_n mirror_n NBIAS VSS VSS sg13_lv_nmos w=13u l=0.25u ng=4
+
+* integration capacitance
+* the fixed load and the trim array set the noise bandwidth
+xload_p VSS integ_p VSS VSS sg13_lv_nmos w=7.1u l=0.5u ng=2
+xload_n VSS integ_n VSS VSS sg13_lv_nmos w=7.1u l=0.5u ng=2
+cw_integ_p integ_p VSS 2f
+cw_integ_n integ_n VSS 2f
+
+* latch
+xlatch_tail latch_top evaluate_b VDD VDD sg13_lv_pmos w=1.5u l=0.13u
+xlatch_pp latch_p latch_n latch_top VDD sg13_lv_pmos w=0.8u l=0.13u
+xlatch_pn latch_n latch_p latch_top VDD sg13_lv_pmos w=0.8u l=0.13u
+xlatch_np latch_p latch_n VSS VSS sg13_lv_nmos w=0.4u l=0.13u
+xlatch_nn latch_n latch_p VSS VSS sg13_lv_nmos w=0.4u l=0.13u
+xlatch_ip latch_p integ_p VSS VSS sg13_lv_nmos w=0.6u l=0.13u
+xlatch_in latch_n integ_n VSS VSS sg13_lv_nmos w=0.6u l=0.13u
+cw_latch_p latch_p VSS 1f
+cw_latch_n latch_n VSS 1f
+
+* output buffers
+xbuffer_p1 latch_pb latch_p VDD VSS wancal_comparator_inv
+xbuffer_p2 OUTP latch_pb VDD VSS wancal_comparator_drive
+xbuffer_n1 latch_nb latch_n VDD VSS wancal_comparator_inv
+xbuffer_n2 OUTN latch_nb VDD VSS wancal_comparator_drive
+
+* trim drivers
+* each driver is scaled with its bit so that every group sees the same RC while the
+* integration node moves. A fixed-size driver made the large groups lose weight and
+* broke monotonicity at the carries.
+xtrim_b5 trim_b5 TRIM5 VDD VSS wancal_comparator_trim_driver width=10.24u
+xtrim_b4 trim_b4 TRIM4 VDD VSS wancal_comparator_trim_driver width=5.12u
+xtrim_b3 trim_b3 TRIM3 VDD VSS wancal_comparator_trim_driver width=2.56u
+xtrim_b2 trim_b2 TRIM2 VDD VSS wancal_comparator_trim_driver width=1.28u
+xtrim_b1 trim_b1 TRIM1 VDD VSS wancal_comparator_trim_driver width=0.64u
+xtrim_b0 trim_b0 TRIM0 VDD VSS wancal_comparator_trim_driver width=0.32u
+xtrim_t5 trim_t5 trim_b5 VDD VSS wancal_comparator_trim_driver width=10.24u
+xtrim_t4 trim_t4 trim_b4 VDD VSS wancal_comparator_trim_driver width=5.12u
+xtrim_t3 trim_t3 trim_b3 VDD VSS wancal_comparator_trim_driver width=2.56u
+xtrim_t2 trim_t2 trim_b2 VDD VSS wancal_comparator_trim_driver width=1.28u
+xtrim_t1 trim_t1 trim_b1 VDD VSS wancal_comparator_trim_driver width=0.64u
+xtrim_t0 trim_t0 trim_b0 VDD VSS wancal_comparator_trim_driver width=0.32u
+
+* trim capacitors
+* a unit is on when its channel terminal is low. The p side follows TRIM and the n side
+* its complement, so the sum stays constant and a higher code raises the trip point.
+* one 0.65u unit is about 2.7 fF on and 0.95 fF off. Each bit is one finger of 2^k units
+* because the model gives a multi-finger device several percent less capacitance per
+* finger, which skews the binary weights. The msb is 0.23 unit short of 32, which evens
+* the 31 to 32 step with the others.
+xcap_p5 trim_b5 integ_p trim_b5 VSS sg13_lv_nmos w=20.65u l=0.3u
+xcap_p4 trim_b4 integ_p trim_b4 VSS sg13_lv_nmos w=10.4u l=0.3u
+xcap_p3 trim_b3 integ_p trim_b3 VSS sg13_lv_nmos w=5.2u l=0.3u
+xcap_p2 trim_b2 integ_p trim_b2 VSS sg13_lv_nmos w=2.6u l=0.3u
+xcap_p1 trim_b1 integ_p trim_b1 VSS sg13_lv_nmos w=1.3u l=0.3u
+xcap_p0 trim_b0 integ_p trim_b0 VSS sg13_lv_nmos w=0.65u l=0.3u
+xcap_n5 trim_t5 integ_n trim_t5 VSS sg13_lv_nmos w=20.65u l=0.3u
+xcap_n4 trim_t4 integ_n trim_t4 VSS sg13_lv_nmos w=10.4u l=0.3u
+xcap_n3 trim_t3 integ_n trim_t3 VSS sg13_lv_nmos w=5.2u l=0.3u
+xcap_n2 trim_t2 integ_n trim_t2 VSS sg13_lv_nmos w=2.6u l=0.3u
+xcap_n1 trim_t1 integ_n trim_t1 VSS sg13_lv_nmos w=1.3u l=0.3u
+xcap_n0 trim_t0 integ_n trim_t0 VSS sg13_lv_nmos w=0.65u l=0.3u
+.ends wancal_comparator
+
+.subckt wancal_comparator_inv Y A VDD VSS
+xn Y A VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+xp Y A VDD VDD sg13_lv_pmos w=0.6u l=0.13u
+.ends wancal_comparator_inv
+
+* drives a standard-cell input and the wire to the SAR logic
+.subckt wancal_comparator_drive Y A VDD VSS
+xn Y A VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+xp Y A VDD VDD sg13_lv_pmos w=1u l=0.13u
+.ends wancal_comparator_drive
+
+.subckt wancal_comparator_nor Y A B VDD VSS
+xna Y A VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+xnb Y B VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+xpa stack A VDD VDD sg13_lv_pmos w=1.2u l=0.13u
+xpb Y B stack VDD sg13_lv_pmos w=1.2u l=0.13u
+.ends wancal_comparator_nor
+
+.subckt wancal_comparator_trim_driver Y A VDD VSS width=0.2u
+xn Y A VSS VSS sg13_lv_nmos w={width} l=0.13u
+xp Y A VDD VDD sg13_lv_pmos w={width} l=0.13u
+.ends wancal_comparator_trim_driver
