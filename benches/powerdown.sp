@@ -12,8 +12,8 @@ vinp inp_source 0 {vref}
 vinn inn_source 0 0
 
 .ic v(ibias)=0.35
-.tran 1n 2100n uic
+.tran 1n 1000n uic
 .save v(xdut.xcore.cks) i(vvdd)
-.meas tran i_vdd_ua avg par('-i(vvdd)*1e6') from=1100n to=2100n
-.meas tran gate_max_mv max par('v(xdut.xcore.cks)*1000') from=1100n to=2100n
+.meas tran i_vdd_ua avg par('-i(vvdd)*1e6') from=500n to=1000n
+.meas tran gate_max_mv max par('v(xdut.xcore.cks)*1000') from=500n to=1000n
 .end

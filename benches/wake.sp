@@ -3,7 +3,7 @@ wancal wake: enable to the first valid code of a near-zero input
 .include ../spice/wancal.spice
 .include board.spice
 
-.param tclk=500n tsamp=100n tfirst=300n ten=300n vin_lsb=0.5
+.param tclk=500n tsamp=100n tfirst=400n ten=100n vin_lsb=0.5
 .param vin={vin_lsb*2/1024}
 
 vclk clk_source 0 pulse(0 {vdd} {tfirst} 200p 200p {tsamp-200p} {tclk})
@@ -11,8 +11,8 @@ ven en_source 0 pwl(0 0 {ten} 0 {ten+200p} {vdd})
 vinp inp_source 0 {vcm+vin/2}
 vinn inn_source 0 {vcm-vin/2}
 
-.param tstop=1300n
-* start from rest with the bias diode near its operating point, and let it settle before enable,
+.param tstop=850n
+* start from rest with the bias diode near its operating point, and raise EN 100 ns later,
 * because a full operating point of the latches and the floating bootstrap latch does not converge
 .ic v(ibias)=0.35
 .tran 100p {tstop} uic

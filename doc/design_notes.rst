@@ -77,3 +77,36 @@ bootstrap latch and the flip-flops), so the transient started from rest. IBIAS t
 the trim search ran on a fraction of the tail current. The benches now set IBIAS near its operating
 point (0.35 V) at the start and raise EN 300 ns later, once the diode has settled. The bias diode
 lies between 0.27 V (ff, 85 C) and 0.48 V (ss, -40 C).
+
+Controller counted edges before its reset
+-----------------------------------------
+
+In the first whole-converter runs the trim search ended after too few decisions. A wake run at tt
+(one fixed-seed mismatch sample) showed five comparator decisions during calibration where the
+controller needs eight strobes, two to warm up and six to search, and it ended with TRIM 48. That
+trim moved the trip point by about 16 steps, 32 mV, and an earlier run read code 530 for an input
+of +0.5 LSB. The cause lay in the co-simulation: Icarus starts before ngspice has passed it any
+input, and in the first nanosecond of a transient from rest the supply rings on its bond wire and
+STROBE glitches. The controller's flops counted those edges while their reset input was still
+unknown, and no later edge of EN reset them. In silicon a low EN holds the flops in reset from
+power-up. The d_cosim wrapper (``rtl/startup_ctrl_cosim.sv``) now takes an input that is not a
+known 1 as EN low and makes one reset edge at 1 ps. The synthesised controller is unchanged.
+
+Trim step at ss_hot
+-------------------
+
+The trim step limit (2.4 mV) and the range limit (50 mV at each end) pull against each other,
+because the trim gain varies by a factor of 1.36 between ff (lowest) and ss_hot (highest). The
+comparator bench at four corners gave these results (schematic, ``signoff sim`` of the bench
+``comparator``, no mismatch):
+
+1. Trim drivers of one size: step from code 31 to 32 of -3.6 mV, not monotonic (see "Trim carry
+   error" above).
+2. Drivers scaled with their bits and a unit of 0.65 um: largest step 2.59 mV at ss_hot, at code
+   16, and 2.49 mV at code 32. Range at ff -54.3 mV and +52.6 mV. The steps printed code by code
+   showed bit 4 heavy by about 0.1 unit at tt and ss_hot and bit 5 heavy at ss_hot but light at ff.
+3. Unit 0.61 um, bit 4 made 0.1 unit short and bit 5 0.37 unit short: largest step 2.35 mV at
+   ss_hot, 2.07 mV at tt, 1.98 mV at ss_cold and 1.74 mV at ff. Range at ff -52.7 mV and +51.2 mV.
+   The nominal rows trim_step, trim_range_low and trim_range_high are met, with about 2% margin
+   each. Bit 5 cannot be evened at every corner at once, because its error changes sign between
+   ss_hot and ff.

@@ -10,7 +10,7 @@ from wancal import measure  # noqa: E402
 from wancal.benches import wake_post  # noqa: E402
 
 FOLDER = "build/signoff/wancal.sim.wake/spec/wake"
-EDGE_NS = 800.0
+EDGE_NS = 400.0
 
 
 def run(corner, *settings):
@@ -31,7 +31,7 @@ def main():
     plain = run(corner)
     # enable crosses half swing 0.1 ns into its edge; READY then lands 1 ns after the rising edge of CLK
     enable = EDGE_NS + 1.0 - plain["t_ready_ns"] - 0.1
-    worst = run(corner, f"ten={enable * 1e-9:.4e}", "tstop=2.0e-6")
+    worst = run(corner, f"ten={enable * 1e-9:.4e}", "tstop=1.3e-6")
     print(f"corner {corner}: enable at {enable:.1f} ns, READY {worst['t_ready_ns']:.1f} ns after enable")
     print(f"t_valid = {worst['t_valid_ns']:.1f} ns measured, bound {plain['t_valid_max_ns']:.1f} ns from the plain run")
     if worst["t_valid_ns"] > plain["t_valid_max_ns"] + 1.0:

@@ -14,8 +14,10 @@ xbuftrim2 TRIM2 trim2_a VDD VSS sg13g2_buf_1
 xbuftrim1 TRIM1 trim1_a VDD VSS sg13g2_buf_1
 xbuftrim0 TRIM0 trim0_a VDD VSS sg13g2_buf_1
 
-* bridge edges as a kit buffer expects; thresholds sit mid-supply at every corner
-.model wancal_ctrl_in adc_bridge in_low=0.5 in_high=0.7 rise_delay=10p fall_delay=10p
+* bridge edges as a kit buffer expects. The input bridge has one threshold near mid-supply:
+* with two, an input between them reads unknown, and 0 to x to 1 is two rising edges
+* to the controller, which then counted each STROBE twice
+.model wancal_ctrl_in adc_bridge in_low=0.6 in_high=0.6 rise_delay=10p fall_delay=10p
 .model wancal_ctrl_out dac_bridge out_low=0 out_high={vdd} t_rise=100p t_fall=100p
 .model wancal_ctrl d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/startup_ctrl.vvp"]
 .ends wancal

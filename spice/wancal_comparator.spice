@@ -59,41 +59,46 @@ xbuffer_n1 latch_nb latch_n VDD VSS wancal_comparator_inv
 xbuffer_n2 OUTN latch_nb VDD VSS wancal_comparator_drive
 
 * trim drivers
-* each driver is scaled with its bit so that every group sees the same RC while the
-* integration node moves. A fixed-size driver made the large groups lose weight and
-* broke monotonicity at the carries.
-xtrim_b5 trim_b5 TRIM5 VDD VSS wancal_comparator_trim_driver width=10.24u
-xtrim_b4 trim_b4 TRIM4 VDD VSS wancal_comparator_trim_driver width=5.12u
-xtrim_b3 trim_b3 TRIM3 VDD VSS wancal_comparator_trim_driver width=2.56u
-xtrim_b2 trim_b2 TRIM2 VDD VSS wancal_comparator_trim_driver width=1.28u
-xtrim_b1 trim_b1 TRIM1 VDD VSS wancal_comparator_trim_driver width=0.64u
-xtrim_b0 trim_b0 TRIM0 VDD VSS wancal_comparator_trim_driver width=0.32u
-xtrim_t5 trim_t5 trim_b5 VDD VSS wancal_comparator_trim_driver width=10.24u
-xtrim_t4 trim_t4 trim_b4 VDD VSS wancal_comparator_trim_driver width=5.12u
-xtrim_t3 trim_t3 trim_b3 VDD VSS wancal_comparator_trim_driver width=2.56u
-xtrim_t2 trim_t2 trim_b2 VDD VSS wancal_comparator_trim_driver width=1.28u
-xtrim_t1 trim_t1 trim_b1 VDD VSS wancal_comparator_trim_driver width=0.64u
-xtrim_t0 trim_t0 trim_b0 VDD VSS wancal_comparator_trim_driver width=0.32u
+* each driver is scaled with its bit so that every group sees about the same RC while the
+* integration node moves; by hand estimate the largest charges its 80 fF with an RC under
+* 0.1 ns, well inside the 1.5 ns integration. A fixed-size driver of 0.2u made the large
+* groups lose weight and broke monotonicity at the carries. The drivers are kept this
+* small because their leakage counts in the power-down current (2.56u a side for bit 5).
+* Bit 0 sits at the smallest width of the kit.
+xtrim_b5 trim_b5 TRIM5 VDD VSS wancal_comparator_trim_driver width=2.56u
+xtrim_b4 trim_b4 TRIM4 VDD VSS wancal_comparator_trim_driver width=1.28u
+xtrim_b3 trim_b3 TRIM3 VDD VSS wancal_comparator_trim_driver width=0.64u
+xtrim_b2 trim_b2 TRIM2 VDD VSS wancal_comparator_trim_driver width=0.32u
+xtrim_b1 trim_b1 TRIM1 VDD VSS wancal_comparator_trim_driver width=0.16u
+xtrim_b0 trim_b0 TRIM0 VDD VSS wancal_comparator_trim_driver width=0.15u
+xtrim_t5 trim_t5 trim_b5 VDD VSS wancal_comparator_trim_driver width=2.56u
+xtrim_t4 trim_t4 trim_b4 VDD VSS wancal_comparator_trim_driver width=1.28u
+xtrim_t3 trim_t3 trim_b3 VDD VSS wancal_comparator_trim_driver width=0.64u
+xtrim_t2 trim_t2 trim_b2 VDD VSS wancal_comparator_trim_driver width=0.32u
+xtrim_t1 trim_t1 trim_b1 VDD VSS wancal_comparator_trim_driver width=0.16u
+xtrim_t0 trim_t0 trim_b0 VDD VSS wancal_comparator_trim_driver width=0.15u
 
 * trim capacitors
 * a unit is on when its channel terminal is low. The p side follows TRIM and the n side
 * its complement, so the sum stays constant and a higher code raises the trip point.
-* one 0.65u unit is about 2.7 fF on and 0.95 fF off. Each bit is one finger of 2^k units
-* because the model gives a multi-finger device several percent less capacitance per
-* finger, which skews the binary weights. The msb is 0.23 unit short of 32, which evens
-* the 31 to 32 step with the others.
-xcap_p5 trim_b5 integ_p trim_b5 VSS sg13_lv_nmos w=20.65u l=0.3u
-xcap_p4 trim_b4 integ_p trim_b4 VSS sg13_lv_nmos w=10.4u l=0.3u
-xcap_p3 trim_b3 integ_p trim_b3 VSS sg13_lv_nmos w=5.2u l=0.3u
-xcap_p2 trim_b2 integ_p trim_b2 VSS sg13_lv_nmos w=2.6u l=0.3u
-xcap_p1 trim_b1 integ_p trim_b1 VSS sg13_lv_nmos w=1.3u l=0.3u
-xcap_p0 trim_b0 integ_p trim_b0 VSS sg13_lv_nmos w=0.65u l=0.3u
-xcap_n5 trim_t5 integ_n trim_t5 VSS sg13_lv_nmos w=20.65u l=0.3u
-xcap_n4 trim_t4 integ_n trim_t4 VSS sg13_lv_nmos w=10.4u l=0.3u
-xcap_n3 trim_t3 integ_n trim_t3 VSS sg13_lv_nmos w=5.2u l=0.3u
-xcap_n2 trim_t2 integ_n trim_t2 VSS sg13_lv_nmos w=2.6u l=0.3u
-xcap_n1 trim_t1 integ_n trim_t1 VSS sg13_lv_nmos w=1.3u l=0.3u
-xcap_n0 trim_t0 integ_n trim_t0 VSS sg13_lv_nmos w=0.65u l=0.3u
+* one 0.61u unit is about 2.5 fF on and 0.9 fF off; the unit sets the trim gain, which
+* spans 1.7 mV a step at ff to 2.3 mV at ss_hot, so that the range reaches 50 mV at ff
+* while no step passes 2.4 mV at ss_hot. Each bit is one finger of 2^k units, because
+* the model gives a multi-finger device several percent less capacitance per finger,
+* which skews the binary weights. Bit 4 is 0.14 unit and bit 5 0.5 unit short of their
+* binary widths, which evens the steps at codes 16, 32 and 48 with the others.
+xcap_p5 trim_b5 integ_p trim_b5 VSS sg13_lv_nmos w=19.215u l=0.3u
+xcap_p4 trim_b4 integ_p trim_b4 VSS sg13_lv_nmos w=9.675u l=0.3u
+xcap_p3 trim_b3 integ_p trim_b3 VSS sg13_lv_nmos w=4.87u l=0.3u
+xcap_p2 trim_b2 integ_p trim_b2 VSS sg13_lv_nmos w=2.435u l=0.3u
+xcap_p1 trim_b1 integ_p trim_b1 VSS sg13_lv_nmos w=1.215u l=0.3u
+xcap_p0 trim_b0 integ_p trim_b0 VSS sg13_lv_nmos w=0.61u l=0.3u
+xcap_n5 trim_t5 integ_n trim_t5 VSS sg13_lv_nmos w=19.215u l=0.3u
+xcap_n4 trim_t4 integ_n trim_t4 VSS sg13_lv_nmos w=9.675u l=0.3u
+xcap_n3 trim_t3 integ_n trim_t3 VSS sg13_lv_nmos w=4.87u l=0.3u
+xcap_n2 trim_t2 integ_n trim_t2 VSS sg13_lv_nmos w=2.435u l=0.3u
+xcap_n1 trim_t1 integ_n trim_t1 VSS sg13_lv_nmos w=1.215u l=0.3u
+xcap_n0 trim_t0 integ_n trim_t0 VSS sg13_lv_nmos w=0.61u l=0.3u
 .ends wancal_comparator
 
 .subckt wancal_comparator_inv Y A VDD VSS

@@ -100,7 +100,7 @@ def test_measures_parses_ngspice_lines_and_marks_failures():
 
 def wake_log(code=512, t_done=910e-9, trim=37):
     lines = ["tclk_ns = 500", "tsamp_ns = 100", "tfirst_ns = 100", "vin_in_lsb = 0.5",
-             "t_en = 2.01e-08", "t_ready = 3.01e-07", f"t_done = {t_done}"]
+             "t_en = 2.01e-08", "t_ready = 3.01e-07", f"t_done = {t_done}", "residue_mv = -0.42"]
     lines += [f"level{9 - bit} = {value}" for bit, value in enumerate(levels(code))]
     lines += [f"trim{5 - bit} = {HIGH if trim >> (5 - bit) & 1 else LOW}" for bit in range(6)]
     return "\n".join(lines)
@@ -111,6 +111,7 @@ def test_wake_figures_known_answer():
     assert found["code"] == 513
     assert found["trim_code"] == 37
     assert found["offset_lsb"] == 1
+    assert found["residue_mv"] == pytest.approx(-0.42)
     assert found["t_ready_ns"] == pytest.approx(280.9)
     assert found["t_conv_ns"] == pytest.approx(910 - 700.1)
     assert found["t_valid_max_ns"] == pytest.approx(280.9 + 600 + 209.9)

@@ -7,17 +7,16 @@ from wancal import deck, measure
 
 # bin centres over 0.9 of full scale, at the three allowed common modes
 INPUTS = [(-460.5, 0.500), (-158.5, 0.475), (148.5, 0.525), (450.5, 0.500)]
-ENABLE = 300e-9
-FIRST_RISE = 300e-9
-READY_ALLOWANCE = 480e-9
+ENABLE = 100e-9
+# calibration ends about 170 ns after EN at tt; the first sampling edge leaves room
+# for the slow corners, and the last conversion then ends within 2.5 us
+FIRST_RISE = 400e-9
 
 
 def timing():
     period = float(os.environ.get("SIGNOFF_TCLK", 500e-9))
     track = float(os.environ.get("SIGNOFF_TSAMP", 100e-9))
-    edges = int((ENABLE + READY_ALLOWANCE - FIRST_RISE) // period) + 1
-    first = FIRST_RISE + edges * period
-    return period, track, [first + index * period for index in range(len(INPUTS))]
+    return period, track, [FIRST_RISE + index * period for index in range(len(INPUTS))]
 
 
 def stimulus(period, track, starts):
@@ -32,7 +31,8 @@ def stimulus(period, track, starts):
             previous = level
         return " ".join(points)
 
-    stop = starts[-1] + period + 10e-9
+    # the last conversion may take up to the 400 ns limit
+    stop = starts[-1] + track + 410e-9
     lines = [
         f"vclk clk_source 0 pulse(0 {{vdd}} {FIRST_RISE:.4e} 200p 200p {track - 200e-12:.4e} {period:.4e})",
         f"ven en_source 0 pwl(0 0 {ENABLE:.4e} 0 {ENABLE + 200e-12:.4e} {{vdd}})",

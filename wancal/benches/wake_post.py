@@ -19,6 +19,7 @@ def conversion_time_ns(t_done, first_rise, track, period, edge=200e-12):
 def figures(found, vdd):
     tclk, tsamp, tfirst, vin_lsb = measure.need(found, "tclk_ns", "tsamp_ns", "tfirst_ns", "vin_in_lsb")
     t_en, t_ready, t_done = measure.need(found, "t_en", "t_ready", "t_done")
+    (residue_mv,) = measure.need(found, "residue_mv")
     levels = measure.need(found, *(f"level{bit}" for bit in range(9, -1, -1)))
     trims = measure.need(found, *(f"trim{bit}" for bit in range(5, -1, -1)))
     code = measure.code_from_levels(levels, vdd / 2)
@@ -28,6 +29,7 @@ def figures(found, vdd):
         "code": code,
         "trim_code": sum(1 << (5 - index) for index, volts in enumerate(trims) if volts > vdd / 2),
         "offset_lsb": measure.offset_lsb(code, vin_lsb),
+        "residue_mv": residue_mv,
         "t_ready_ns": t_ready_ns,
         "t_conv_ns": t_conv_ns,
         "t_valid_ns": (t_done - t_en) * 1e9,
