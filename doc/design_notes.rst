@@ -78,19 +78,21 @@ the trim search ran on a fraction of the tail current. The benches now set IBIAS
 point (0.35 V) at the start and raise EN 300 ns later, once the diode has settled. The bias diode
 lies between 0.27 V (ff, 85 C) and 0.48 V (ss, -40 C).
 
-Controller counted edges before its reset
------------------------------------------
+Controller counted each strobe twice
+------------------------------------
 
 In the first whole-converter runs the trim search ended after too few decisions. A wake run at tt
 (one fixed-seed mismatch sample) showed five comparator decisions during calibration where the
 controller needs eight strobes, two to warm up and six to search, and it ended with TRIM 48. That
 trim moved the trip point by about 16 steps, 32 mV, and an earlier run read code 530 for an input
-of +0.5 LSB. The cause lay in the co-simulation: Icarus starts before ngspice has passed it any
-input, and in the first nanosecond of a transient from rest the supply rings on its bond wire and
-STROBE glitches. The controller's flops counted those edges while their reset input was still
-unknown, and no later edge of EN reset them. In silicon a low EN holds the flops in reset from
-power-up. The d_cosim wrapper (``rtl/startup_ctrl_cosim.sv``) now takes an input that is not a
-known 1 as EN low and makes one reset edge at 1 ps. The synthesised controller is unchanged.
+of +0.5 LSB. A first guess, that the controller counted the STROBE glitches of the first
+nanosecond (the supply rings on its bond wire in a transient from rest) before its reset, was
+tried in the d_cosim wrapper and left the count unchanged. A monitor in Icarus then showed each
+rising edge of STROBE arriving as 0, x, 1: the input bridge had two thresholds (0.5 and 0.7 V),
+passed an unknown between them, and both 0 to x and x to 1 are rising edges to a flip-flop. The
+input bridge now has one threshold, 0.6 V, and a small ngspice deck with 1 ns edges on STROBE
+shows READY after the eighth strobe, where the old bridge gave it after the fifth. The wrapper is
+back to its first form.
 
 Trim step at ss_hot
 -------------------
@@ -105,8 +107,26 @@ comparator bench at four corners gave these results (schematic, ``signoff sim`` 
 2. Drivers scaled with their bits and a unit of 0.65 um: largest step 2.59 mV at ss_hot, at code
    16, and 2.49 mV at code 32. Range at ff -54.3 mV and +52.6 mV. The steps printed code by code
    showed bit 4 heavy by about 0.1 unit at tt and ss_hot and bit 5 heavy at ss_hot but light at ff.
-3. Unit 0.61 um, bit 4 made 0.1 unit short and bit 5 0.37 unit short: largest step 2.35 mV at
+3. Unit 0.61 um, bit 4 made 0.14 unit short and bit 5 0.45 unit short: largest step 2.35 mV at
    ss_hot, 2.07 mV at tt, 1.98 mV at ss_cold and 1.74 mV at ff. Range at ff -52.7 mV and +51.2 mV.
-   The nominal rows trim_step, trim_range_low and trim_range_high are met, with about 2% margin
-   each. Bit 5 cannot be evened at every corner at once, because its error changes sign between
-   ss_hot and ff.
+4. The trim drivers were then made four times smaller for the power-down current (see below), and
+   the step at code 32 rose to 2.45 mV at ss_hot. Bit 5 made 0.5 unit short brought it back: largest
+   step 2.35 mV at ss_hot, 2.07 mV at tt, 2.02 mV at ss_cold and 1.74 mV at ff, range at ff
+   -52.4 mV and +51.0 mV. The nominal rows trim_step, trim_range_low and trim_range_high are met,
+   with about 2% margin each. Bit 5 cannot be evened at every corner at once, because its error
+   changes sign between ss_hot and ff.
+
+With mismatch the trim gain itself spreads: over three fixed-seed samples the range at tt ran from
+-56 to -76 mV, and the largest step reached 2.49 mV at tt and 2.82 mV at ss_hot (attempt 3). The
+row trim_step_mismatch is therefore not met and stays in ``signoff/pending``. The spread points at
+the split tail (two mirror devices and the degeneration resistor), which sets I/gm on each side;
+a larger tail device and resistor are the next attempt.
+
+Power-down current over the limit
+---------------------------------
+
+With the comparator's integration and latch nodes parked at VSS, the power-down bench read
+2.05 uA at ff and 85 C (schematic): 1.64 uA in the SAR logic, 0.17 uA in the comparator and 0.17 uA
+in the two bootstrap switches. Most of the comparator's share was its trim drivers, 20 um of NMOS
+and 20 um of PMOS on each side, sized for an RC far below the 1.5 ns integration. They are now four
+times smaller (bit 0 at the kit's smallest width), and the bench reads 1.94 uA.

@@ -229,6 +229,7 @@ module wancal_sar (
   wire validd;
   wire validd2;
   wire validd2_n;
+  wire validd3;
   wire vclk;
 
   sg13g2_tiehi xtie_high (.L_HI(one));
@@ -396,8 +397,9 @@ module wancal_sar (
   sg13g2_and2_1 xrun (.A(run_x), .B(EN), .X(run));
   sg13g2_and4_1 xclkc_gate (.A(DLYOUT), .B(DLYIN), .C(driven), .D(run), .X(clkc_x));
   sg13g2_buf_2 xclkc_driver (.A(clkc_x), .X(CLKC));
-  sg13g2_dfrbp_1 xcmpq_flop (.CLK(vclk), .D(OUTP), .RESET_B(en_b), .Q(CMPQ), .Q_N(cmpq_n));
-  sg13g2_and2_1 xstrobe_gate (.A(validd2), .B(CAL), .X(strobe_x));
+  sg13g2_dfrbp_1 xcmpq_flop (.CLK(validd), .D(OUTP), .RESET_B(en_b), .Q(CMPQ), .Q_N(cmpq_n));
+  sg13g2_dlygate4sd1_1 xstrobe_delay (.A(validd2), .X(validd3));
+  sg13g2_and2_1 xstrobe_gate (.A(validd3), .B(CAL), .X(strobe_x));
   sg13g2_buf_1 xstrobe_driver (.A(strobe_x), .X(STROBE));
   sg13g2_nand2_1 xcalsh_n (.A(CAL), .B(EN), .Y(calsh_n));
   sg13g2_inv_2 xcalsh_driver (.A(calsh_n), .Y(CALSH));

@@ -85,7 +85,7 @@ def build():
     add("valid", "inv_1", A="valid_n", Y="valid")
     add("valid_delay", "dlygate4sd1_1", A="valid", X="validd")
     add("valid_delay2", "dlygate4sd1_1", A="validd", X="validd2")
-    add("valid_clock", "buf_4", A="validd", X="vclk")  # 21 flop clocks
+    add("valid_clock", "buf_4", A="validd", X="vclk")  # 20 flop clocks
 
     # thermometer sequencer
     for k in DECISIONS:
@@ -138,8 +138,13 @@ def build():
     add("clkc_driver", "buf_2", A="clkc_x", X="CLKC")  # comparator clock, 30 fF
 
     # calibration outputs
-    add("cmpq_flop", "dfrbp_1", CLK="vclk", D="OUTP", RESET_B="en_b", Q="CMPQ", Q_N="cmpq_n")
-    add("strobe_gate", "and2_1", A="validd2", B="CAL", X="strobe_x")
+    add("cmpq_flop", "dfrbp_1", CLK="validd", D="OUTP", RESET_B="en_b", Q="CMPQ", Q_N="cmpq_n")
+    # STROBE trails CMPQ by a further short delay cell, and the CMPQ flop takes the
+    # lightly loaded validd rather than vclk: on transistors CMPQ behind the loaded clock
+    # buffer settled 80 ps after STROBE at tt, and the controller took the decision
+    # before last. The longer dlygate4sd3 swallowed the 1 ns STROBE pulses.
+    add("strobe_delay", "dlygate4sd1_1", A="validd2", X="validd3")
+    add("strobe_gate", "and2_1", A="validd3", B="CAL", X="strobe_x")
     add("strobe_driver", "buf_1", A="strobe_x", X="STROBE")
     add("calsh_n", "nand2_1", A="CAL", B="EN", Y="calsh_n")
     add("calsh_driver", "inv_2", A="calsh_n", Y="CALSH")  # 30 fF
