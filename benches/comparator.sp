@@ -244,9 +244,13 @@ foreach level_cm 0.475 0.525
   let minus = -plus
   alter vdiff_p dc = $&plus
   alter vdiff_n dc = $&minus
-  tran 20p 4n
+  * 8 ns, so a slow decision is measured; a measure that fails leaves 1 s in its place,
+  * because ngspice keeps the last value of a variable whose new measure failed
+  tran 20p 8n
   meas tran delay_p trig v(clkc) val=$&half rise=1 targ v(outp) val=$&half rise=1
   meas tran integrate_p trig v(clkc) val=$&half rise=1 targ v(xdut.latch_p) val=$&tenth rise=1
+  set delay_value = 1
+  set integrate_value = 1
   set delay_value = $&delay_p
   set integrate_value = $&integrate_p
   destroy all
@@ -261,8 +265,9 @@ foreach level_cm 0.475 0.525
   let minus = -plus
   alter vdiff_p dc = $&plus
   alter vdiff_n dc = $&minus
-  tran 20p 4n
+  tran 20p 8n
   meas tran delay_n trig v(clkc) val=$&half rise=1 targ v(outn) val=$&half rise=1
+  set delay_value = 1
   set delay_value = $&delay_n
   destroy all
   if $delay_value*1e9 > t_dec_ns
@@ -289,7 +294,11 @@ set noise_value = $&inoise_total
 setplot const
 let noise_est_uv = $noise_value*1e6
 
+let offset_trim0_mv = trips[0]*1000
+let offset_trim63_mv = trips[63]*1000
 echo "offset_mv = $&offset_mv"
+echo "offset_trim0_mv = $&offset_trim0_mv"
+echo "offset_trim63_mv = $&offset_trim63_mv"
 echo "trim_low_mv = $&trim_low_mv"
 echo "trim_high_mv = $&trim_high_mv"
 echo "trim_step_max_mv = $&trim_step_max_mv"

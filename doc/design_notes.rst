@@ -94,6 +94,20 @@ input bridge now has one threshold, 0.6 V, and a small ngspice deck with 1 ns ed
 shows READY after the eighth strobe, where the old bridge gave it after the fifth. The wrapper is
 back to its first form.
 
+Controller took the decision before last
+----------------------------------------
+
+With each strobe counted once, three wake runs at tt with mismatch still ended with TRIM 48, 15 and
+15 and codes 500, 530 and 525 for an input of +0.5 LSB. The decisions of those searches (1 1 0 0 0 0
+and 0 0 1 1 1 1) are what a binary search gives when each decision is the one before: the first
+decision repeats the warm-up, and the search then walks away from the null by about 16 steps. The
+Icarus monitor showed CMPQ changing 80 ps after the rising edge of STROBE, so the controller took
+the old CMPQ. The CMPQ flop hung on vclk, the clock buffer of 21 flops, whose slow edge put it
+behind the STROBE path. The Icarus bench of the SAR logic missed this, because its delays come from
+a table of typical delays and gave the flop the lead. Now the CMPQ flop takes the lightly loaded
+validd, and STROBE passes one more delay cell (dlygate4sd1). A dlygate4sd3 in that place swallowed
+the 1 ns STROBE pulses in the Icarus bench, whose loop period then read 55 ns.
+
 Trim step at ss_hot
 -------------------
 
@@ -130,3 +144,14 @@ With the comparator's integration and latch nodes parked at VSS, the power-down 
 in the two bootstrap switches. Most of the comparator's share was its trim drivers, 20 um of NMOS
 and 20 um of PMOS on each side, sized for an RC far below the 1.5 ns integration. They are now four
 times smaller (bit 0 at the kit's smallest width), and the bench reads 1.94 uA.
+
+Comparator bench: a failed decision-time measure read as zero
+-------------------------------------------------------------
+
+In the full run one ff mismatch sample printed a decision time of 0 ns. Its decision took longer
+than the 4 ns transient, every measure failed, and ngspice keeps the last value of a variable whose
+new measure fails, so the figure kept its starting value. The decision-time transients now last
+8 ns, and each figure is set to 1 s before its measure, so a measure that fails shows as 1e9 ns.
+The same sample then reads 4.14 ns (schematic, ``signoff sim`` of ``comparator`` at ff with three
+samples), within the plan's 5 ns. That sample's trim range was also narrow (-45.2 and +45.0 mV);
+the range rows are held at the nominal corners, and its trimmed offset in the wake bench is met.

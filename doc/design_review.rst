@@ -56,7 +56,8 @@ that does not exist yet is marked as open, and its row stands in ``signoff/pendi
        while both range rows pass, and a part whose offset falls there keeps 3.4 LSB.
      - serious
      - Project rows hold the largest step over all 64 codes to 2.4 mV at every corner and over
-       three mismatch samples.
+       three mismatch samples. The trim unit and the weights of bits 4 and 5 were re-centred; the
+       nominal row is met (2.35 mV at ss_hot), the mismatch row is not (2.77 mV) and is listed.
      - ``comparator`` bench, rows trim_step and trim_step_mismatch.
    * - The controller was planned for one decision every 20 ns, but the loop takes about 10 ns at
        ff.
