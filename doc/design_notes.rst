@@ -154,4 +154,5 @@ new measure fails, so the figure kept its starting value. The decision-time tran
 8 ns, and each figure is set to 1 s before its measure, so a measure that fails shows as 1e9 ns.
 The same sample then reads 4.14 ns (schematic, ``signoff sim`` of ``comparator`` at ff with three
 samples), within the plan's 5 ns. That sample's trim range was also narrow (-45.2 and +45.0 mV);
-the range rows are held at the nominal corners, and its trimmed offset in the wake bench is met.
+the range rows are held at the nominal corners, and the three ff samples of the wake bench
+end within 1 LSB after trim.

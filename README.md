@@ -26,10 +26,10 @@ figure here comes from the model, which is not built yet. Rows not met stand in 
 
 | row | limit | result | where | source |
 |---|---|---|---|---|
-| function_typical: code error from the best-fit line, whole ADC | at most 1 LSB | see `signoff/pending` and the CI log; tt convert of the full run: TT_ERR | tt | full run, schematic |
-| function_corners | at most 2 LSB | 0.36 LSB (ss_hot), 0.34 LSB (ss_cold), FF_ERR (ff) | four corners | full run, schematic |
+| function_typical: code error from the best-fit line, whole ADC | at most 1 LSB | 0.34 LSB (codes 32, 347, 667, 981) | tt | full run, schematic |
+| function_corners | at most 2 LSB | 0.36 LSB (ss_hot), 0.34 LSB (ss_cold), 0.07 LSB (ff), 0.34 LSB (tt) | four corners | full run, schematic |
 | conversion_time | at most 400 ns | 156 ns (ss_hot), 160 ns (ss_cold) | slow corners | full run, schematic |
-| power, VDD pin at 2 MS/s | at most 60 uW | TT_POWER (tt); 29.5 uW at ss_hot | tt | full run, schematic |
+| power, VDD pin at 2 MS/s | at most 60 uW | 40.0 uW (tt); 57.4 uW at ff and 29.5 uW at ss_hot, where no limit applies | tt | full run, schematic |
 | powerdown_current | at most 2 uA | 1.95 uA | ff, 85 C | full run, schematic |
 | offset_trimmed, wake bench | within +-2 LSB | 0 to +1 LSB (code 512 or 513 for +0.5 LSB), residue -0.5 to -0.9 mV | 4 corners x 3 mismatch samples | full run, schematic |
 | wake_time, worst-phase bound | at most 2000 ns | 967 ns worst (ss_cold sample 1); READY 125 to 194 ns after EN | 4 corners x 3 samples | full run, schematic |
@@ -45,7 +45,14 @@ figure here comes from the model, which is not built yet. Rows not met stand in 
 | ctrl_setup_slack, ctrl_hold_slack, ctrl_route | flow rows | not built, listed | | |
 
 Wake with READY placed just after a rising edge of CLK (`make wake-worst`, tt, schematic):
-WAKE_WORST
+enable at 269.7 ns, READY 135.3 ns later and 4.9 ns after a rising edge of CLK; the first
+valid code came 870.6 ns after EN, within the worst-phase bound of 878.5 ns that the plain run
+printed. The stretch row speed_4msps (4 MS/s at tt) reads 0.34 LSB in the full run.
+
+The converter's gain is about 1.04: codes 32 and 981 for inputs of -460.5 and +450.5 LSB at tt.
+The top-plate parasitic scales every DAC step by C / (C + Cp) while the sampled input is not
+scaled, so codes spread by (C + Cp) / C and the input range that reaches code 0 or 1023 is about
+4% smaller than 2 VREF. Each conversion draws about 0.56 pC from VREFP (full run, tt).
 
 Cost of the whole-converter runs (full run, 8 runs at a time on 8 cores; CPU time as ngspice
 printed it). One simulated nanosecond of the whole netlist costs about 1.0 s of CPU alone
@@ -59,7 +66,8 @@ printed it). One simulated nanosecond of the whole netlist costs about 1.0 s of 
 
 That is 22.5 us of whole-converter time in a CI run, above the plan's 20 us, because the plan's
 own list (12 wake runs of about 1 us and 4 convert runs of about 2.5 us) already reaches it. CI
-takes CI_MINUTES minutes on 8 cores, above the 30 minutes that it aims at; the convert runs at tt
+takes 82 minutes on 8 cores (`.ci/run` on a clean clone with an empty HOME, 2026-12-24), above the
+30 minutes that it aims at; the convert runs at tt
 and ff start late in signoff's order and set the end.
 
 
