@@ -104,7 +104,7 @@ decision repeats the warm-up, and the search then walks away from the null by ab
 Icarus monitor showed CMPQ changing 80 ps after the rising edge of STROBE, so the controller took
 the old CMPQ. The CMPQ flop hung on vclk, the clock buffer of 21 flops, whose slow edge put it
 behind the STROBE path. The Icarus bench of the SAR logic missed this, because its delays come from
-a table of typical delays and gave the flop the lead. Now the CMPQ flop takes the lightly loaded
+a table of typical delays and put the flop ahead of STROBE. Now the CMPQ flop takes the lightly loaded
 validd, and STROBE passes one more delay cell (dlygate4sd1). A dlygate4sd3 in that place swallowed
 the 1 ns STROBE pulses in the Icarus bench, whose loop period then read 55 ns.
 

@@ -34,7 +34,7 @@ def main():
     # of CLK, because it moved by about 4 ns with the phase of enable in a first try
     enable = EDGE_NS + AIM_NS - plain["t_ready_ns"] - 0.1
     worst = run(corner, f"ten={enable * 1e-9:.4e}", "tstop=1.3e-6")
-    landed = enable + 0.1 + worst["t_ready_ns"] - (EDGE_NS + 0.1)
+    landed = enable + worst["t_ready_ns"] - EDGE_NS
     print(f"corner {corner}: enable at {enable:.1f} ns, READY {worst['t_ready_ns']:.1f} ns after enable, "
           f"{landed:.1f} ns after the rising edge of CLK")
     print(f"t_valid = {worst['t_valid_ns']:.1f} ns measured, bound {plain['t_valid_max_ns']:.1f} ns from the plain run")

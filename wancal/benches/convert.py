@@ -8,8 +8,9 @@ from wancal import deck, measure
 # bin centres over 0.9 of full scale, at the three allowed common modes
 INPUTS = [(-460.5, 0.500), (-158.5, 0.475), (148.5, 0.525), (450.5, 0.500)]
 ENABLE = 100e-9
-# calibration ends about 170 ns after EN at tt; the first sampling edge leaves room
-# for the slow corners, and the last conversion then ends within 2.5 us
+# READY came 125 to 194 ns after EN over the corners and samples of the wake bench; the
+# first sampling edge at 400 ns leaves room for that, and the last conversion then ends
+# within 2.5 us
 FIRST_RISE = 400e-9
 
 
