@@ -17,7 +17,7 @@ build/rtl/startup_ctrl.vvp: $(RTL)
 # the generators type out the committed netlists again, and sign-off compares the two
 netlists:
 	mkdir -p build/netlists/spice
-	$(PYTHON) scripts/gen_cdac.py build/netlists/spice/wancal_cdac.spice
+	$(PYTHON) scripts/gen_array.py build/netlists/spice/wancal_array.spice
 	$(PYTHON) scripts/gen_sar.py --quiet --out build/netlists --sdf build/sar/wancal_sar_cells.sdf
 
 KIT_VERILOG = $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog

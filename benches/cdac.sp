@@ -1,4 +1,5 @@
 wancal_cdac: MSB settling, top-plate parasitic and DAC steps
+.include ../spice/wancal_cdac.spice
 
 * supplies
 vsupply vddx 0 {vdd}
@@ -35,34 +36,29 @@ vcmr cmrin 0 pwl(0 {vdd} {trest} {vdd} {trest+0.1n} 0)
 vupr uprin 0 pwl(0 0 {trest+gap} 0 {trest+gap+0.1n} {vdd})
 vlow lowin 0 0
 
+* commands from kit buffers as the SAR logic drives them: groups 7 to 1 together,
+* groups 8 and 0 on their own. break-before-make: CM falls 0.3 ns before UP rises.
+vrun run 0 {vdd}
 xbcal calsh calin vdd vss sg13g2_buf_2
-xicalb calshb calin vdd vss sg13g2_inv_2
-xbcm8 cm8 cm8in vdd vss sg13g2_buf_16
-xicm8 cmb8 cm8in vdd vss sg13g2_inv_16
-xbup8 up8 up8in vdd vss sg13g2_buf_4
-xiup8 upb8 up8in vdd vss sg13g2_inv_4
+xbcm8 cm8 cm8in vdd vss sg13g2_buf_2
+xbup8 up8 up8in vdd vss sg13g2_buf_2
 xbcm0 cm0 cm0in vdd vss sg13g2_buf_1
-xicm0 cmb0 cm0in vdd vss sg13g2_inv_1
 xbup0 up0 up0in vdd vss sg13g2_buf_1
-xiup0 upb0 up0in vdd vss sg13g2_inv_1
-xbcmr cmr cmrin vdd vss sg13g2_buf_16
-xicmr cmbr cmrin vdd vss sg13g2_inv_16
-xbupr upr uprin vdd vss sg13g2_buf_4
-xiupr upbr uprin vdd vss sg13g2_inv_4
-xbdn dn lowin vdd vss sg13g2_buf_4
-xidn dnb lowin vdd vss sg13g2_inv_4
+xbcmr cmr cmrin vdd vss sg13g2_buf_2
+xbupr upr uprin vdd vss sg13g2_buf_2
+xbdn dn lowin vdd vss sg13g2_buf_1
 
 xdac topp topn
-+ up8 upb8 dn dnb cm8 cmb8
-+ upr upbr dn dnb cmr cmbr
-+ upr upbr dn dnb cmr cmbr
-+ upr upbr dn dnb cmr cmbr
-+ upr upbr dn dnb cmr cmbr
-+ upr upbr dn dnb cmr cmbr
-+ upr upbr dn dnb cmr cmbr
-+ upr upbr dn dnb cmr cmbr
-+ up0 upb0 dn dnb cm0 cmb0
-+ calsh calshb vrefp vcm vrefn vdd vss wancal_cdac
++ up8 dn cm8
++ upr dn cmr
++ upr dn cmr
++ upr dn cmr
++ upr dn cmr
++ upr dn cmr
++ upr dn cmr
++ upr dn cmr
++ up0 dn cm0
++ calsh run vrefp vcm vrefn vdd vss wancal_cdac
 
 * next stage: sampling switches held off, and an estimate of the comparator input gates
 vpd pd 0 0
@@ -88,7 +84,7 @@ xunit unitx vss cap_cmim w=1.15u l=1.15u
 run
 let lsb = 1.0/512
 let diff = v(topp)-v(topn)
-meas tran t_drive when v(upb8)=0.5 fall=1
+meas tran t_drive when v(xdac.xarrayp.gp8)=0.5 fall=1
 meas tran diff_start find diff at=28n
 meas tran diff_final find diff at=58n
 let window = (time gt t_drive) * (time lt 58n)

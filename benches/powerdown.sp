@@ -1,4 +1,5 @@
 wancal powerdown: supply current with enable low
+.include ../spice/wancal_cdac.spice
 .include ../spice/wancal_core.spice
 .include ../spice/wancal.spice
 .include board.spice

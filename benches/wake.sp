@@ -1,4 +1,5 @@
 wancal wake: enable to the first valid code of a near-zero input
+.include ../spice/wancal_cdac.spice
 .include ../spice/wancal_core.spice
 .include ../spice/wancal.spice
 .include board.spice

@@ -8,7 +8,9 @@ xbootp INP TOPP CKS PD VDD VSS wancal_bootstrap
 xbootn INN TOPN CKS PD VDD VSS wancal_bootstrap
 
 * arrays
-xcdac TOPP TOPN UP8 UPB8 DN8 DNB8 CM8 CMB8 UP7 UPB7 DN7 DNB7 CM7 CMB7 UP6 UPB6 DN6 DNB6 CM6 CMB6 UP5 UPB5 DN5 DNB5 CM5 CMB5 UP4 UPB4 DN4 DNB4 CM4 CMB4 UP3 UPB3 DN3 DNB3 CM3 CMB3 UP2 UPB2 DN2 DNB2 CM2 CMB2 UP1 UPB1 DN1 DNB1 CM1 CMB1 UP0 UPB0 DN0 DNB0 CM0 CMB0 CALSH CALSHB VREFP VCM VREFN VDD VSS wancal_cdac
+* the final drivers in the arrays hold every switch off while RUN is low
+xrun RUN PD VDD VSS sg13g2_inv_1
+xcdac TOPP TOPN UP8 DN8 CM8 UP7 DN7 CM7 UP6 DN6 CM6 UP5 DN5 CM5 UP4 DN4 CM4 UP3 DN3 CM3 UP2 DN2 CM2 UP1 DN1 CM1 UP0 DN0 CM0 CALSH RUN VREFP VCM VREFN VDD VSS wancal_cdac
 
 * comparator and loop delay
 xcmp TOPP TOPN CLKC OUTP OUTN TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 NBIAS PD VDD VSS wancal_comparator

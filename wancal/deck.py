@@ -23,7 +23,7 @@ def environment():
 
 
 def top_level(folder):
-    """The core and the wrapper, with the controller's compiled model linked into the run folder.
+    """The array pair, the core and the wrapper, with the controller's compiled model linked into the run folder.
 
     ngspice lowers the case of a path in sim_args, so the model is linked under a short lower-case name.
     """
@@ -33,7 +33,7 @@ def top_level(folder):
     link = Path(folder) / "ctrl.vvp"
     link.unlink(missing_ok=True)
     link.symlink_to(model)
-    text = (ROOT / "spice/wancal_core.spice").read_text() + (ROOT / "spice/wancal.spice").read_text()
+    text = "".join((ROOT / "spice" / name).read_text() for name in ("wancal_cdac.spice", "wancal_core.spice", "wancal.spice"))
     return text.replace("$ROOT/build/rtl/startup_ctrl.vvp", "./ctrl.vvp")
 
 
