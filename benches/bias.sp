@@ -24,7 +24,7 @@ xdut ibias enable pd nbias vdd_bias vss wancal_bias
 * loads on NBIAS and PD
 * the comparator and the delay cell sit idle, and 30 fF stands for the two
 * bootstrap PD inputs and the wire
-xcomparator vcm_node vcm_node vss outp outn vss vss vss vss vss vss nbias pd vdd_loads vss wancal_comparator
+xcomparator vcm_node vcm_node vss outp outn vss vss vss vss vss vss vss nbias pd vdd_loads vss wancal_comparator
 xdelay vss delay_out nbias pd vdd_loads vss wancal_delay
 vcommon vcm_node 0 {vcm}
 cload_pd pd vss 30f

@@ -51,7 +51,8 @@ rtrim2 trim2_source trim2 2k
 rtrim1 trim1_source trim1 2k
 rtrim0 trim0_source trim0 2k
 
-xdut inp inn clkc outp outn trim5 trim4 trim3 trim2 trim1 trim0 nbias pd vdd vss wancal_comparator
+vhalf half 0 0
+xdut inp inn clkc outp outn trim5 trim4 trim3 trim2 trim1 trim0 half nbias pd vdd vss wancal_comparator
 
 * SAR logic inputs and wire
 xload_p load_p outp vdd vss sg13g2_inv_1

@@ -1,4 +1,4 @@
-.subckt wancal_comparator INP INN CLKC OUTP OUTN TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 NBIAS PD VDD VSS
+.subckt wancal_comparator INP INN CLKC OUTP OUTN TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 HALF NBIAS PD VDD VSS
 
 * clock gating
 xclock_inv clock_b CLKC VDD VSS wancal_comparator_inv
@@ -77,6 +77,7 @@ xtrim_t3 trim_t3 trim_b3 VDD VSS wancal_comparator_trim_driver width=0.64u
 xtrim_t2 trim_t2 trim_b2 VDD VSS wancal_comparator_trim_driver width=0.32u
 xtrim_t1 trim_t1 trim_b1 VDD VSS wancal_comparator_trim_driver width=0.16u
 xtrim_t0 trim_t0 trim_b0 VDD VSS wancal_comparator_trim_driver width=0.15u
+xtrim_h trim_h HALF VDD VSS wancal_comparator_trim_driver width=0.15u
 
 * trim capacitors
 * a unit is on when its channel terminal is low. The p side follows TRIM and the n side
@@ -99,6 +100,12 @@ xcap_n3 trim_t3 integ_n trim_t3 VSS sg13_lv_nmos w=4.87u l=0.3u
 xcap_n2 trim_t2 integ_n trim_t2 VSS sg13_lv_nmos w=2.435u l=0.3u
 xcap_n1 trim_t1 integ_n trim_t1 VSS sg13_lv_nmos w=1.215u l=0.3u
 xcap_n0 trim_t0 integ_n trim_t0 VSS sg13_lv_nmos w=0.61u l=0.3u
+
+* half step
+* one unit on the p side, switched in after the search, centres the residue of the
+* binary search on zero. Its twin on the n side stays off to balance the load.
+xcap_ph trim_h integ_p trim_h VSS sg13_lv_nmos w=0.61u l=0.3u
+xcap_nh VDD integ_n VDD VSS sg13_lv_nmos w=0.61u l=0.3u
 .ends wancal_comparator
 
 .subckt wancal_comparator_inv Y A VDD VSS

@@ -13,7 +13,8 @@ xrun RUN PD VDD VSS sg13g2_inv_1
 xcdac TOPP TOPN UP8 DN8 CM8 UP7 DN7 CM7 UP6 DN6 CM6 UP5 DN5 CM5 UP4 DN4 CM4 UP3 DN3 CM3 UP2 DN2 CM2 UP1 DN1 CM1 UP0 DN0 CM0 CALSH RUN VREFP VCM VREFN VDD VSS wancal_cdac
 
 * comparator and loop delay
-xcmp TOPP TOPN CLKC OUTP OUTN TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 NBIAS PD VDD VSS wancal_comparator
+xhalf HALF CAL VDD VSS sg13g2_inv_1
+xcmp TOPP TOPN CLKC OUTP OUTN TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 HALF NBIAS PD VDD VSS wancal_comparator
 xdly DLYIN DLYOUT NBIAS PD VDD VSS wancal_delay
 
 * logic
