@@ -4,7 +4,7 @@ CORNER ?= tt
 
 RTL = rtl/startup_ctrl.sv rtl/startup_ctrl_cosim.sv
 
-.PHONY: all build netlists test convert wake wake-worst signoff clean
+.PHONY: all build netlists deps test convert wake wake-worst signoff clean
 
 all: build
 
@@ -22,7 +22,11 @@ netlists:
 
 KIT_VERILOG = $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog
 
-test: build
+# the python packages that the tests and benches import
+deps:
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
+
+test: deps build
 	$(PYTHON) -m pytest -q tests
 	iverilog -g2012 -gspecify -DSDF_FILE='"build/sar/wancal_sar_cells.sdf"' -o build/sar/tb_sar \
 	  tests/sar/tb_sar.v rtl/wancal_sar_cells.v $(KIT_VERILOG)/sg13g2_stdcell.v $(KIT_VERILOG)/sg13g2_udp.v
