@@ -4,7 +4,7 @@ CORNER ?= tt
 
 RTL = rtl/startup_ctrl.sv rtl/startup_ctrl_cosim.sv
 
-.PHONY: all build netlists deps test convert wake wake-worst signoff clean
+.PHONY: all build netlists deps test convert wake wake-worst overrun signoff clean
 
 all: build
 
@@ -43,6 +43,10 @@ wake: build
 # enable placed so that READY lands just after a rising edge of CLK
 wake-worst: build
 	$(PYTHON) scripts/wake_worst.py $(CORNER)
+
+# CLK stepped through the end of the tenth decision at tt and ss_cold, outside CI
+overrun: build
+	$(PYTHON) scripts/overrun.py tt ss_cold
 
 signoff: build
 	$(SIGNOFF) run signoff/wancal.toml

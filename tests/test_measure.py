@@ -3,8 +3,8 @@ import math
 import numpy as np
 import pytest
 
-from wancal import measure
-from wancal.benches import convert, wake_post
+from wancal import deck, measure
+from wancal.benches import convert, overrange, overrun, wake_post
 
 HIGH, LOW = 1.2, 0.0
 
@@ -158,3 +158,41 @@ def test_convert_figures_fail_on_a_missing_done():
     found["t_done3"] = 2700e-9
     with pytest.raises(measure.MeasureError):
         convert.figures(found, 1.2, period, track, starts)
+
+
+def test_overrange_figures_known_answer_in_both_orders():
+    period, track, starts = 500e-9, 100e-9, [600e-9, 1100e-9, 1600e-9, 2100e-9]
+    times = [900e-9, 1400e-9, 1900e-9, 2400e-9]
+    found = overrange.figures(convert_found(times, [660, 1023, 0, 662]), 1.2, period, track, starts)
+    assert (found["code_high"], found["code_low"]) == (1023, 0)
+    assert found["recovery_err_lsb"] == 2
+    swapped = overrange.figures(convert_found(times, [662, 1023, 0, 660]), 1.2, period, track, starts)
+    assert swapped["recovery_err_lsb"] == 2
+
+
+def test_overrange_figures_fail_without_the_last_done():
+    period, track, starts = 500e-9, 100e-9, [600e-9, 1100e-9, 1600e-9, 2100e-9]
+    found = convert_found([900e-9, 1400e-9, 1900e-9, 2400e-9], [660, 1023, 0, 662])
+    del found["t_done3"]
+    with pytest.raises(measure.MeasureError):
+        overrange.figures(found, 1.2, period, track, starts)
+
+
+def test_expected_measure_failures_are_told_apart():
+    names = ["done3"]
+    assert deck.expected_failure("Error: measure  done3  when(WHEN) : out of interval", names)
+    assert deck.expected_failure(" .meas tran done3 when v(done)='vdd/2' rise=1 failed!", names)
+    assert not deck.expected_failure("Error: measure  done4  when(WHEN) : out of interval", names)
+    assert not deck.expected_failure("Error: no such vector v(x)", names)
+    assert not deck.expected_failure(" .meas tran level0_9 find v(d9) at=1e-6 failed!", names)
+
+
+def test_overrun_judge_takes_either_outcome_and_catches_a_mixed_code():
+    vdd, starts = 1.2, [400e-9, 660e-9, 920e-9, 1180e-9]
+    found = {f"level{i}_{9 - b}": v for i, c in enumerate([341, 341, 682]) for b, v in enumerate(levels(c))}
+    found |= {"done0": 650e-9, "done1": math.nan}
+    rows = overrun.judge(found, vdd, starts, [341, 682, 341], 0)
+    assert [(took, right) for _, took, _, right in rows] == [(True, True), (False, True), (False, False)]
+    found["done1"] = 910e-9
+    rows = overrun.judge(found, vdd, starts, [341, 682, 341], 0)
+    assert rows[1][1] and not rows[1][3]

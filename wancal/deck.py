@@ -37,8 +37,14 @@ def top_level(folder):
     return text.replace("$ROOT/build/rtl/startup_ctrl.vvp", "./ctrl.vvp")
 
 
-def run(title, body, name="run"):
-    """Run the deck in SIGNOFF_DIR and return the log's text."""
+def expected_failure(line, names):
+    """A line of ngspice's report of a failed measure whose name is in names."""
+    match = re.match(r"\s*(?:error: measure\s+(\w+)\s|\.meas\w*\s+\w+\s+(\w+)\s.*failed!)", line, re.I)
+    return bool(match) and (match[1] or match[2]).lower() in {name.lower() for name in names}
+
+
+def run(title, body, name="run", may_fail=()):
+    """Run the deck in SIGNOFF_DIR and return the log's text; measures named in may_fail may fail."""
     settings = environment()
     folder = Path(settings["dir"])
     deck = folder / f"{name}.sp"
@@ -57,7 +63,8 @@ def run(title, body, name="run"):
         done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=stream, stderr=subprocess.STDOUT,
                               stdin=subprocess.DEVNULL)
     text = log.read_text(errors="replace")
-    if done.returncode or ERRORS.search(text):
-        found = ERRORS.search(text)
+    checked = "\n".join(line for line in text.splitlines() if not expected_failure(line, may_fail))
+    if done.returncode or ERRORS.search(checked):
+        found = ERRORS.search(checked)
         raise SimulationError(f"ngspice failed ({found[0].strip() if found else f'exit {done.returncode}'}); see {log}")
     return text

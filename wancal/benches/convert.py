@@ -14,16 +14,16 @@ ENABLE = 100e-9
 FIRST_RISE = 400e-9
 
 
-def timing():
+def timing(inputs=INPUTS):
     period = float(os.environ.get("SIGNOFF_TCLK", 500e-9))
     track = float(os.environ.get("SIGNOFF_TSAMP", 100e-9))
-    return period, track, [FIRST_RISE + index * period for index in range(len(INPUTS))]
+    return period, track, [FIRST_RISE + index * period for index in range(len(inputs))]
 
 
-def stimulus(period, track, starts):
+def stimulus(period, track, starts, inputs=INPUTS):
     def source(side):
         points, previous = [], None
-        for index, (bin_centre, common) in enumerate(INPUTS):
+        for index, (bin_centre, common) in enumerate(inputs):
             level = common + side * bin_centre * measure.LSB / 2
             if index == 0:
                 points.append(f"0 {level:.6f}")
@@ -40,7 +40,8 @@ def stimulus(period, track, starts):
         f"vinp inp_source 0 pwl({source(+1)})",
         f"vinn inn_source 0 pwl({source(-1)})",
         ".ic v(ibias)=0.35",
-        f".tran 100p {stop:.4e} uic",
+        ".option klu",
+        f".tran 1n {stop:.4e} uic",
         ".save v(done) v(ready) " + " ".join(f"v(d{bit})" for bit in range(10)) + " i(vvdd) i(vvrefp)",
         ".meas tran t_ready when v(ready)='vdd/2' rise=1",
     ]
@@ -55,7 +56,8 @@ def stimulus(period, track, starts):
     return "\n".join(lines)
 
 
-def figures(found, vdd, period, track, starts):
+def conversions(found, vdd, period, track, starts):
+    """Code and conversion time in ns of each conversion, D read at the rising edge of its DONE."""
     codes, conversion = [], []
     for index, start in enumerate(starts):
         levels = measure.need(found, *(f"level{index}_{bit}" for bit in range(9, -1, -1)))
@@ -64,6 +66,11 @@ def figures(found, vdd, period, track, starts):
             raise measure.MeasureError(f"conversion {index} ended at {t_done:.4g} s, outside its period")
         codes.append(measure.code_from_levels(levels, vdd / 2))
         conversion.append((t_done - (start + track + 100e-12)) * 1e9)
+    return codes, conversion
+
+
+def figures(found, vdd, period, track, starts):
+    codes, conversion = conversions(found, vdd, period, track, starts)
     inputs = [bin_centre for bin_centre, _ in INPUTS]
     i_vdd, q_ref = measure.need(found, "i_vdd_avg", "q_vrefp")
     result = {f"code{index}": code for index, code in enumerate(codes)}

@@ -1,0 +1,40 @@
+"""Whole converter beyond full scale: a normal input, both over-range inputs, and the normal input again."""
+
+import os
+import sys
+
+from wancal import deck, measure
+from wancal.benches import convert
+
+# 1.05 V differential at the highest allowed common mode puts one pin at 1.05 V and the other at 0 V
+OVER_LSB = 1.05 / measure.LSB
+NORMAL = (148.5, 0.500)
+INPUTS = [NORMAL, (OVER_LSB, 0.525), (-OVER_LSB, 0.525), NORMAL]
+
+
+def figures(found, vdd, period, track, starts):
+    codes, conversion = convert.conversions(found, vdd, period, track, starts)
+    before, high, low, after = codes
+    return {
+        "code_before": before,
+        "code_high": high,
+        "code_low": low,
+        "code_after": after,
+        "recovery_err_lsb": abs(after - before),
+        "t_conv_ns": max(conversion),
+    }
+
+
+def main():
+    period, track, starts = convert.timing(INPUTS)
+    try:
+        text = deck.run("wancal overrange", convert.stimulus(period, track, starts, INPUTS))
+        found = figures(measure.measures(text), float(os.environ["SIGNOFF_VDD"]), period, track, starts)
+    except (deck.SimulationError, measure.MeasureError) as error:
+        sys.exit(f"overrange: {error}")
+    for name, value in found.items():
+        print(f"{name} = {value:.6g}")
+
+
+if __name__ == "__main__":
+    main()
