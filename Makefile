@@ -1,14 +1,16 @@
 PYTHON ?= python3
+# KLayout's Python, with the klayout module and the kit's PCells
+KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 SIGNOFF ?= signoff
 CORNER ?= tt
 
 RTL = rtl/startup_ctrl.sv rtl/startup_ctrl_cosim.sv
 
-.PHONY: all build netlists test convert wake wake-worst signoff clean
+.PHONY: all build netlists layout test convert wake wake-worst signoff clean
 
 all: build
 
-build: build/rtl/startup_ctrl.vvp netlists
+build: build/rtl/startup_ctrl.vvp netlists layout
 
 build/rtl/startup_ctrl.vvp: $(RTL)
 	mkdir -p $(dir $@)
@@ -19,6 +21,15 @@ netlists:
 	mkdir -p build/netlists/spice
 	$(PYTHON) scripts/gen_array.py build/netlists/spice/wancal_array.spice
 	$(PYTHON) scripts/gen_sar.py --quiet --out build/netlists --sdf build/sar/wancal_sar_cells.sdf
+
+layout: build/gds/wancal_array.gds
+
+build/gds/wancal_array.gds: scripts/layout_array.py spice/wancal_array.spice
+	mkdir -p $(dir $@)
+	$(KLAYOUT_PYTHON) scripts/layout_array.py $@
+
+doc/wancal_array.png: build/gds/wancal_array.gds scripts/layout_png.py
+	klayout -zz -r scripts/layout_png.py -rd gds=$< -rd png=$@
 
 KIT_VERILOG = $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog
 
