@@ -6,7 +6,7 @@ CORNER ?= tt
 
 RTL = rtl/startup_ctrl.sv rtl/startup_ctrl_cosim.sv
 
-.PHONY: all build netlists layout test convert wake wake-worst signoff clean
+.PHONY: all build netlists layout deps test convert wake wake-worst signoff clean
 
 all: build
 
@@ -33,7 +33,11 @@ doc/wancal_array.png: build/gds/wancal_array.gds scripts/layout_png.py
 
 KIT_VERILOG = $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog
 
-test: build
+# the python packages that the tests and benches import
+deps:
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
+
+test: deps build
 	$(PYTHON) -m pytest -q tests
 	iverilog -g2012 -gspecify -DSDF_FILE='"build/sar/wancal_sar_cells.sdf"' -o build/sar/tb_sar \
 	  tests/sar/tb_sar.v rtl/wancal_sar_cells.v $(KIT_VERILOG)/sg13g2_stdcell.v $(KIT_VERILOG)/sg13g2_udp.v
