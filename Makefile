@@ -24,7 +24,7 @@ netlists:
 
 layout: build/gds/wancal_array.gds
 
-build/gds/wancal_array.gds: scripts/layout_array.py spice/wancal_array.spice
+build/gds/wancal_array.gds: scripts/layout_array.py wancal/placement.py spice/wancal_array.spice
 	mkdir -p $(dir $@)
 	$(KLAYOUT_PYTHON) scripts/layout_array.py $@
 

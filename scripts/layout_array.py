@@ -15,34 +15,7 @@ import klayout.db as db  # noqa: E402
 import sg13g2_pycell_lib  # noqa: E402,F401
 
 
-
-class StandInPlacement:
-    """Common-centroid stand-in: units ranked by the bit-reversed interleave of row and column."""
-
-    DUMMY = "dummy"
-    RING = "ring"
-
-    class Grid:
-        rows, cols = 18, 34
-
-        def label(self, row, col):
-            if row in (0, self.rows - 1) or col in (0, self.cols - 1):
-                return StandInPlacement.RING
-            r, c = row - 1, col - 1
-            code = 0
-            for bit in range(5):
-                code |= ((c >> bit) & 1) << (2 * bit)
-                if bit < 4:
-                    code |= ((r >> bit) & 1) << (2 * bit + 1)
-            rank = int(f"{code:09b}"[::-1], 2)
-            return StandInPlacement.DUMMY if rank == 0 else rank.bit_length() - 1
-
-    @classmethod
-    def best(cls):
-        return cls.Grid()
-
-
-placement = StandInPlacement
+from wancal import placement  # noqa: E402
 
 CELL = "wancal_array"
 SCHEMATIC = ROOT / "spice/wancal_array.spice"
@@ -67,6 +40,39 @@ RING_OFFSET = PLATE / 2 + SHEET_MARGIN + TM1_SPACE + TM1_WIDTH / 2 + 0.01
 SLOTS = (-0.84, -0.42, 0.0, 0.42, 0.84)
 TRACK = 0.2
 VIA_SIZE = 0.19
+
+def assign_slots(rows_of, col):
+    """(slot, net, upward) for each bit line in a column.
+
+    Tracks leave downwards to the switch row. Where a column holds more bit lines than
+    slots, the nets highest in the column leave upwards instead, each sharing a slot with a
+    downward net that ends below its lowest unit.
+    """
+    nets = sorted(rows_of, key=lambda net: (net != "VCM", net))
+    if len(nets) <= len(SLOTS):
+        return [(slot, net, False) for slot, net in zip(SLOTS, nets)]
+    by_low = sorted(nets, key=lambda net: min(rows_of[net]), reverse=True)
+    for count in range(1, len(nets)):
+        up, down = by_low[:count], by_low[count:]
+        pairs, free = [], sorted(down, key=lambda net: max(rows_of[net]), reverse=True)
+        for net in sorted(up, key=lambda net: min(rows_of[net])):
+            below = [other for other in free if max(rows_of[other]) < min(rows_of[net])]
+            if below:
+                free.remove(below[0])
+                pairs.append((below[0], net))
+        paired = {net for pair in pairs for net in pair}
+        lanes = pairs + [(net, None) for net in down if net not in paired] + \
+            [(None, net) for net in up if net not in paired]
+        if len(lanes) <= len(SLOTS):
+            result = []
+            for slot, (low, high) in zip(SLOTS, lanes):
+                if low:
+                    result.append((slot, low, False))
+                if high:
+                    result.append((slot, high, True))
+            return result
+    raise SystemExit(f"placement: column {col} holds {len(nets)} bit lines, room for {len(SLOTS)}")
+
 
 # switch row
 LINE_PITCH = 0.42
@@ -263,17 +269,17 @@ def draw_array(drawing, grid):
     stack = drawing.pcell("via_stack", b_layer="Metal3", t_layer="Metal5", vn_columns=1, vn_rows=1)
     tracks = []
     for col in range(1, grid.cols - 1):
-        nets = sorted({net_of(row, col) for row in range(1, grid.rows - 1)}, key=lambda net: (net != "VCM", net))
-        if len(nets) > len(SLOTS):
-            raise SystemExit(f"placement: column {col} holds {len(nets)} bit lines, room for {len(SLOTS)}")
-        for slot, net in zip(SLOTS, nets):
+        rows_of = {}
+        for row in range(1, grid.rows - 1):
+            rows_of.setdefault(net_of(row, col), []).append(row)
+        for slot, net, upward in assign_slots(rows_of, col):
             x = xs[col] + slot
-            rows = [row for row in range(1, grid.rows - 1) if net_of(row, col) == net]
-            for row in rows:
+            for row in rows_of[net]:
                 drawing.place(stack, x, ys[row], rotate=1)
                 # the stack's own Metal4 is under M4.d's minimum area
                 drawing.box(METAL[4], x - TRACK / 2, ys[row] - 0.36, x + TRACK / 2, ys[row] + 0.36)
-            tracks.append((net, x, ys[max(rows)] + 0.145))
+            end = ys[min(rows_of[net])] - 0.145 if upward else ys[max(rows_of[net])] + 0.145
+            tracks.append((net, x, end, upward))
     return tracks, (left, bottom, right, top), xs, ys
 
 
@@ -366,8 +372,9 @@ def draw_switches(drawing, devices, tracks, array_box):
     local_count = max(len(locals_for(g)) for g in groups)
     channel = Channel(drawing, array_box[1] - 1.5, bit_lines, supplies, [f"local{k}" for k in range(local_count)])
 
-    for net, x, y in tracks:
-        channel.from_above(net, x, y, None)
+    for net, x, y, upward in tracks:
+        if not upward:
+            channel.from_above(net, x, y, None)
 
     device_top = channel.bottom - 0.8
     tallest = max(d["w"] / d["ng"] for d in devices)
@@ -410,6 +417,23 @@ def draw_switches(drawing, devices, tracks, array_box):
     return channel, x, ports
 
 
+def draw_upper(drawing, channel, tracks, array_box):
+    """Lines above the array for the tracks that leave upwards, each taken down the left side."""
+    nets = sorted({net for net, x, y, upward in tracks if upward})
+    for index, net in enumerate(nets):
+        y = array_box[3] + 1.5 + 2 * LINE_PITCH * index
+        jumper = array_box[0] - 2.0 - 2 * LINE_PITCH * index
+        ends = [x for name, x, end, upward in tracks if upward and name == net]
+        for x, end in [(x, end) for name, x, end, upward in tracks if upward and name == net]:
+            drawing.box(METAL[3], x - TRACK / 2, end, x + TRACK / 2, y + 0.15)
+            drawing.via(2, x, y)
+        drawing.box(METAL[2], jumper - 0.3, y - LINE_WIDTH / 2, max(ends) + 0.3, y + LINE_WIDTH / 2)
+        low = channel.reach(net, jumper)
+        drawing.box(METAL[3], jumper - TRACK / 2, low - 0.15, jumper + TRACK / 2, y + 0.15)
+        drawing.via(2, jumper, y)
+        drawing.via(2, jumper, low)
+
+
 def join_shield(drawing, channel, xs, ys):
     """Metal3 from the VSS line up to the shield under the bottom ring row, at both ends."""
     for x in (xs[0], xs[-1]):
@@ -425,6 +449,7 @@ def build(out):
     drawing = Drawing()
     tracks, array_box, xs, ys = draw_array(drawing, grid)
     channel, right, ports = draw_switches(drawing, devices, tracks, array_box)
+    draw_upper(drawing, channel, tracks, array_box)
     join_shield(drawing, channel, xs, ys)
     ends = channel.draw()
     for net, slot in ports:
