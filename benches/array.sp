@@ -8,18 +8,19 @@ vcmsrc vcm 0 {vcm}
 vrefn vrefn 0 0
 vrun run 0 {vdd}
 
-* group k steps from VCM to VREFP at t(k) and back 40 ns later, groups 8 to 0 in turn,
-* then all groups together at 460 ns. CM falls 0.3 ns before UP rises.
-.param tall=460n
+* group k steps from VCM to VREFP at t(k) and back 40 ns later, groups 8 to 0 in turn 80 ns
+* apart, then all groups together at 730 ns. The wait lets the bit lines that a step kicks
+* through their coupling settle again at ss_cold. CM falls 0.3 ns before UP rises.
+.param tall=730n
 .param t8=10n
-.param t7=60n
-.param t6=110n
-.param t5=160n
-.param t4=210n
-.param t3=260n
-.param t2=310n
-.param t1=360n
-.param t0=410n
+.param t7=90n
+.param t6=170n
+.param t5=250n
+.param t4=330n
+.param t3=410n
+.param t2=490n
+.param t1=570n
+.param t0=650n
 
 vm8 m8 0 pwl(0 {vdd} {t8} {vdd} {t8+0.1n} 0 {t8+40.3n} 0 {t8+40.4n} {vdd} {tall} {vdd} {tall+0.1n} 0)
 vp8 p8 0 pwl(0 0 {t8+0.3n} 0 {t8+0.4n} {vdd} {t8+40n} {vdd} {t8+40.1n} 0 {tall+0.3n} 0 {tall+0.4n} {vdd})
@@ -53,39 +54,39 @@ vn0 n0 0 0
 rtop top vcm 1e9
 xarray top p8 n8 m8 p7 n7 m7 p6 n6 m6 p5 n5 m5 p4 n4 m4 p3 n3 m3 p2 n2 m2 p1 n1 m1 p0 n0 m0 run vrefp vcm vrefn vdd vss wancal_array
 
-* a second copy with its top plate ramped at 0.2 mV/ns and every bit line at VCM, for the
+* a second copy with its top plate ramped by 0.1 V over 770 ns and every bit line at VCM, for the
 * absolute capacitance on the top plate
-vramp ramp 0 pwl(0 {vcm} 20n {vcm} 520n {vcm+0.1})
+vramp ramp 0 pwl(0 {vcm} 20n {vcm} 790n {vcm+0.1})
 vhigh high 0 {vdd}
 vlow low 0 0
 xabsolute ramp low low high low low high low low high low low high low low high low low high low low high low low high low low high run vrefp vcm vrefn vdd vss wancal_array
 
-.tran 20p 500n
+.tran 20p 770n
 
 .control
 run
 let swing = v(vrefp)-v(vcm)
 meas tran before8 find v(top) at=9.5n
 meas tran after8 find v(top) at=49.5n
-meas tran before7 find v(top) at=59.5n
-meas tran after7 find v(top) at=99.5n
-meas tran before6 find v(top) at=109.5n
-meas tran after6 find v(top) at=149.5n
-meas tran before5 find v(top) at=159.5n
-meas tran after5 find v(top) at=199.5n
-meas tran before4 find v(top) at=209.5n
-meas tran after4 find v(top) at=249.5n
-meas tran before3 find v(top) at=259.5n
-meas tran after3 find v(top) at=299.5n
-meas tran before2 find v(top) at=309.5n
-meas tran after2 find v(top) at=349.5n
-meas tran before1 find v(top) at=359.5n
-meas tran after1 find v(top) at=399.5n
-meas tran before0 find v(top) at=409.5n
-meas tran after0 find v(top) at=449.5n
-meas tran before_all find v(top) at=459.5n
-meas tran after_all find v(top) at=499.5n
-meas tran swing_end find swing at=499.5n
+meas tran before7 find v(top) at=89.5n
+meas tran after7 find v(top) at=129.5n
+meas tran before6 find v(top) at=169.5n
+meas tran after6 find v(top) at=209.5n
+meas tran before5 find v(top) at=249.5n
+meas tran after5 find v(top) at=289.5n
+meas tran before4 find v(top) at=329.5n
+meas tran after4 find v(top) at=369.5n
+meas tran before3 find v(top) at=409.5n
+meas tran after3 find v(top) at=449.5n
+meas tran before2 find v(top) at=489.5n
+meas tran after2 find v(top) at=529.5n
+meas tran before1 find v(top) at=569.5n
+meas tran after1 find v(top) at=609.5n
+meas tran before0 find v(top) at=649.5n
+meas tran after0 find v(top) at=689.5n
+meas tran before_all find v(top) at=729.5n
+meas tran after_all find v(top) at=769.5n
+meas tran swing_end find swing at=769.5n
 let total = 0
 let step8 = after8-before8
 let total = total+step8
@@ -132,8 +133,8 @@ print weight_err_max_lsb
 
 * parasitic: the whole array (512 mean units) against all that loads the top plate
 let c_switched_share = (after_all-before_all)/swing_end
-meas tran i_ramp avg i(vramp) from=40n to=490n
-let c_top_ff = abs(i_ramp)/2e5*1e15
+meas tran i_ramp avg i(vramp) from=40n to=760n
+let c_top_ff = abs(i_ramp)/1.299e+05*1e15
 let c_array_ff = c_top_ff*c_switched_share*512/511
 let cp_ff = c_top_ff-c_array_ff
 let cp_ratio_pct = 100*cp_ff/c_array_ff
