@@ -156,3 +156,35 @@ The same sample then reads 4.14 ns (schematic, ``signoff sim`` of ``comparator``
 samples), within the plan's 5 ns. That sample's trim range was also narrow (-45.2 and +45.0 mV);
 the range rows are held at the nominal corners, and the three ff samples of the wake bench
 end within 1 LSB after trim.
+
+Drawn array: bit-line wiring slowed the small groups
+----------------------------------------------------
+
+The first layout of ``wancal_array`` placed all nine switch slices in one row below the array, and
+every bit line ran the row's full 400 um on Metal2 at a 0.42 um pitch. The extracted array bench
+(``signoff sim signoff/wancal_array.toml array --corner tt``, steps held 9 ns) read a weight error
+of 0.247 LSB, with group 2 at 3.78 units and group 3 at 7.84. The static couplings to the top plate
+were binary within 0.06 LSB, so the loss came from settling: bl0 to bl2 carried about 200 fF of
+wiring each, most of it to the neighbouring bit lines, behind switches sized for a few units. Each
+bit line now ends at its last connection, the small groups' slices sit nearest the array and the
+bit lines run at twice the pitch. bl0 fell from 197 fF to about 25 fF.
+
+Drawn array: bit lines kicked through their coupling at ss_cold
+---------------------------------------------------------------
+
+With steps held 40 ns, the extracted bench at ss_cold still read group 0 at 0.61 units and group 2
+at 3.45. bl0 started each step 17 mV below VCM: the step of the group before had kicked it through
+the bit-line coupling, and its VCM switch (0.3 um NMOS with 0.58 V of gate drive, 0.15 um PMOS)
+restores it with a time constant of about 6 ns at ss_cold. The bench now spaces the groups' steps
+80 ns apart, so every bit line has settled again before the next step, and the row reads
+0.022 LSB at ss_cold. In a conversion the same kick reaches the top plate only through one unit
+(about 0.05 LSB from an MSB step), and it decays with the same time constant.
+
+Drawn array: more bit lines in a column than tracks
+---------------------------------------------------
+
+The placement scorer's choice ("rings") puts seven groups in columns 8 and 25, and a column holds
+five Metal3 tracks inside the Metal4 shield's holes. A track now leaves the array towards its
+group's switches or, where a column is full, the other way, and two tracks that leave in opposite
+directions share a slot where they do not overlap. Nets with lines in both channels are joined by
+Metal3 down the array's left side.

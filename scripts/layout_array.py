@@ -2,6 +2,7 @@
 """Draw wancal_array from the kit's PCells: the unit array with its ring, and the switch row below."""
 
 import argparse
+import itertools
 import os
 import re
 import sys
@@ -41,29 +42,31 @@ SLOTS = (-0.84, -0.42, 0.0, 0.42, 0.84)
 TRACK = 0.2
 VIA_SIZE = 0.19
 
-def assign_slots(rows_of, col):
+def assign_slots(rows_of, col, upper):
     """(slot, net, upward) for each bit line in a column.
 
-    Tracks leave downwards to the switch row. Where a column holds more bit lines than
-    slots, the nets highest in the column leave upwards instead, each sharing a slot with a
-    downward net that ends below its lowest unit.
+    A track leaves towards its group's switches, below the array or above it. Two tracks that
+    leave in opposite directions share a slot where they do not overlap. Where a column holds
+    more lanes than slots, some tracks leave the other way and are joined round the array.
     """
     nets = sorted(rows_of, key=lambda net: (net != "VCM", net))
-    if len(nets) <= len(SLOTS):
-        return [(slot, net, False) for slot, net in zip(SLOTS, nets)]
-    by_low = sorted(nets, key=lambda net: min(rows_of[net]), reverse=True)
-    for count in range(1, len(nets)):
-        up, down = by_low[:count], by_low[count:]
-        pairs, free = [], sorted(down, key=lambda net: max(rows_of[net]), reverse=True)
-        for net in sorted(up, key=lambda net: min(rows_of[net])):
+    choices = sorted(itertools.product((False, True), repeat=len(nets)),
+                     key=lambda flips: sum(flips))
+    for flips in choices:
+        upward = {net: (net in upper) != flip for net, flip in zip(nets, flips)}
+        ups = sorted((n for n in nets if upward[n]), key=lambda n: min(rows_of[n]))
+        free = sorted((n for n in nets if not upward[n]), key=lambda n: max(rows_of[n]), reverse=True)
+        lanes = []
+        for net in ups:
             below = [other for other in free if max(rows_of[other]) < min(rows_of[net])]
             if below:
                 free.remove(below[0])
-                pairs.append((below[0], net))
-        paired = {net for pair in pairs for net in pair}
-        lanes = pairs + [(net, None) for net in down if net not in paired] + \
-            [(None, net) for net in up if net not in paired]
+                lanes.append((below[0], net))
+            else:
+                lanes.append((None, net))
+        lanes += [(net, None) for net in free]
         if len(lanes) <= len(SLOTS):
+            lanes.sort(key=lambda lane: nets.index(lane[0] or lane[1]))
             result = []
             for slot, (low, high) in zip(SLOTS, lanes):
                 if low:
@@ -207,7 +210,7 @@ def unit_net(label):
     return f"bl{label}"
 
 
-def draw_array(drawing, grid):
+def draw_array(drawing, grid, upper):
     xs, ys = centres(grid.cols), centres(grid.rows)
     for row in range(grid.rows):
         for col in range(grid.cols):
@@ -272,7 +275,7 @@ def draw_array(drawing, grid):
         rows_of = {}
         for row in range(1, grid.rows - 1):
             rows_of.setdefault(net_of(row, col), []).append(row)
-        for slot, net, upward in assign_slots(rows_of, col):
+        for slot, net, upward in assign_slots(rows_of, col, upper):
             x = xs[col] + slot
             for row in rows_of[net]:
                 drawing.place(stack, x, ys[row], rotate=1)
@@ -286,16 +289,20 @@ def draw_array(drawing, grid):
 # switch row
 
 class Channel:
-    """Horizontal Metal2 lines below the array, reached by Metal3 from above and Metal1 from below."""
+    """Horizontal Metal2 lines beside the array, reached by Metal3 tracks from the array and by
+    Metal1 combs from the devices on the far side. Side -1 lies below the array, +1 above."""
 
-    def __init__(self, drawing, top, bit_lines, global_nets, local_nets):
+    def __init__(self, drawing, edge, side, bit_lines, global_nets, local_nets):
         self.drawing = drawing
+        self.side = side
         # bit lines at twice the pitch, to halve their coupling to each other
-        self.rows = {net: top - 2 * LINE_PITCH * k for k, net in enumerate(bit_lines)}
-        top -= 2 * LINE_PITCH * len(bit_lines)
-        self.rows.update({net: top - LINE_PITCH * k for k, net in enumerate(global_nets)})
-        self.local_rows = {net: top - LINE_PITCH * (len(global_nets) + k) for k, net in enumerate(local_nets)}
-        self.bottom = top - LINE_PITCH * (len(global_nets) + len(local_nets) - 1)
+        offsets = [2 * LINE_PITCH * k for k in range(len(bit_lines))]
+        base = 2 * LINE_PITCH * len(bit_lines)
+        self.rows = {net: edge + side * offset for net, offset in zip(bit_lines, offsets)}
+        self.rows.update({net: edge + side * (base + LINE_PITCH * k) for k, net in enumerate(global_nets)})
+        base += LINE_PITCH * len(global_nets)
+        self.local_rows = {net: edge + side * (base + LINE_PITCH * k) for k, net in enumerate(local_nets)}
+        self.outer = edge + side * (base + LINE_PITCH * (len(local_nets) - 1))
         self.spans = {}
 
     def y(self, net, local=None):
@@ -310,14 +317,14 @@ class Channel:
         self.spans[key] = (min(low, x), max(high, x))
         return y
 
-    def from_below(self, net, x, y_from, local=None):
+    def from_device(self, net, x, y_from, local=None):
         y = self.reach(net, x, local)
-        self.drawing.box(METAL[1], x - COMB / 2, y_from, x + COMB / 2, y + 0.15)
+        self.drawing.box(METAL[1], x - COMB / 2, y_from, x + COMB / 2, y - self.side * 0.15)
         self.drawing.via(1, x, y)
 
-    def from_above(self, net, x, y_from, local=None):
-        y = self.reach(net, x, local)
-        self.drawing.box(METAL[3], x - TRACK / 2, y_from, x + TRACK / 2, y - 0.15)
+    def from_array(self, net, x, y_from):
+        y = self.reach(net, x)
+        self.drawing.box(METAL[3], x - TRACK / 2, y_from, x + TRACK / 2, y + self.side * 0.15)
         self.drawing.via(2, x, y)
 
     def draw(self):
@@ -328,11 +335,12 @@ class Channel:
         return ends
 
 
-def draw_device(drawing, channel, device, x, y, locals_of):
+def draw_device(drawing, channel, device, x, y, sense, locals_of):
+    """One MOS with its channel side towards the lines; sense -1 mirrors it for the upper row."""
     kind = device["kind"]
     fingers = device["ng"]
     cell = drawing.pcell(kind, w=device["w"] * 1e-6, l=device["l"] * 1e-6, ng=fingers)
-    drawing.place(cell, x, y)
+    drawing.top.insert(db.CellInstArray(cell.cell_index(), db.Trans(0, sense < 0, um(x), um(y))))
     strips = [p.bbox() for p in drawing.shapes_of(cell, METAL[1])
               if p.bbox().bottom <= um(0.05) and p.bbox().height() >= um(0.2)]
     strips = sorted(strips, key=lambda b: b.left)
@@ -344,43 +352,42 @@ def draw_device(drawing, channel, device, x, y, locals_of):
     for k, strip in enumerate(strips):
         net = device["source"] if k % 2 == 0 else device["drain"]
         centre = x + (strip.left + strip.right) / 2000
-        channel.from_below(net, centre, y + strip.bottom / 1000, locals_of(net))
+        channel.from_device(net, centre, y + sense * strip.bottom / 1000, locals_of(net))
 
-    # gates joined by a poly bar below the device, contacted at its left
+    # gates joined by a poly bar on the far side, contacted at the device's left
     polys = [p.bbox() for p in drawing.shapes_of(cell, GATPOLY)]
     low = min(p.bottom for p in polys) / 1000
     gx = x + GATE_X
-    drawing.box(GATPOLY, gx - 0.15, y + low - 0.3, x + polys[-1].right / 1000, y + low + 0.02)
+    drawing.box(GATPOLY, gx - 0.15, y + sense * (low - 0.3), x + polys[-1].right / 1000, y + sense * (low + 0.02))
     contact = drawing.pcell("via_stack", b_layer="GatPoly", t_layer="Metal1", vn_columns=1, vn_rows=1)
-    drawing.place(contact, gx, y + low - 0.14)
-    channel.from_below(device["gate"], gx, y + low - 0.22, locals_of(device["gate"]))
+    drawing.place(contact, gx, y + sense * (low - 0.14))
+    channel.from_device(device["gate"], gx, y + sense * (low - 0.22), locals_of(device["gate"]))
     return width
 
 
-def draw_switches(drawing, devices, tracks, array_box):
-    # small groups first, under the array, so that their bit lines stay short
-    groups = sorted({d["group"] for d in devices})
-    bit_lines = [f"bl{g}" for g in groups] + ["VCM"]
-    supplies = ["VREFP", "VREFN", "RUN", "VDD", "VSS"]
+BIT_LINES = [f"bl{group}" for group in range(9)] + ["VCM"]
+SUPPLIES = ["VREFP", "VREFN", "RUN", "VDD", "VSS"]
+
+
+def draw_switches(drawing, devices, groups, tracks, edge, side, left):
+    """A row of group slices beside the array, each its NMOS then its PMOS in one well."""
 
     def locals_for(group):
-        names = sorted({net for d in devices if d["group"] == group
-                        for net in (d["drain"], d["gate"], d["source"])
-                        if net not in bit_lines + supplies})
-        return names
+        return sorted({net for d in devices if d["group"] == group
+                       for net in (d["drain"], d["gate"], d["source"])
+                       if net not in BIT_LINES + SUPPLIES})
 
     local_count = max(len(locals_for(g)) for g in groups)
-    channel = Channel(drawing, array_box[1] - 1.5, bit_lines, supplies, [f"local{k}" for k in range(local_count)])
+    channel = Channel(drawing, edge + side * 1.5, side, BIT_LINES, SUPPLIES,
+                      [f"local{k}" for k in range(local_count)])
+    for net, x, end, upward in tracks:
+        if upward == (side > 0):
+            channel.from_array(net, x, end)
 
-    for net, x, y, upward in tracks:
-        if not upward:
-            channel.from_above(net, x, y, None)
-
-    device_top = channel.bottom - 0.8
-    tallest = max(d["w"] / d["ng"] for d in devices)
-    y = device_top - tallest
-    x = array_box[0] + 1.0
-    wells = []
+    sense = -side
+    tallest = max(d["w"] / d["ng"] for d in devices if d["group"] in groups)
+    y = channel.outer + side * (0.8 + tallest)
+    x = left + 1.0
     ties = drawing.pcell("ptap1", w=0.5e-6, l=0.5e-6)
     well_tie = drawing.pcell("ntap1", w=1e-6, l=1e-6)
     ports = []
@@ -392,46 +399,37 @@ def draw_switches(drawing, devices, tracks, array_box):
             return slot_of.get(net)
 
         mine = [d for d in devices if d["group"] == group]
-        drawing.place(ties, x, y)
-        channel.from_below("VSS", x + 0.25, y + 0.1)
+        drawing.place(ties, x, y if sense > 0 else y - 0.5)
+        channel.from_device("VSS", x + 0.25, y + sense * 0.1)
         x += 0.5 + DEVICE_GAP
         for device in [d for d in mine if d["kind"] == "nmos"]:
-            x += draw_device(drawing, channel, device, x, y, locals_of) + DEVICE_GAP
+            x += draw_device(drawing, channel, device, x, y, sense, locals_of) + DEVICE_GAP
         x += CLUSTER_GAP
         well_left = x - 0.5
-        drawing.place(well_tie, x, y)
-        channel.from_below("VDD", x + 0.5, y + 0.5)
-        x += 1.0 + DEVICE_GAP
-        for device in [d for d in mine if d["kind"] == "pmos"]:
-            x += draw_device(drawing, channel, device, x, y, locals_of) + DEVICE_GAP
-        drawing.place(well_tie, x, y)
-        channel.from_below("VDD", x + 0.5, y + 0.5)
-        x += 1.0
-        wells.append((well_left, y - 0.9, x + 0.5, y + tallest + 0.5))
+        for device in [None] + [d for d in mine if d["kind"] == "pmos"] + [None]:
+            if device is None:
+                drawing.place(well_tie, x, y if sense > 0 else y - 1.0)
+                channel.from_device("VDD", x + 0.5, y + sense * 0.5)
+                x += 1.0 + DEVICE_GAP
+            else:
+                x += draw_device(drawing, channel, device, x, y, sense, locals_of) + DEVICE_GAP
+        x -= DEVICE_GAP
+        drawing.box(NWELL, well_left, y - sense * 0.9, x + 0.5, y + sense * (tallest + 0.5))
         x += 0.5 + SLICE_GAP
         ports += [(net, slot_of[net]) for net in names if re.fullmatch(r"[PNM]\d", net)]
-
-    for well in wells:
-        drawing.box(NWELL, *well)
-
-    return channel, x, ports
+    return channel, ports
 
 
-def draw_upper(drawing, channel, tracks, array_box):
-    """Lines above the array for the tracks that leave upwards, each taken down the left side."""
-    nets = sorted({net for net, x, y, upward in tracks if upward})
-    for index, net in enumerate(nets):
-        y = array_box[3] + 1.5 + 2 * LINE_PITCH * index
-        jumper = array_box[0] - 2.0 - 2 * LINE_PITCH * index
-        ends = [x for name, x, end, upward in tracks if upward and name == net]
-        for x, end in [(x, end) for name, x, end, upward in tracks if upward and name == net]:
-            drawing.box(METAL[3], x - TRACK / 2, end, x + TRACK / 2, y + 0.15)
-            drawing.via(2, x, y)
-        drawing.box(METAL[2], jumper - 0.3, y - LINE_WIDTH / 2, max(ends) + 0.3, y + LINE_WIDTH / 2)
-        low = channel.reach(net, jumper)
-        drawing.box(METAL[3], jumper - TRACK / 2, low - 0.15, jumper + TRACK / 2, y + 0.15)
-        drawing.via(2, jumper, y)
-        drawing.via(2, jumper, low)
+def join_channels(drawing, lower, upper, left):
+    """Metal3 down the left side for every net that has a line in both channels."""
+    shared = [net for net in BIT_LINES + SUPPLIES
+              if any(key[0] == net for key in lower.spans) and any(key[0] == net for key in upper.spans)]
+    for index, net in enumerate(shared):
+        x = left - 2.0 - 2 * LINE_PITCH * index
+        bottom, top = lower.reach(net, x), upper.reach(net, x)
+        drawing.box(METAL[3], x - TRACK / 2, bottom - 0.15, x + TRACK / 2, top + 0.15)
+        drawing.via(2, x, bottom)
+        drawing.via(2, x, top)
 
 
 def join_shield(drawing, channel, xs, ys):
@@ -443,19 +441,30 @@ def join_shield(drawing, channel, xs, ys):
         drawing.via(3, x, ys[0])
 
 
+# the large groups' switches sit above the array, the small ones below, to halve the width
+UPPER_GROUPS = (5, 6, 7, 8)
+
+
 def build(out):
     grid = placement.best()
     ports, devices, capacitors = read_schematic()
     drawing = Drawing()
-    tracks, array_box, xs, ys = draw_array(drawing, grid)
-    channel, right, ports = draw_switches(drawing, devices, tracks, array_box)
-    draw_upper(drawing, channel, tracks, array_box)
-    join_shield(drawing, channel, xs, ys)
-    ends = channel.draw()
-    for net, slot in ports:
-        low, high = channel.spans[(net, channel.local_rows[slot])]
-        drawing.text(2, net, low, channel.local_rows[slot])
-    for net in ["VREFP", "VREFN", "RUN", "VDD", "VSS", "VCM"]:
+    upper = {f"bl{group}" for group in UPPER_GROUPS}
+    tracks, (left, bottom, right, top), xs, ys = draw_array(drawing, grid, upper)
+    groups = sorted({d["group"] for d in devices})
+    lower, lower_ports = draw_switches(drawing, devices, [g for g in groups if g not in UPPER_GROUPS],
+                                       tracks, bottom, -1, left)
+    higher, upper_ports = draw_switches(drawing, devices, [g for g in groups if g in UPPER_GROUPS],
+                                        tracks, top, 1, left)
+    join_channels(drawing, lower, higher, left)
+    join_shield(drawing, lower, xs, ys)
+    ends = lower.draw()
+    higher.draw()
+    for channel, names in ((lower, lower_ports), (higher, upper_ports)):
+        for net, slot in names:
+            low, high = channel.spans[(net, channel.local_rows[slot])]
+            drawing.text(2, net, low, channel.local_rows[slot])
+    for net in SUPPLIES + ["VCM"]:
         drawing.text(2, net, *ends[net])
     Path(out).parent.mkdir(parents=True, exist_ok=True)
     drawing.layout.write(str(out))
