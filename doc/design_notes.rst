@@ -188,3 +188,14 @@ five Metal3 tracks inside the Metal4 shield's holes. A track now leaves the arra
 group's switches or, where a column is full, the other way, and two tracks that leave in opposite
 directions share a slot where they do not overlap. Nets with lines in both channels are joined by
 Metal3 down the array's left side.
+
+Drawn array: MSB settling slower than on the schematic
+------------------------------------------------------
+
+With the extracted array in the models configuration (its ``layout`` key and ``parasitics = "c"``),
+the cdac bench at tt reads an MSB settling time of 2.16 ns against 0.86 ns on the schematic, a step
+of group 8 of 245.3 LSB against 248.7 and a top-plate parasitic of 4.36% (48.4 fF) against 2.93%.
+The extraction puts 925 fF of wiring on bl8, 368 fF of it to bl7: the plates of the interleaved
+units face each other across 0.25 um gaps. The reference and VCM switches were sized for the
+units alone. Wider switches for groups 5 to 8, or a larger unit pitch, are the ways back; the
+whole-converter timing rows decide which is needed.

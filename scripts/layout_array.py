@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Draw wancal_array from the kit's PCells: the unit array with its ring, and the switch row below."""
+"""Draw wancal_array from the kit's PCells: the unit array with its ring, and its switches above and below."""
 
 import argparse
 import itertools
@@ -15,14 +15,13 @@ sys.path += [str(ROOT), str(KIT), str(KIT / "pycell4klayout-api/source/python")]
 import klayout.db as db  # noqa: E402
 import sg13g2_pycell_lib  # noqa: E402,F401
 
-
 from wancal import placement  # noqa: E402
 
 CELL = "wancal_array"
 SCHEMATIC = ROOT / "spice/wancal_array.spice"
 
 # layers
-ACTIV, GATPOLY, CONT, NWELL = (1, 0), (5, 0), (6, 0), (31, 0)
+ACTIV, GATPOLY, NWELL = (1, 0), (5, 0), (31, 0)
 METAL = {1: (8, 0), 2: (10, 0), 3: (30, 0), 4: (50, 0), 5: (67, 0), 6: (126, 0)}
 VIA = {1: (19, 0), 2: (29, 0), 3: (49, 0), 4: (66, 0), 6: (125, 0)}
 TEXT = {1: (8, 25), 2: (10, 25), 3: (30, 25), 4: (50, 25), 5: (67, 25), 6: (126, 25)}
@@ -42,42 +41,7 @@ SLOTS = (-0.84, -0.42, 0.0, 0.42, 0.84)
 TRACK = 0.2
 VIA_SIZE = 0.19
 
-def assign_slots(rows_of, col, upper):
-    """(slot, net, upward) for each bit line in a column.
-
-    A track leaves towards its group's switches, below the array or above it. Two tracks that
-    leave in opposite directions share a slot where they do not overlap. Where a column holds
-    more lanes than slots, some tracks leave the other way and are joined round the array.
-    """
-    nets = sorted(rows_of, key=lambda net: (net != "VCM", net))
-    choices = sorted(itertools.product((False, True), repeat=len(nets)),
-                     key=lambda flips: sum(flips))
-    for flips in choices:
-        upward = {net: (net in upper) != flip for net, flip in zip(nets, flips)}
-        ups = sorted((n for n in nets if upward[n]), key=lambda n: min(rows_of[n]))
-        free = sorted((n for n in nets if not upward[n]), key=lambda n: max(rows_of[n]), reverse=True)
-        lanes = []
-        for net in ups:
-            below = [other for other in free if max(rows_of[other]) < min(rows_of[net])]
-            if below:
-                free.remove(below[0])
-                lanes.append((below[0], net))
-            else:
-                lanes.append((None, net))
-        lanes += [(net, None) for net in free]
-        if len(lanes) <= len(SLOTS):
-            lanes.sort(key=lambda lane: nets.index(lane[0] or lane[1]))
-            result = []
-            for slot, (low, high) in zip(SLOTS, lanes):
-                if low:
-                    result.append((slot, low, False))
-                if high:
-                    result.append((slot, high, True))
-            return result
-    raise SystemExit(f"placement: column {col} holds {len(nets)} bit lines, room for {len(SLOTS)}")
-
-
-# switch row
+# switch rows
 LINE_PITCH = 0.42
 LINE_WIDTH = 0.2
 COMB = 0.22
@@ -165,11 +129,12 @@ def read_schematic(path=SCHEMATIC):
             model, nodes = nodes[-1], nodes[:-1]
             mapped = [nets.get(node, f"{prefix}{node}") for node in nodes]
             instance = prefix + fields[0]
+            owner = group if group is not None else group_of(fields[0])
             if model in subcircuits:
                 inner = subcircuits[model]
                 local = dict(inner["defaults"], **values)
                 local = {k: params.get(v.strip("{}"), v) if v.startswith("{") else v for k, v in local.items()}
-                expand(model, dict(zip(inner["pins"], mapped)), local, instance + "_", group if group is not None else group_of(fields[0]))
+                expand(model, dict(zip(inner["pins"], mapped)), local, instance + "_", owner)
                 continue
             values = {k: params.get(v.strip("{}"), v) if v.startswith("{") else v for k, v in values.items()}
             if model == "cap_cmim":
@@ -179,7 +144,7 @@ def read_schematic(path=SCHEMATIC):
                     "name": instance, "drain": mapped[0], "gate": mapped[1], "source": mapped[2],
                     "bulk": mapped[3], "kind": model[len("sg13_lv_"):],
                     "w": parse_value(values["w"]), "l": parse_value(values["l"]),
-                    "ng": int(values.get("ng", 1)), "group": group if group is not None else group_of(fields[0]),
+                    "ng": int(values.get("ng", 1)), "group": owner,
                 })
             else:
                 raise SystemExit(f"{path}: {instance}: no layout for {model}")
@@ -195,6 +160,41 @@ def group_of(instance):
 
 
 # unit array
+
+def assign_slots(rows_of, col, upper):
+    """(slot, net, upward) for each bit line in a column.
+
+    A track leaves towards its group's switches, below the array or above it. Two tracks that
+    leave in opposite directions share a slot where they do not overlap. Where a column holds
+    more lanes than slots, some tracks leave the other way and are joined round the array.
+    """
+    nets = sorted(rows_of, key=lambda net: (net != "VCM", net))
+    choices = sorted(itertools.product((False, True), repeat=len(nets)),
+                     key=lambda flips: sum(flips))
+    for flips in choices:
+        upward = {net: (net in upper) != flip for net, flip in zip(nets, flips)}
+        ups = sorted((n for n in nets if upward[n]), key=lambda n: min(rows_of[n]))
+        free = sorted((n for n in nets if not upward[n]), key=lambda n: max(rows_of[n]), reverse=True)
+        lanes = []
+        for net in ups:
+            below = [other for other in free if max(rows_of[other]) < min(rows_of[net])]
+            if below:
+                free.remove(below[0])
+                lanes.append((below[0], net))
+            else:
+                lanes.append((None, net))
+        lanes += [(net, None) for net in free]
+        if len(lanes) <= len(SLOTS):
+            lanes.sort(key=lambda lane: nets.index(lane[0] or lane[1]))
+            result = []
+            for slot, (low, high) in zip(SLOTS, lanes):
+                if low:
+                    result.append((slot, low, False))
+                if high:
+                    result.append((slot, high, True))
+            return result
+    raise SystemExit(f"placement: column {col} holds {len(nets)} bit lines, room for {len(SLOTS)}")
+
 
 def centres(count):
     """Centre of each row or column, the ring lines first and last."""
@@ -286,7 +286,7 @@ def draw_array(drawing, grid, upper):
     return tracks, (left, bottom, right, top), xs, ys
 
 
-# switch row
+# switch rows
 
 class Channel:
     """Horizontal Metal2 lines beside the array, reached by Metal3 tracks from the array and by
