@@ -404,7 +404,10 @@ def draw_switches(drawing, devices, groups, tracks, edge, side, left):
         x += 0.5 + DEVICE_GAP
         for device in [d for d in mine if d["kind"] == "nmos"]:
             x += draw_device(drawing, channel, device, x, y, sense, locals_of) + DEVICE_GAP
-        x += CLUSTER_GAP
+        # a second tie closes the cluster, because the large groups' NMOS run past LU.b's 20 um
+        drawing.place(ties, x, y if sense > 0 else y - 0.5)
+        channel.from_device("VSS", x + 0.25, y + sense * 0.1)
+        x += 0.5 + CLUSTER_GAP
         well_left = x - 0.5
         for device in [None] + [d for d in mine if d["kind"] == "pmos"] + [None]:
             if device is None:
