@@ -81,3 +81,54 @@ that does not exist yet is marked as open, and its row stands in ``signoff/pendi
      - The gate-level netlist joins the power-down bench once the flow exists. The leakage of one
        flip-flop at ff and 85 C is recorded in the design notes.
      - Row powerdown_current. The gate-level netlist is open.
+   * - The SAR logic and the controller stay powered in power-down. The controller's 18
+       flip-flops leak about 0.45 uA at ff and 85 C, which the RTL in d_cosim never shows, and the
+       bench read 1.95 uA with the SAR logic alone.
+     - serious
+     - The SAR logic and the controller run from VDDL behind a PMOS switch in ``wancal_power``,
+       and the controller's gate-level netlist sits on VDDL in the power-down bench.
+     - ``powerdown`` bench, row powerdown_current at ff and 85 C.
+   * - The trim search ends on the last code on one side of the null, so over twelve corner and
+       mismatch runs the offset read 0 or +1 LSB and never -1.
+     - serious
+     - One trim unit on the side that raises the trip point (HALF) is switched in when CAL falls,
+       which centres the residue within half a step each way.
+     - ``comparator`` bench prints the trip point with HALF low and high. ``wake`` bench, row
+       offset_trimmed, prints the trimmed trip point beside the code.
+   * - A half step present during the search shifts every trip point alike and is absorbed, so the
+       residue still reaches a whole step (2.77 mV at ss_hot with mismatch).
+     - serious
+     - HALF is low during the search and rises with the fall of CAL.
+     - ``wake`` bench, row offset_trimmed at four corners with three samples.
+   * - With the forced gates released by PD, every VDDL net reads low while VDDL ramps, and a gate
+       that maps a low input to an on switch shorts VCM to VREFN at every wake.
+     - serious
+     - The forced gates take RUN, made on VDD, which rises only after RSTN has released the logic.
+       The final drivers in ``wancal_array`` are AND gates for NMOS switches and NAND gates for
+       PMOS switches, so a low command leaves every switch off.
+     - ``powerdown`` bench at wake: VREFP, VCM and VREFN currents while VDDL ramps.
+   * - The power-down bench printed the level of CKS, not the sampling switches' gates.
+     - minor
+     - The bench prints each sampling switch's largest gate-to-input voltage in power-down.
+     - ``powerdown`` bench, project row on that voltage.
+   * - CI took 82 minutes on 8 cores (about 450 comparator decisions at 35 to 60 s of CPU each).
+     - serious
+     - Whole-converter decks run with KLU and a 1 ns maximum step. The SAR logic has fewer
+       transistors. A larger XSPICE time-step tolerance was tried and dropped (design notes).
+     - README records each bench's runs, decisions, simulated time and minutes, and CI's time.
+   * - EN 20 ns after the start leaves the bias diode 40 mV low at ss_cold through the first trim
+       decisions.
+     - minor
+     - EN rises 100 ns after the start in every whole-converter bench.
+     - ``wake`` and ``convert`` benches.
+   * - A differential input of 1.05 V stopped the whole-converter transient with "timestep too
+       small" in the isolated p-well diode of the P-side sampling switch.
+     - serious
+     - See the design note on over-range inputs.
+     - ``overrange`` bench at tt and ff: 1023 and 0 for both directions, and the normal input
+       before and after.
+   * - ``make test`` in a clean clone stopped with "No module named pytest", because only CI
+       installed the Python packages.
+     - minor
+     - ``make test`` installs ``requirements.txt`` first.
+     - ``make test`` in a clean clone with an empty HOME.

@@ -115,3 +115,24 @@ def test_missing_layer_fails(tmp_path):
 def test_missing_active_fails(tmp_path):
     with pytest.raises(RuleError):
         rules.measure(write(tmp_path, [], active=False))
+
+
+def test_netlist_units_are_counted(tmp_path):
+    path = tmp_path / "cell.spice"
+    path.write_text(".subckt cell TOP B\nX0 TOP B cap_cmim l=1.15u w=1.15u\nX1 B B cap_cmim l=1.15u w=1.15u\n"
+                    "X2 A B C D sg13_lv_nmos w=1u l=0.13u\n.ends\n")
+    assert rules.netlist_units(path) == 2
+
+
+def test_netlist_without_units_or_file_fails(tmp_path):
+    path = tmp_path / "cell.spice"
+    path.write_text(".subckt cell A B\nX2 A B A B sg13_lv_nmos w=1u l=0.13u\n.ends\n")
+    with pytest.raises(RuleError):
+        rules.netlist_units(path)
+    with pytest.raises(RuleError):
+        rules.netlist_units(tmp_path / "none.spice")
+
+
+def test_layout_units_are_counted(tmp_path):
+    boxes = [("MIM", 0, 0, 1.15, 1.15), ("MIM", 3, 0, 4.15, 1.15)]
+    assert rules.layout_units(write(tmp_path, boxes)) == 2

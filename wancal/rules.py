@@ -1,6 +1,7 @@
 """Latch-up tie distance (LU.b) and wide-metal spacing, measured on a drawn GDS with KLayout's database."""
 
 import argparse
+import os
 import sys
 from pathlib import Path
 
@@ -9,7 +10,7 @@ import klayout.db as db
 LAYERS = {
     "Activ": (1, 0), "nSD": (7, 0), "pSD": (14, 0), "NWell": (31, 0),
     "Metal1": (8, 0), "Metal2": (10, 0), "Metal3": (30, 0), "Metal4": (50, 0), "Metal5": (67, 0),
-    "TopMetal2": (134, 0),
+    "TopMetal2": (134, 0), "MIM": (36, 0),
 }
 
 TIE_DISTANCE_UM = 20.0
@@ -105,6 +106,23 @@ def measure(path, cell=None, required=("Metal1", "Metal2", "Metal3", "Metal4", "
     return result
 
 
+def netlist_units(path):
+    """cap_cmim instances in an extracted netlist, which must hold at least one."""
+    path = Path(path)
+    if not path.is_file():
+        raise RuleError(f"{path} is missing")
+    count = sum(1 for line in path.read_text(errors="replace").splitlines()
+                if line[:1].lower() == "x" and line.split()[-1:] and "cap_cmim" in line.split())
+    if count == 0:
+        raise RuleError(f"{path} holds no cap_cmim")
+    return count
+
+
+def layout_units(path, cell=None):
+    layout, top = load(path, cell)
+    return db.Region(top.begin_shapes_rec(layout.find_layer(*LAYERS["MIM"]))).count() if layout.find_layer(*LAYERS["MIM"]) is not None else 0
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("gds")
@@ -118,6 +136,13 @@ def main():
         sys.exit(f"rules: unknown layers {unknown}")
     try:
         result = measure(args.gds, args.cell, required)
+        # the sign-off run extracts the same GDS; its MIM units must be the ones measured here
+        netlist = os.environ.get("SIGNOFF_NETLIST")
+        if netlist:
+            result["mim_units_layout"] = layout_units(args.gds, args.cell)
+            result["mim_units_netlist"] = netlist_units(netlist)
+            if result["mim_units_layout"] != result["mim_units_netlist"]:
+                raise RuleError("the extracted netlist is not the layout that was measured")
     except RuleError as error:
         sys.exit(f"rules: {error}")
     for name, value in result.items():

@@ -41,7 +41,7 @@ def stimulus(period, track, starts, inputs=INPUTS):
         f"vinn inn_source 0 pwl({source(-1)})",
         ".ic v(ibias)=0.35",
         ".option klu",
-        f".tran 1n {stop:.4e} uic",
+        f".tran 100p {stop:.4e} uic",
         ".save v(done) v(ready) " + " ".join(f"v(d{bit})" for bit in range(10)) + " i(vvdd) i(vvrefp)",
         ".meas tran t_ready when v(ready)='vdd/2' rise=1",
     ]

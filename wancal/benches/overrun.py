@@ -44,7 +44,7 @@ def body(inputs, starts, stop):
         f"vinn inn_source 0 pwl({source([level for level, _ in inputs], starts, -1)})",
         ".ic v(ibias)=0.35",
         ".option klu",
-        f".tran 1n {stop:.5e} uic",
+        f".tran 100p {stop:.5e} uic",
         f".save v(done) {GRANT} " + " ".join(f"v(d{bit})" for bit in range(10)),
     ]
     for index, start in enumerate(starts):
