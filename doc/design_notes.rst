@@ -199,3 +199,72 @@ The extraction puts 925 fF of wiring on bl8, 368 fF of it to bl7: the plates of 
 units face each other across 0.25 um gaps. The reference and VCM switches were sized for the
 units alone. Wider switches for groups 5 to 8, or a larger unit pitch, are the ways back; the
 whole-converter timing rows decide which is needed.
+
+Time step of the whole-converter runs
+-------------------------------------
+
+A whole-converter run spends its time in the comparator decisions, and about a third of its time
+points were rejected. ngspice lowers the transient tolerance trtol from 7 to 1 for the whole circuit
+as soon as an XSPICE device is present, and the controller's d_cosim model and its bridges are such
+devices. The control variable ``xtrtol`` sets it again. A 300 ns wake at tt (schematic, one run each,
+the old SAR logic, ngspice's own counts) gave:
+
+.. list-table::
+   :header-rows: 1
+
+   * - settings
+     - Newton iterations
+     - accepted / rejected points
+     - result
+   * - gear, Sparse, 100 ps maximum step (as committed before)
+     - 25,566
+     - 6,746 / 2,217
+     - TRIM 31, READY 238.3 ns after the start
+   * - gear, KLU, 1 ns
+     - 24,357
+     - 4,972 / 2,372
+     - same
+   * - trap, KLU, 1 ns
+     - 20,979
+     - 4,566 / 2,062
+     - same
+   * - gear, KLU, 1 ns, xtrtol 4
+     - 16,979
+     - 2,646 / 1,293
+     - same
+   * - gear, KLU, 1 ns, xtrtol 7
+     - stopped at 136 ns
+     -
+     - timestep too small in the first decision
+
+The 1 ns maximum step then proved fragile. The overrun bench's pilot (normal inputs, tt, 1.5 us)
+stopped with "timestep too small" with KLU and 1 ns (at 590 ns), with Sparse and 1 ns (at 1121 ns)
+and with KLU, 1 ns and no isolated well (at 1029 ns), and ran through with Sparse and 100 ps, with KLU
+and 100 ps, and with KLU, 100 ps and xtrtol 4. A long step lands inside a fast edge of the
+self-timed loop, Newton fails at the latch's regeneration, and the cut steps never recover. The
+whole-converter decks therefore run with gear, KLU, a 100 ps maximum step and xtrtol 4
+(``[spice] init`` of the configurations). The iterations of a 720 ns over-range run at tt fell from
+63,932 (KLU, 1 ns, trtol 1, no isolated well) to 42,769.
+
+Over-range input stopped the transient
+--------------------------------------
+
+A differential input of 1.05 V (INP at 1.05 V, INN at 0 V) stopped the wake run with "timestep too
+small", reported in the deep-well diode of the P-side sampling switch's isolated p-well. It was
+reproduced with KLU and a 1 ns step at tt (514 ns, second decision of the conversion) and at ff
+(585 ns, in the deep-well-to-substrate diode). The wells were reverse-biased all along. These
+variants were run at the same inputs (schematic, one run each):
+
+1. The isolbox left out: ran through at tt and ff, code 1023. Not kept, because the well's junction
+   is a real load of the boost capacitor's bottom plate.
+2. The deep n-well tied to the boosted node instead of VDD: ran through at tt, stopped at ff
+   (615 ns).
+3. The switch's and latch's NMOS bulks on VSS with no isolated well: stopped at ff (585 ns).
+4. The circuit unchanged, with a 100 ps maximum step, KLU and xtrtol 4: ran through at tt and ff,
+   code 1023, and at tt with the trapezoidal rule too.
+
+The diode that ngspice names is a victim. Its internal node carries only the series resistance
+and gmin, and once Newton fails at a latch decision and the step is cut to 1e-21 s, such nodes
+cannot converge. The cause is the long step (previous note), and the circuit is unchanged. The
+bench ``overrange`` converts a normal input, both over-range inputs and the normal input again at
+tt and ff in every CI run.
