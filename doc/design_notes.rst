@@ -265,6 +265,8 @@ variants were run at the same inputs (schematic, one run each):
 
 The diode that ngspice names is a victim. Its internal node carries only the series resistance
 and gmin, and once Newton fails at a latch decision and the step is cut to 1e-21 s, such nodes
-cannot converge. The cause is the long step (previous note), and the circuit is unchanged. The
+cannot converge. The first stop was seen with Sparse, a 100 ps step and trtol 1, so the 100 ps step
+alone does not explain it. Variant 4 changes the solver and the time-step tolerance together, and
+which of the two removed the stop was not separated. The circuit is unchanged. The
 bench ``overrange`` converts a normal input, both over-range inputs and the normal input again at
 tt and ff in every CI run.
