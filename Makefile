@@ -19,6 +19,7 @@ netlists:
 	mkdir -p build/netlists/spice
 	$(PYTHON) scripts/gen_array.py build/netlists/spice/wancal_array.spice
 	$(PYTHON) scripts/gen_sar.py --quiet --out build/netlists --sdf build/sar/wancal_sar_cells.sdf
+	$(PYTHON) scripts/gen_ctrl.py build/netlists/spice/startup_ctrl.spice
 
 KIT_VERILOG = $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog
 

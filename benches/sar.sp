@@ -1,25 +1,36 @@
-sar logic: one conversion with comparator and delay-cell stand-ins
+sar logic: wake of the logic supply and one conversion, with comparator and delay-cell stand-ins
+.include ../spice/wancal_power.spice
 
 * supplies, the sar on its own bond wires
 vvdd vdd_source 0 {vdd}
 rvdd vdd_source vdd_wire 0.5
 lvdd vdd_wire vdd 1n
+* the supply decoupling of the core, 10 pF behind 11 ohm
+cvdd_decap vdd vdd_decap 10p
+rvdd_decap vdd_decap 0 11
 vvss vss_source 0 0
 rvss vss_source vss_wire 0.5
 lvss vss_wire vss 1n
 vstim vstim 0 {vdd}
 
 * clock and enable pins
-vclk clk_source 0 pulse(0 {vdd} 5n 200p 200p 100n 500n)
+* the first clock comes after RUN has risen at every corner
+vclk clk_source 0 pulse(0 {vdd} 80n 200p 200p 100n 500n)
 rclk clk_source clk 50
 ven en_source 0 pwl(0 0 2n 0 2.2n {vdd})
 ren en_source en 50
 
+* logic supply, with a kit inverter for the bias block's PD
+xpd pd en vdd vss sg13g2_inv_1
+xpower en pd vddl rstn run vdd vss wancal_power
+
 * start-up controller outputs through kit buffers, calibration already over
 vcal cal_source 0 0
 vready ready_source 0 pwl(0 0 1n 0 1.1n {vdd})
+vtrim trim_source 0 0
 xcal cal cal_source vstim 0 sg13g2_buf_1
-xready ready ready_source vstim 0 sg13g2_buf_1
+xready readyl ready_source vstim 0 sg13g2_buf_1
+xtrim trim trim_source vstim 0 sg13g2_buf_1
 
 * comparator stand-in: a dac model of the gate drives against a fixed input of
 * 100.3 lsb, held while the delayed clock is high so switching cannot flip it
@@ -44,73 +55,48 @@ coutp outp 0 10f
 coutn outn 0 10f
 
 * delay-cell stand-in: an rc that charges in 10 ns and empties in 0.3 ns
-bdelay 0 dly_ramp i = (v(dlyin)-v(dly_ramp))*(v(dlyin) > v(dly_ramp) ? 1/14.43k : 1/0.433k)
+* the charge and discharge conductances blend over 10 mV, because a hard switch between
+* them chatters while RUN holds DLYIN at the level of the ramp
+bdelay 0 dly_ramp i = (v(dlyin)-v(dly_ramp))*(1/14.43k + (1/0.433k-1/14.43k)*0.5*(1-tanh((v(dlyin)-v(dly_ramp))/10m)))
 cdelay dly_ramp 0 1p
 bdlyout dlyout_source 0 v = {vdd}*0.5*(1+tanh(40*(v(dly_ramp)-0.5*{vdd})))
 rdlyout dlyout_source dlyout 1k
 cdlyout dlyout 0 10f
 cdlyin dlyin 0 5f
 
-* next-stage loads: gate drives 5 fF (group 0) to 50 fF (group 8) plus 10 fF wire
+* next-stage loads: the final drivers of both arrays, 10 fF for groups 8 to 5 and 4 fF
+* below, plus 10 fF of wire
 .param cw=10f
-cup8 up8 0 {50f+cw}
-cupb8 upb8 0 {50f+cw}
-cdn8 dn8 0 {50f+cw}
-cdnb8 dnb8 0 {50f+cw}
-ccm8 cm8 0 {50f+cw}
-ccmb8 cmb8 0 {50f+cw}
-cup7 up7 0 {44.375f+cw}
-cupb7 upb7 0 {44.375f+cw}
-cdn7 dn7 0 {44.375f+cw}
-cdnb7 dnb7 0 {44.375f+cw}
-ccm7 cm7 0 {44.375f+cw}
-ccmb7 cmb7 0 {44.375f+cw}
-cup6 up6 0 {38.75f+cw}
-cupb6 upb6 0 {38.75f+cw}
-cdn6 dn6 0 {38.75f+cw}
-cdnb6 dnb6 0 {38.75f+cw}
-ccm6 cm6 0 {38.75f+cw}
-ccmb6 cmb6 0 {38.75f+cw}
-cup5 up5 0 {33.125f+cw}
-cupb5 upb5 0 {33.125f+cw}
-cdn5 dn5 0 {33.125f+cw}
-cdnb5 dnb5 0 {33.125f+cw}
-ccm5 cm5 0 {33.125f+cw}
-ccmb5 cmb5 0 {33.125f+cw}
-cup4 up4 0 {27.5f+cw}
-cupb4 upb4 0 {27.5f+cw}
-cdn4 dn4 0 {27.5f+cw}
-cdnb4 dnb4 0 {27.5f+cw}
-ccm4 cm4 0 {27.5f+cw}
-ccmb4 cmb4 0 {27.5f+cw}
-cup3 up3 0 {21.875f+cw}
-cupb3 upb3 0 {21.875f+cw}
-cdn3 dn3 0 {21.875f+cw}
-cdnb3 dnb3 0 {21.875f+cw}
-ccm3 cm3 0 {21.875f+cw}
-ccmb3 cmb3 0 {21.875f+cw}
-cup2 up2 0 {16.25f+cw}
-cupb2 upb2 0 {16.25f+cw}
-cdn2 dn2 0 {16.25f+cw}
-cdnb2 dnb2 0 {16.25f+cw}
-ccm2 cm2 0 {16.25f+cw}
-ccmb2 cmb2 0 {16.25f+cw}
-cup1 up1 0 {10.625f+cw}
-cupb1 upb1 0 {10.625f+cw}
-cdn1 dn1 0 {10.625f+cw}
-cdnb1 dnb1 0 {10.625f+cw}
-ccm1 cm1 0 {10.625f+cw}
-ccmb1 cmb1 0 {10.625f+cw}
-cup0 up0 0 {5f+cw}
-cupb0 upb0 0 {5f+cw}
-cdn0 dn0 0 {5f+cw}
-cdnb0 dnb0 0 {5f+cw}
-ccm0 cm0 0 {5f+cw}
-ccmb0 cmb0 0 {5f+cw}
+cup8 up8 0 {10f+cw}
+cdn8 dn8 0 {10f+cw}
+ccm8 cm8 0 {10f+cw}
+cup7 up7 0 {10f+cw}
+cdn7 dn7 0 {10f+cw}
+ccm7 cm7 0 {10f+cw}
+cup6 up6 0 {10f+cw}
+cdn6 dn6 0 {10f+cw}
+ccm6 cm6 0 {10f+cw}
+cup5 up5 0 {10f+cw}
+cdn5 dn5 0 {10f+cw}
+ccm5 cm5 0 {10f+cw}
+cup4 up4 0 {4f+cw}
+cdn4 dn4 0 {4f+cw}
+ccm4 cm4 0 {4f+cw}
+cup3 up3 0 {4f+cw}
+cdn3 dn3 0 {4f+cw}
+ccm3 cm3 0 {4f+cw}
+cup2 up2 0 {4f+cw}
+cdn2 dn2 0 {4f+cw}
+ccm2 cm2 0 {4f+cw}
+cup1 up1 0 {4f+cw}
+cdn1 dn1 0 {4f+cw}
+ccm1 cm1 0 {4f+cw}
+cup0 up0 0 {4f+cw}
+cdn0 dn0 0 {4f+cw}
+ccm0 cm0 0 {4f+cw}
 cclkc clkc 0 30f
 ccks cks 0 40f
-ccalsh calsh 0 30f
-ccalshb calshb 0 30f
+ccalsh calsh 0 10f
 cstrobe strobe 0 5f
 ccmpq cmpq 0 5f
 cd9 d9 0 20f
@@ -124,14 +110,23 @@ cd2 d2 0 20f
 cd1 d1 0 20f
 cd0 d0 0 20f
 cdone done 0 20f
+cready ready 0 20f
+chalf half 0 5f
+cctrim5 ctrim5 0 5f
+cctrim4 ctrim4 0 5f
+cctrim3 ctrim3 0 5f
+cctrim2 ctrim2 0 5f
+cctrim1 ctrim1 0 5f
+cctrim0 ctrim0 0 5f
 
-xsar clk en cal ready outp outn clkc dlyin dlyout cks calsh calshb
-+ up8 upb8 dn8 dnb8 cm8 cmb8 up7 upb7 dn7 dnb7 cm7 cmb7 up6 upb6 dn6 dnb6 cm6 cmb6
-+ up5 upb5 dn5 dnb5 cm5 cmb5 up4 upb4 dn4 dnb4 cm4 cmb4 up3 upb3 dn3 dnb3 cm3 cmb3
-+ up2 upb2 dn2 dnb2 cm2 cmb2 up1 upb1 dn1 dnb1 cm1 cmb1 up0 upb0 dn0 dnb0 cm0 cmb0
-+ d9 d8 d7 d6 d5 d4 d3 d2 d1 d0 done strobe cmpq vdd vss wancal_sar
+xsar clk rstn run cal readyl outp outn dlyout trim trim trim trim trim trim
++ clkc dlyin cks calsh up8 dn8 cm8 up7 dn7 cm7 up6 dn6 cm6 up5 dn5 cm5 up4 dn4 cm4
++ up3 dn3 cm3 up2 dn2 cm2 up1 dn1 cm1 up0 dn0 cm0 d9 d8 d7 d6 d5 d4 d3 d2 d1 d0 done ready half
++ ctrim5 ctrim4 ctrim3 ctrim2 ctrim1 ctrim0 strobe cmpq vddl vdd vss wancal_sar
 
-.tran 1n 265n
+* a 0.2 ns maximum step carries the logic through the supply ramp: with 1 ns the run stopped
+* with timestep too small at tt while VDDL passed 0.5 V
+.tran 1n 340n 0 0.2n
 
 * code at the rising edge of done, so d must already be settled
 .meas tran bit9 find v(d9) when v(done)={0.5*vdd} rise=1
@@ -154,7 +149,23 @@ xsar clk en cal ready outp outn clkc dlyin dlyout cks calsh calshb
 
 * supply charge from the start of tracking to after done, spread over one 500 ns
 * period at 2 MS/s; the idle rest of the period only leaks
-.meas tran q_vdd integ i(vvdd) from=5n to=265n
+.meas tran q_vdd integ i(vvdd) from=80n to=340n
 .meas tran i_sar_ua param='-q_vdd/500n*1e6'
+
+* logic supply at wake: inrush, and VDDL against VDD when the reset lets go
+.meas tran inrush_ma max par('-i(vvdd)*1000') from=2n to=60n
+.meas tran t_rstn when v(rstn)={0.5*vdd} rise=1
+.meas tran t_run when v(run)={0.5*vdd} rise=1
+.meas tran t_rstn_ns param='(t_rstn-2.1n)*1e9'
+.meas tran run_after_rstn_ns param='(t_run-t_rstn)*1e9'
+.meas tran vddl_at_rstn find v(vddl) when v(rstn)={0.5*vdd} rise=1
+.meas tran vdd_at_rstn find v(vdd) when v(rstn)={0.5*vdd} rise=1
+.meas tran vddl_short_pct param='(1-vddl_at_rstn/vdd_at_rstn)*100'
+
+* logic supply during the conversion, from the sample edge to done
+.meas tran vddl_start find v(vddl) when v(clk)={0.5*vdd} fall=1
+.meas tran vddl_min min v(vddl) from=180n to=340n
+.meas tran vddl_droop_mv param='(vddl_start-vddl_min)*1000'
+.meas tran vddl_below_vdd_mv param='(vdd-vddl_min)*1000'
 
 .end

@@ -4,71 +4,50 @@
 
 module wancal_sar (
     input  wire CLK,
-    input  wire EN,
+    input  wire RSTN,
+    input  wire RUN,
     input  wire CAL,
-    input  wire READY,
+    input  wire READYL,
     input  wire OUTP,
     input  wire OUTN,
     input  wire DLYOUT,
+    input  wire TRIM5,
+    input  wire TRIM4,
+    input  wire TRIM3,
+    input  wire TRIM2,
+    input  wire TRIM1,
+    input  wire TRIM0,
     output wire CLKC,
     output wire DLYIN,
     output wire CKS,
     output wire CALSH,
-    output wire CALSHB,
     output wire UP8,
-    output wire UPB8,
     output wire DN8,
-    output wire DNB8,
     output wire CM8,
-    output wire CMB8,
     output wire UP7,
-    output wire UPB7,
     output wire DN7,
-    output wire DNB7,
     output wire CM7,
-    output wire CMB7,
     output wire UP6,
-    output wire UPB6,
     output wire DN6,
-    output wire DNB6,
     output wire CM6,
-    output wire CMB6,
     output wire UP5,
-    output wire UPB5,
     output wire DN5,
-    output wire DNB5,
     output wire CM5,
-    output wire CMB5,
     output wire UP4,
-    output wire UPB4,
     output wire DN4,
-    output wire DNB4,
     output wire CM4,
-    output wire CMB4,
     output wire UP3,
-    output wire UPB3,
     output wire DN3,
-    output wire DNB3,
     output wire CM3,
-    output wire CMB3,
     output wire UP2,
-    output wire UPB2,
     output wire DN2,
-    output wire DNB2,
     output wire CM2,
-    output wire CMB2,
     output wire UP1,
-    output wire UPB1,
     output wire DN1,
-    output wire DNB1,
     output wire CM1,
-    output wire CMB1,
     output wire UP0,
-    output wire UPB0,
     output wire DN0,
-    output wire DNB0,
     output wire CM0,
-    output wire CMB0,
     output wire D9,
     output wire D8,
     output wire D7,
@@ -80,13 +59,20 @@ module wancal_sar (
     output wire D1,
     output wire D0,
     output wire DONE,
+    output wire READY,
+    output wire HALF,
+    output wire CTRIM5,
+    output wire CTRIM4,
+    output wire CTRIM3,
+    output wire CTRIM2,
+    output wire CTRIM1,
+    output wire CTRIM0,
     output wire STROBE,
     output wire CMPQ
 );
 
   wire b1;
   wire b10;
-  wire b10_n;
   wire b1_n;
   wire b2;
   wire b2_n;
@@ -104,70 +90,31 @@ module wancal_sar (
   wire b8_n;
   wire b9;
   wire b9_n;
-  wire bd1;
-  wire bd10;
-  wire bd2;
-  wire bd3;
-  wire bd4;
-  wire bd5;
-  wire bd6;
-  wire bd7;
-  wire bd8;
-  wire bd9;
-  wire calsh_n;
   wire clk_n;
   wire clkc_x;
-  wire cm0_x;
-  wire cm1_x;
-  wire cm2_x;
-  wire cm3_x;
-  wire cm4_x;
-  wire cm5_x;
-  wire cm6_x;
-  wire cm7_x;
-  wire cm8_x;
-  wire cmpq_n;
   wire conv;
   wire conv_d;
   wire conv_late;
-  wire d0_n;
-  wire d1_n;
-  wire d2_n;
-  wire d3_n;
-  wire d4_n;
-  wire d5_n;
-  wire d6_n;
-  wire d7_n;
-  wire d8_n;
-  wire d9_n;
+  wire delay_in;
   wire dlyin_n;
-  wire dn0_x;
-  wire dn1_x;
-  wire dn2_x;
-  wire dn3_x;
-  wire dn4_x;
-  wire dn5_x;
-  wire dn6_x;
-  wire dn7_x;
-  wire dn8_x;
   wire done_d;
-  wire done_n;
+  wire done_q;
   wire done_rst_n;
   wire driven;
   wire drv_all;
   wire drv_part0;
   wire drv_part1;
   wire drv_part2;
-  wire e10;
-  wire e2;
-  wire e3;
-  wire e4;
-  wire e5;
-  wire e6;
-  wire e7;
-  wire e8;
-  wire e9;
-  wire en_b;
+  wire g1;
+  wire g10;
+  wire g2;
+  wire g3;
+  wire g4;
+  wire g5;
+  wire g6;
+  wire g7;
+  wire g8;
+  wire g9;
   wire ga;
   wire ga_clk;
   wire ga_d0;
@@ -175,16 +122,24 @@ module wancal_sar (
   wire ga_n;
   wire gb;
   wire gb_n;
+  wire loop_run;
   wire one;
+  wire q0;
+  wire q1;
+  wire q2;
+  wire q3;
+  wire q4;
+  wire q5;
+  wire q6;
+  wire q7;
+  wire q8;
+  wire q9;
   wire r1;
   wire r2;
   wire rq;
-  wire rq_n;
-  wire run;
   wire run_x;
   wire seq_rst;
   wire seq_rst_n;
-  wire strobe_x;
   wire sw1;
   wire sw2;
   wire sw3;
@@ -215,15 +170,6 @@ module wancal_sar (
   wire t9;
   wire t9_n;
   wire trk_n;
-  wire up0_x;
-  wire up1_x;
-  wire up2_x;
-  wire up3_x;
-  wire up4_x;
-  wire up5_x;
-  wire up6_x;
-  wire up7_x;
-  wire up8_x;
   wire valid;
   wire valid_n;
   wire validd;
@@ -233,9 +179,8 @@ module wancal_sar (
   wire vclk;
 
   sg13g2_tiehi xtie_high (.L_HI(one));
-  sg13g2_buf_2 xen_buffer (.A(EN), .X(en_b));
-  sg13g2_dfrbp_1 xready_flop (.CLK(CLK), .D(READY), .RESET_B(en_b), .Q(rq), .Q_N(rq_n));
-  sg13g2_dlygate4sd3_1 xdone_delay (.A(DONE), .X(done_d));
+  sg13g2_dfrbpq_1 xready_flop (.CLK(CLK), .D(READYL), .RESET_B(RSTN), .Q(rq));
+  sg13g2_dlygate4sd3_1 xdone_delay (.A(done_q), .X(done_d));
   sg13g2_nor2b_1 xrequest_a (.A(done_d), .B_N(t10), .Y(r1));
   sg13g2_and2_1 xrequest_b (.A(CLK), .B(rq), .X(r2));
   sg13g2_nand2_1 xmutex_a (.A(r1), .B(gb_n), .Y(ga_n));
@@ -243,14 +188,13 @@ module wancal_sar (
   sg13g2_inv_1 xgrant_a (.A(ga_n), .Y(ga));
   sg13g2_inv_1 xgrant_b (.A(gb_n), .Y(gb));
   sg13g2_inv_1 xtrack_n (.A(gb), .Y(trk_n));
-  sg13g2_buf_2 xcks_driver (.A(gb), .X(CKS));
   sg13g2_inv_1 xclk_n (.A(CLK), .Y(clk_n));
   sg13g2_and3_1 xconv_gate (.A(rq), .B(clk_n), .C(trk_n), .X(conv));
   sg13g2_dlygate4sd1_1 xconv_delay (.A(conv), .X(conv_late));
   sg13g2_and2_1 xconv_edge (.A(conv), .B(conv_late), .X(conv_d));
-  sg13g2_and3_1 xseq_reset (.A(rq), .B(trk_n), .C(EN), .X(seq_rst));
+  sg13g2_and3_1 xseq_reset (.A(rq), .B(trk_n), .C(RSTN), .X(seq_rst));
   sg13g2_buf_4 xseq_reset_buffer (.A(seq_rst), .X(seq_rst_n));
-  sg13g2_and2_1 xdone_reset (.A(trk_n), .B(EN), .X(done_rst_n));
+  sg13g2_and2_1 xdone_reset (.A(trk_n), .B(RSTN), .X(done_rst_n));
   sg13g2_nor2_1 xvalid_n (.A(OUTP), .B(OUTN), .Y(valid_n));
   sg13g2_inv_1 xvalid (.A(valid_n), .Y(valid));
   sg13g2_dlygate4sd1_1 xvalid_delay (.A(valid), .X(validd));
@@ -266,124 +210,70 @@ module wancal_sar (
   sg13g2_dfrbp_1 xseq8 (.CLK(vclk), .D(t7), .RESET_B(seq_rst_n), .Q(t8), .Q_N(t8_n));
   sg13g2_dfrbp_1 xseq9 (.CLK(vclk), .D(t8), .RESET_B(seq_rst_n), .Q(t9), .Q_N(t9_n));
   sg13g2_dfrbp_1 xseq10 (.CLK(vclk), .D(t9), .RESET_B(seq_rst_n), .Q(t10), .Q_N(t10_n));
-  sg13g2_mux2_1 xhold1 (.A0(b1), .A1(OUTP), .S(t1_n), .X(bd1));
-  sg13g2_dfrbp_1 xbit1 (.CLK(vclk), .D(bd1), .RESET_B(seq_rst_n), .Q(b1), .Q_N(b1_n));
-  sg13g2_nor2b_1 xstep2 (.A(t2), .B_N(t1), .Y(e2));
-  sg13g2_mux2_1 xhold2 (.A0(b2), .A1(OUTP), .S(e2), .X(bd2));
-  sg13g2_dfrbp_1 xbit2 (.CLK(vclk), .D(bd2), .RESET_B(seq_rst_n), .Q(b2), .Q_N(b2_n));
-  sg13g2_nor2b_1 xstep3 (.A(t3), .B_N(t2), .Y(e3));
-  sg13g2_mux2_1 xhold3 (.A0(b3), .A1(OUTP), .S(e3), .X(bd3));
-  sg13g2_dfrbp_1 xbit3 (.CLK(vclk), .D(bd3), .RESET_B(seq_rst_n), .Q(b3), .Q_N(b3_n));
-  sg13g2_nor2b_1 xstep4 (.A(t4), .B_N(t3), .Y(e4));
-  sg13g2_mux2_1 xhold4 (.A0(b4), .A1(OUTP), .S(e4), .X(bd4));
-  sg13g2_dfrbp_1 xbit4 (.CLK(vclk), .D(bd4), .RESET_B(seq_rst_n), .Q(b4), .Q_N(b4_n));
-  sg13g2_nor2b_1 xstep5 (.A(t5), .B_N(t4), .Y(e5));
-  sg13g2_mux2_1 xhold5 (.A0(b5), .A1(OUTP), .S(e5), .X(bd5));
-  sg13g2_dfrbp_1 xbit5 (.CLK(vclk), .D(bd5), .RESET_B(seq_rst_n), .Q(b5), .Q_N(b5_n));
-  sg13g2_nor2b_1 xstep6 (.A(t6), .B_N(t5), .Y(e6));
-  sg13g2_mux2_1 xhold6 (.A0(b6), .A1(OUTP), .S(e6), .X(bd6));
-  sg13g2_dfrbp_1 xbit6 (.CLK(vclk), .D(bd6), .RESET_B(seq_rst_n), .Q(b6), .Q_N(b6_n));
-  sg13g2_nor2b_1 xstep7 (.A(t7), .B_N(t6), .Y(e7));
-  sg13g2_mux2_1 xhold7 (.A0(b7), .A1(OUTP), .S(e7), .X(bd7));
-  sg13g2_dfrbp_1 xbit7 (.CLK(vclk), .D(bd7), .RESET_B(seq_rst_n), .Q(b7), .Q_N(b7_n));
-  sg13g2_nor2b_1 xstep8 (.A(t8), .B_N(t7), .Y(e8));
-  sg13g2_mux2_1 xhold8 (.A0(b8), .A1(OUTP), .S(e8), .X(bd8));
-  sg13g2_dfrbp_1 xbit8 (.CLK(vclk), .D(bd8), .RESET_B(seq_rst_n), .Q(b8), .Q_N(b8_n));
-  sg13g2_nor2b_1 xstep9 (.A(t9), .B_N(t8), .Y(e9));
-  sg13g2_mux2_1 xhold9 (.A0(b9), .A1(OUTP), .S(e9), .X(bd9));
-  sg13g2_dfrbp_1 xbit9 (.CLK(vclk), .D(bd9), .RESET_B(seq_rst_n), .Q(b9), .Q_N(b9_n));
-  sg13g2_nor2b_1 xstep10 (.A(t10), .B_N(t9), .Y(e10));
-  sg13g2_mux2_1 xhold10 (.A0(b10), .A1(OUTP), .S(e10), .X(bd10));
-  sg13g2_dfrbp_1 xbit10 (.CLK(vclk), .D(bd10), .RESET_B(seq_rst_n), .Q(b10), .Q_N(b10_n));
-  sg13g2_nor3_1 xcm_nor8 (.A(t1), .B(UP8), .C(DN8), .Y(cm8_x));
-  sg13g2_nor3_1 xup_nor8 (.A(t1_n), .B(b1), .C(CM8), .Y(up8_x));
-  sg13g2_nor3_1 xdn_nor8 (.A(t1_n), .B(b1_n), .C(CM8), .Y(dn8_x));
-  sg13g2_buf_2 xcm_true8 (.A(cm8_x), .X(CM8));
-  sg13g2_inv_2 xcm_bar8 (.A(cm8_x), .Y(CMB8));
-  sg13g2_buf_2 xup_true8 (.A(up8_x), .X(UP8));
-  sg13g2_inv_2 xup_bar8 (.A(up8_x), .Y(UPB8));
-  sg13g2_buf_2 xdn_true8 (.A(dn8_x), .X(DN8));
-  sg13g2_inv_2 xdn_bar8 (.A(dn8_x), .Y(DNB8));
+  sg13g2_nor2_1 xopen1 (.A(t1), .B(valid_n), .Y(g1));
+  sg13g2_dlhrq_1 xbit1 (.D(OUTP), .GATE(g1), .RESET_B(seq_rst_n), .Q(b1));
+  sg13g2_inv_1 xbit1_n (.A(b1), .Y(b1_n));
+  sg13g2_nor3_1 xopen2 (.A(t2), .B(t1_n), .C(valid_n), .Y(g2));
+  sg13g2_dlhrq_1 xbit2 (.D(OUTP), .GATE(g2), .RESET_B(seq_rst_n), .Q(b2));
+  sg13g2_inv_1 xbit2_n (.A(b2), .Y(b2_n));
+  sg13g2_nor3_1 xopen3 (.A(t3), .B(t2_n), .C(valid_n), .Y(g3));
+  sg13g2_dlhrq_1 xbit3 (.D(OUTP), .GATE(g3), .RESET_B(seq_rst_n), .Q(b3));
+  sg13g2_inv_1 xbit3_n (.A(b3), .Y(b3_n));
+  sg13g2_nor3_1 xopen4 (.A(t4), .B(t3_n), .C(valid_n), .Y(g4));
+  sg13g2_dlhrq_1 xbit4 (.D(OUTP), .GATE(g4), .RESET_B(seq_rst_n), .Q(b4));
+  sg13g2_inv_1 xbit4_n (.A(b4), .Y(b4_n));
+  sg13g2_nor3_1 xopen5 (.A(t5), .B(t4_n), .C(valid_n), .Y(g5));
+  sg13g2_dlhrq_1 xbit5 (.D(OUTP), .GATE(g5), .RESET_B(seq_rst_n), .Q(b5));
+  sg13g2_inv_1 xbit5_n (.A(b5), .Y(b5_n));
+  sg13g2_nor3_1 xopen6 (.A(t6), .B(t5_n), .C(valid_n), .Y(g6));
+  sg13g2_dlhrq_1 xbit6 (.D(OUTP), .GATE(g6), .RESET_B(seq_rst_n), .Q(b6));
+  sg13g2_inv_1 xbit6_n (.A(b6), .Y(b6_n));
+  sg13g2_nor3_1 xopen7 (.A(t7), .B(t6_n), .C(valid_n), .Y(g7));
+  sg13g2_dlhrq_1 xbit7 (.D(OUTP), .GATE(g7), .RESET_B(seq_rst_n), .Q(b7));
+  sg13g2_inv_1 xbit7_n (.A(b7), .Y(b7_n));
+  sg13g2_nor3_1 xopen8 (.A(t8), .B(t7_n), .C(valid_n), .Y(g8));
+  sg13g2_dlhrq_1 xbit8 (.D(OUTP), .GATE(g8), .RESET_B(seq_rst_n), .Q(b8));
+  sg13g2_inv_1 xbit8_n (.A(b8), .Y(b8_n));
+  sg13g2_nor3_1 xopen9 (.A(t9), .B(t8_n), .C(valid_n), .Y(g9));
+  sg13g2_dlhrq_1 xbit9 (.D(OUTP), .GATE(g9), .RESET_B(seq_rst_n), .Q(b9));
+  sg13g2_inv_1 xbit9_n (.A(b9), .Y(b9_n));
+  sg13g2_nor3_1 xopen10 (.A(t10), .B(t9_n), .C(valid_n), .Y(g10));
+  sg13g2_dlhrq_1 xbit10 (.D(OUTP), .GATE(g10), .RESET_B(seq_rst_n), .Q(b10));
+  sg13g2_nor3_2 xcm_nor8 (.A(t1), .B(UP8), .C(DN8), .Y(CM8));
+  sg13g2_nor3_2 xup_nor8 (.A(t1_n), .B(b1), .C(CM8), .Y(UP8));
+  sg13g2_nor3_2 xdn_nor8 (.A(t1_n), .B(b1_n), .C(CM8), .Y(DN8));
   sg13g2_or3_1 xswitched8 (.A(t1_n), .B(UP8), .C(DN8), .X(sw1));
-  sg13g2_nor3_1 xcm_nor7 (.A(t2), .B(UP7), .C(DN7), .Y(cm7_x));
-  sg13g2_nor3_1 xup_nor7 (.A(t2_n), .B(b2), .C(CM7), .Y(up7_x));
-  sg13g2_nor3_1 xdn_nor7 (.A(t2_n), .B(b2_n), .C(CM7), .Y(dn7_x));
-  sg13g2_buf_2 xcm_true7 (.A(cm7_x), .X(CM7));
-  sg13g2_inv_2 xcm_bar7 (.A(cm7_x), .Y(CMB7));
-  sg13g2_buf_2 xup_true7 (.A(up7_x), .X(UP7));
-  sg13g2_inv_2 xup_bar7 (.A(up7_x), .Y(UPB7));
-  sg13g2_buf_2 xdn_true7 (.A(dn7_x), .X(DN7));
-  sg13g2_inv_2 xdn_bar7 (.A(dn7_x), .Y(DNB7));
+  sg13g2_nor3_2 xcm_nor7 (.A(t2), .B(UP7), .C(DN7), .Y(CM7));
+  sg13g2_nor3_2 xup_nor7 (.A(t2_n), .B(b2), .C(CM7), .Y(UP7));
+  sg13g2_nor3_2 xdn_nor7 (.A(t2_n), .B(b2_n), .C(CM7), .Y(DN7));
   sg13g2_or3_1 xswitched7 (.A(t2_n), .B(UP7), .C(DN7), .X(sw2));
-  sg13g2_nor3_1 xcm_nor6 (.A(t3), .B(UP6), .C(DN6), .Y(cm6_x));
-  sg13g2_nor3_1 xup_nor6 (.A(t3_n), .B(b3), .C(CM6), .Y(up6_x));
-  sg13g2_nor3_1 xdn_nor6 (.A(t3_n), .B(b3_n), .C(CM6), .Y(dn6_x));
-  sg13g2_buf_2 xcm_true6 (.A(cm6_x), .X(CM6));
-  sg13g2_inv_2 xcm_bar6 (.A(cm6_x), .Y(CMB6));
-  sg13g2_buf_2 xup_true6 (.A(up6_x), .X(UP6));
-  sg13g2_inv_2 xup_bar6 (.A(up6_x), .Y(UPB6));
-  sg13g2_buf_2 xdn_true6 (.A(dn6_x), .X(DN6));
-  sg13g2_inv_2 xdn_bar6 (.A(dn6_x), .Y(DNB6));
+  sg13g2_nor3_2 xcm_nor6 (.A(t3), .B(UP6), .C(DN6), .Y(CM6));
+  sg13g2_nor3_2 xup_nor6 (.A(t3_n), .B(b3), .C(CM6), .Y(UP6));
+  sg13g2_nor3_2 xdn_nor6 (.A(t3_n), .B(b3_n), .C(CM6), .Y(DN6));
   sg13g2_or3_1 xswitched6 (.A(t3_n), .B(UP6), .C(DN6), .X(sw3));
-  sg13g2_nor3_1 xcm_nor5 (.A(t4), .B(UP5), .C(DN5), .Y(cm5_x));
-  sg13g2_nor3_1 xup_nor5 (.A(t4_n), .B(b4), .C(CM5), .Y(up5_x));
-  sg13g2_nor3_1 xdn_nor5 (.A(t4_n), .B(b4_n), .C(CM5), .Y(dn5_x));
-  sg13g2_buf_2 xcm_true5 (.A(cm5_x), .X(CM5));
-  sg13g2_inv_2 xcm_bar5 (.A(cm5_x), .Y(CMB5));
-  sg13g2_buf_2 xup_true5 (.A(up5_x), .X(UP5));
-  sg13g2_inv_2 xup_bar5 (.A(up5_x), .Y(UPB5));
-  sg13g2_buf_2 xdn_true5 (.A(dn5_x), .X(DN5));
-  sg13g2_inv_2 xdn_bar5 (.A(dn5_x), .Y(DNB5));
+  sg13g2_nor3_2 xcm_nor5 (.A(t4), .B(UP5), .C(DN5), .Y(CM5));
+  sg13g2_nor3_2 xup_nor5 (.A(t4_n), .B(b4), .C(CM5), .Y(UP5));
+  sg13g2_nor3_2 xdn_nor5 (.A(t4_n), .B(b4_n), .C(CM5), .Y(DN5));
   sg13g2_or3_1 xswitched5 (.A(t4_n), .B(UP5), .C(DN5), .X(sw4));
-  sg13g2_nor3_1 xcm_nor4 (.A(t5), .B(UP4), .C(DN4), .Y(cm4_x));
-  sg13g2_nor3_1 xup_nor4 (.A(t5_n), .B(b5), .C(CM4), .Y(up4_x));
-  sg13g2_nor3_1 xdn_nor4 (.A(t5_n), .B(b5_n), .C(CM4), .Y(dn4_x));
-  sg13g2_buf_1 xcm_true4 (.A(cm4_x), .X(CM4));
-  sg13g2_inv_1 xcm_bar4 (.A(cm4_x), .Y(CMB4));
-  sg13g2_buf_1 xup_true4 (.A(up4_x), .X(UP4));
-  sg13g2_inv_1 xup_bar4 (.A(up4_x), .Y(UPB4));
-  sg13g2_buf_1 xdn_true4 (.A(dn4_x), .X(DN4));
-  sg13g2_inv_1 xdn_bar4 (.A(dn4_x), .Y(DNB4));
+  sg13g2_nor3_1 xcm_nor4 (.A(t5), .B(UP4), .C(DN4), .Y(CM4));
+  sg13g2_nor3_1 xup_nor4 (.A(t5_n), .B(b5), .C(CM4), .Y(UP4));
+  sg13g2_nor3_1 xdn_nor4 (.A(t5_n), .B(b5_n), .C(CM4), .Y(DN4));
   sg13g2_or3_1 xswitched4 (.A(t5_n), .B(UP4), .C(DN4), .X(sw5));
-  sg13g2_nor3_1 xcm_nor3 (.A(t6), .B(UP3), .C(DN3), .Y(cm3_x));
-  sg13g2_nor3_1 xup_nor3 (.A(t6_n), .B(b6), .C(CM3), .Y(up3_x));
-  sg13g2_nor3_1 xdn_nor3 (.A(t6_n), .B(b6_n), .C(CM3), .Y(dn3_x));
-  sg13g2_buf_1 xcm_true3 (.A(cm3_x), .X(CM3));
-  sg13g2_inv_1 xcm_bar3 (.A(cm3_x), .Y(CMB3));
-  sg13g2_buf_1 xup_true3 (.A(up3_x), .X(UP3));
-  sg13g2_inv_1 xup_bar3 (.A(up3_x), .Y(UPB3));
-  sg13g2_buf_1 xdn_true3 (.A(dn3_x), .X(DN3));
-  sg13g2_inv_1 xdn_bar3 (.A(dn3_x), .Y(DNB3));
+  sg13g2_nor3_1 xcm_nor3 (.A(t6), .B(UP3), .C(DN3), .Y(CM3));
+  sg13g2_nor3_1 xup_nor3 (.A(t6_n), .B(b6), .C(CM3), .Y(UP3));
+  sg13g2_nor3_1 xdn_nor3 (.A(t6_n), .B(b6_n), .C(CM3), .Y(DN3));
   sg13g2_or3_1 xswitched3 (.A(t6_n), .B(UP3), .C(DN3), .X(sw6));
-  sg13g2_nor3_1 xcm_nor2 (.A(t7), .B(UP2), .C(DN2), .Y(cm2_x));
-  sg13g2_nor3_1 xup_nor2 (.A(t7_n), .B(b7), .C(CM2), .Y(up2_x));
-  sg13g2_nor3_1 xdn_nor2 (.A(t7_n), .B(b7_n), .C(CM2), .Y(dn2_x));
-  sg13g2_buf_1 xcm_true2 (.A(cm2_x), .X(CM2));
-  sg13g2_inv_1 xcm_bar2 (.A(cm2_x), .Y(CMB2));
-  sg13g2_buf_1 xup_true2 (.A(up2_x), .X(UP2));
-  sg13g2_inv_1 xup_bar2 (.A(up2_x), .Y(UPB2));
-  sg13g2_buf_1 xdn_true2 (.A(dn2_x), .X(DN2));
-  sg13g2_inv_1 xdn_bar2 (.A(dn2_x), .Y(DNB2));
+  sg13g2_nor3_1 xcm_nor2 (.A(t7), .B(UP2), .C(DN2), .Y(CM2));
+  sg13g2_nor3_1 xup_nor2 (.A(t7_n), .B(b7), .C(CM2), .Y(UP2));
+  sg13g2_nor3_1 xdn_nor2 (.A(t7_n), .B(b7_n), .C(CM2), .Y(DN2));
   sg13g2_or3_1 xswitched2 (.A(t7_n), .B(UP2), .C(DN2), .X(sw7));
-  sg13g2_nor3_1 xcm_nor1 (.A(t8), .B(UP1), .C(DN1), .Y(cm1_x));
-  sg13g2_nor3_1 xup_nor1 (.A(t8_n), .B(b8), .C(CM1), .Y(up1_x));
-  sg13g2_nor3_1 xdn_nor1 (.A(t8_n), .B(b8_n), .C(CM1), .Y(dn1_x));
-  sg13g2_buf_1 xcm_true1 (.A(cm1_x), .X(CM1));
-  sg13g2_inv_1 xcm_bar1 (.A(cm1_x), .Y(CMB1));
-  sg13g2_buf_1 xup_true1 (.A(up1_x), .X(UP1));
-  sg13g2_inv_1 xup_bar1 (.A(up1_x), .Y(UPB1));
-  sg13g2_buf_1 xdn_true1 (.A(dn1_x), .X(DN1));
-  sg13g2_inv_1 xdn_bar1 (.A(dn1_x), .Y(DNB1));
+  sg13g2_nor3_1 xcm_nor1 (.A(t8), .B(UP1), .C(DN1), .Y(CM1));
+  sg13g2_nor3_1 xup_nor1 (.A(t8_n), .B(b8), .C(CM1), .Y(UP1));
+  sg13g2_nor3_1 xdn_nor1 (.A(t8_n), .B(b8_n), .C(CM1), .Y(DN1));
   sg13g2_or3_1 xswitched1 (.A(t8_n), .B(UP1), .C(DN1), .X(sw8));
-  sg13g2_nor3_1 xcm_nor0 (.A(t9), .B(UP0), .C(DN0), .Y(cm0_x));
-  sg13g2_nor3_1 xup_nor0 (.A(t9_n), .B(b9), .C(CM0), .Y(up0_x));
-  sg13g2_nor3_1 xdn_nor0 (.A(t9_n), .B(b9_n), .C(CM0), .Y(dn0_x));
-  sg13g2_buf_1 xcm_true0 (.A(cm0_x), .X(CM0));
-  sg13g2_inv_1 xcm_bar0 (.A(cm0_x), .Y(CMB0));
-  sg13g2_buf_1 xup_true0 (.A(up0_x), .X(UP0));
-  sg13g2_inv_1 xup_bar0 (.A(up0_x), .Y(UPB0));
-  sg13g2_buf_1 xdn_true0 (.A(dn0_x), .X(DN0));
-  sg13g2_inv_1 xdn_bar0 (.A(dn0_x), .Y(DNB0));
+  sg13g2_nor3_1 xcm_nor0 (.A(t9), .B(UP0), .C(DN0), .Y(CM0));
+  sg13g2_nor3_1 xup_nor0 (.A(t9_n), .B(b9), .C(CM0), .Y(UP0));
+  sg13g2_nor3_1 xdn_nor0 (.A(t9_n), .B(b9_n), .C(CM0), .Y(DN0));
   sg13g2_or3_1 xswitched0 (.A(t9_n), .B(UP0), .C(DN0), .X(sw9));
   sg13g2_nand3_1 xdriven_part0 (.A(sw1), .B(sw2), .C(sw3), .Y(drv_part0));
   sg13g2_nand3_1 xdriven_part1 (.A(sw4), .B(sw5), .C(sw6), .Y(drv_part1));
@@ -391,32 +281,50 @@ module wancal_sar (
   sg13g2_nor3_1 xdriven_all (.A(drv_part0), .B(drv_part1), .C(drv_part2), .Y(drv_all));
   sg13g2_inv_1 xvalidd2_n (.A(validd2), .Y(validd2_n));
   sg13g2_mux2_1 xdriven (.A0(drv_all), .A1(validd2_n), .S(CAL), .X(driven));
-  sg13g2_o21ai_1 xdlyin_n (.A1(valid_n), .A2(DLYIN), .B1(driven), .Y(dlyin_n));
-  sg13g2_inv_1 xdlyin (.A(dlyin_n), .Y(DLYIN));
+  sg13g2_o21ai_1 xdlyin_n (.A1(valid_n), .A2(delay_in), .B1(driven), .Y(dlyin_n));
+  sg13g2_inv_1 xdlyin (.A(dlyin_n), .Y(delay_in));
   sg13g2_a21o_1 xrun_mode (.A1(conv_d), .A2(t10_n), .B1(CAL), .X(run_x));
-  sg13g2_and2_1 xrun (.A(run_x), .B(EN), .X(run));
-  sg13g2_and4_1 xclkc_gate (.A(DLYOUT), .B(DLYIN), .C(driven), .D(run), .X(clkc_x));
-  sg13g2_buf_2 xclkc_driver (.A(clkc_x), .X(CLKC));
-  sg13g2_dfrbp_1 xcmpq_flop (.CLK(validd), .D(OUTP), .RESET_B(en_b), .Q(CMPQ), .Q_N(cmpq_n));
+  sg13g2_and2_1 xrun (.A(run_x), .B(RSTN), .X(loop_run));
+  sg13g2_and4_1 xclkc_gate (.A(DLYOUT), .B(delay_in), .C(driven), .D(loop_run), .X(clkc_x));
+  sg13g2_dfrbpq_1 xcmpq_flop (.CLK(validd), .D(OUTP), .RESET_B(RSTN), .Q(CMPQ));
   sg13g2_dlygate4sd1_1 xstrobe_delay (.A(validd2), .X(validd3));
-  sg13g2_and2_1 xstrobe_gate (.A(validd3), .B(CAL), .X(strobe_x));
-  sg13g2_buf_1 xstrobe_driver (.A(strobe_x), .X(STROBE));
-  sg13g2_nand2_1 xcalsh_n (.A(CAL), .B(EN), .Y(calsh_n));
-  sg13g2_inv_2 xcalsh_driver (.A(calsh_n), .Y(CALSH));
-  sg13g2_buf_2 xcalshb_driver (.A(calsh_n), .X(CALSHB));
+  sg13g2_and2_1 xstrobe_gate (.A(validd3), .B(CAL), .X(STROBE));
+  sg13g2_and2_1 xcalsh (.A(CAL), .B(RSTN), .X(CALSH));
   sg13g2_buf_2 xload_clock (.A(ga), .X(ga_clk));
-  sg13g2_dfrbp_1 xout9 (.CLK(ga_clk), .D(b1), .RESET_B(en_b), .Q(D9), .Q_N(d9_n));
-  sg13g2_dfrbp_1 xout8 (.CLK(ga_clk), .D(b2), .RESET_B(en_b), .Q(D8), .Q_N(d8_n));
-  sg13g2_dfrbp_1 xout7 (.CLK(ga_clk), .D(b3), .RESET_B(en_b), .Q(D7), .Q_N(d7_n));
-  sg13g2_dfrbp_1 xout6 (.CLK(ga_clk), .D(b4), .RESET_B(en_b), .Q(D6), .Q_N(d6_n));
-  sg13g2_dfrbp_1 xout5 (.CLK(ga_clk), .D(b5), .RESET_B(en_b), .Q(D5), .Q_N(d5_n));
-  sg13g2_dfrbp_1 xout4 (.CLK(ga_clk), .D(b6), .RESET_B(en_b), .Q(D4), .Q_N(d4_n));
-  sg13g2_dfrbp_1 xout3 (.CLK(ga_clk), .D(b7), .RESET_B(en_b), .Q(D3), .Q_N(d3_n));
-  sg13g2_dfrbp_1 xout2 (.CLK(ga_clk), .D(b8), .RESET_B(en_b), .Q(D2), .Q_N(d2_n));
-  sg13g2_dfrbp_1 xout1 (.CLK(ga_clk), .D(b9), .RESET_B(en_b), .Q(D1), .Q_N(d1_n));
-  sg13g2_dfrbp_1 xout0 (.CLK(ga_clk), .D(b10), .RESET_B(en_b), .Q(D0), .Q_N(d0_n));
+  sg13g2_dlhrq_1 xout9 (.D(b1), .GATE(ga_clk), .RESET_B(RSTN), .Q(q9));
+  sg13g2_dlhrq_1 xout8 (.D(b2), .GATE(ga_clk), .RESET_B(RSTN), .Q(q8));
+  sg13g2_dlhrq_1 xout7 (.D(b3), .GATE(ga_clk), .RESET_B(RSTN), .Q(q7));
+  sg13g2_dlhrq_1 xout6 (.D(b4), .GATE(ga_clk), .RESET_B(RSTN), .Q(q6));
+  sg13g2_dlhrq_1 xout5 (.D(b5), .GATE(ga_clk), .RESET_B(RSTN), .Q(q5));
+  sg13g2_dlhrq_1 xout4 (.D(b6), .GATE(ga_clk), .RESET_B(RSTN), .Q(q4));
+  sg13g2_dlhrq_1 xout3 (.D(b7), .GATE(ga_clk), .RESET_B(RSTN), .Q(q3));
+  sg13g2_dlhrq_1 xout2 (.D(b8), .GATE(ga_clk), .RESET_B(RSTN), .Q(q2));
+  sg13g2_dlhrq_1 xout1 (.D(b9), .GATE(ga_clk), .RESET_B(RSTN), .Q(q1));
+  sg13g2_dlhrq_1 xout0 (.D(b10), .GATE(ga_clk), .RESET_B(RSTN), .Q(q0));
   sg13g2_dlygate4sd3_1 xdone_chain0 (.A(ga), .X(ga_d0));
   sg13g2_dlygate4sd3_1 xdone_chain1 (.A(ga_d0), .X(ga_d1));
-  sg13g2_dfrbp_1 xdone_flop (.CLK(ga_d1), .D(one), .RESET_B(done_rst_n), .Q(DONE), .Q_N(done_n));
+  sg13g2_dfrbpq_1 xdone_flop (.CLK(ga_d1), .D(one), .RESET_B(done_rst_n), .Q(done_q));
+  sg13g2_and2_2 xforce_clkc (.A(clkc_x), .B(RUN), .X(CLKC));
+  sg13g2_and2_2 xforce_cks (.A(gb), .B(RUN), .X(CKS));
+  sg13g2_and2_1 xforce_dlyin (.A(delay_in), .B(RUN), .X(DLYIN));
+  sg13g2_and2_1 xforce_d9 (.A(q9), .B(RUN), .X(D9));
+  sg13g2_and2_1 xforce_d8 (.A(q8), .B(RUN), .X(D8));
+  sg13g2_and2_1 xforce_d7 (.A(q7), .B(RUN), .X(D7));
+  sg13g2_and2_1 xforce_d6 (.A(q6), .B(RUN), .X(D6));
+  sg13g2_and2_1 xforce_d5 (.A(q5), .B(RUN), .X(D5));
+  sg13g2_and2_1 xforce_d4 (.A(q4), .B(RUN), .X(D4));
+  sg13g2_and2_1 xforce_d3 (.A(q3), .B(RUN), .X(D3));
+  sg13g2_and2_1 xforce_d2 (.A(q2), .B(RUN), .X(D2));
+  sg13g2_and2_1 xforce_d1 (.A(q1), .B(RUN), .X(D1));
+  sg13g2_and2_1 xforce_d0 (.A(q0), .B(RUN), .X(D0));
+  sg13g2_and2_1 xforce_done (.A(done_q), .B(RUN), .X(DONE));
+  sg13g2_and2_1 xforce_ready (.A(READYL), .B(RUN), .X(READY));
+  sg13g2_and2_1 xforce_half (.A(READYL), .B(RUN), .X(HALF));
+  sg13g2_and2_1 xforce_trim5 (.A(TRIM5), .B(RUN), .X(CTRIM5));
+  sg13g2_and2_1 xforce_trim4 (.A(TRIM4), .B(RUN), .X(CTRIM4));
+  sg13g2_and2_1 xforce_trim3 (.A(TRIM3), .B(RUN), .X(CTRIM3));
+  sg13g2_and2_1 xforce_trim2 (.A(TRIM2), .B(RUN), .X(CTRIM2));
+  sg13g2_and2_1 xforce_trim1 (.A(TRIM1), .B(RUN), .X(CTRIM1));
+  sg13g2_and2_1 xforce_trim0 (.A(TRIM0), .B(RUN), .X(CTRIM0));
 
 endmodule

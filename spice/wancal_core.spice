@@ -1,7 +1,10 @@
-.subckt wancal_core INP INN VREFP VCM VREFN IBIAS CLK EN CAL READY TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 D9 D8 D7 D6 D5 D4 D3 D2 D1 D0 DONE STROBE CMPQ VDD VSS
+.subckt wancal_core INP INN VREFP VCM VREFN IBIAS CLK EN CAL READYL TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 D9 D8 D7 D6 D5 D4 D3 D2 D1 D0 DONE READY STROBE CMPQ RSTN VDDL VDD VSS
 
 * bias and power-down
 xbias IBIAS EN PD NBIAS VDD VSS wancal_bias
+
+* logic supply, its reset and RUN
+xpower EN PD VDDL RSTN RUN VDD VSS wancal_power
 
 * sampling
 xbootp INP TOPP CKS PD VDD VSS wancal_bootstrap
@@ -9,16 +12,14 @@ xbootn INN TOPN CKS PD VDD VSS wancal_bootstrap
 
 * arrays
 * the final drivers in the arrays hold every switch off while RUN is low
-xrun RUN PD VDD VSS sg13g2_inv_1
 xcdac TOPP TOPN UP8 DN8 CM8 UP7 DN7 CM7 UP6 DN6 CM6 UP5 DN5 CM5 UP4 DN4 CM4 UP3 DN3 CM3 UP2 DN2 CM2 UP1 DN1 CM1 UP0 DN0 CM0 CALSH RUN VREFP VCM VREFN VDD VSS wancal_cdac
 
 * comparator and loop delay
-xhalf HALF CAL VDD VSS sg13g2_inv_1
-xcmp TOPP TOPN CLKC OUTP OUTN TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 HALF NBIAS PD VDD VSS wancal_comparator
+xcmp TOPP TOPN CLKC OUTP OUTN ctrim5 ctrim4 ctrim3 ctrim2 ctrim1 ctrim0 HALF NBIAS PD VDD VSS wancal_comparator
 xdly DLYIN DLYOUT NBIAS PD VDD VSS wancal_delay
 
-* logic
-xsar CLK EN CAL READY OUTP OUTN CLKC DLYIN DLYOUT CKS CALSH CALSHB UP8 UPB8 DN8 DNB8 CM8 CMB8 UP7 UPB7 DN7 DNB7 CM7 CMB7 UP6 UPB6 DN6 DNB6 CM6 CMB6 UP5 UPB5 DN5 DNB5 CM5 CMB5 UP4 UPB4 DN4 DNB4 CM4 CMB4 UP3 UPB3 DN3 DNB3 CM3 CMB3 UP2 UPB2 DN2 DNB2 CM2 CMB2 UP1 UPB1 DN1 DNB1 CM1 CMB1 UP0 UPB0 DN0 DNB0 CM0 CMB0 D9 D8 D7 D6 D5 D4 D3 D2 D1 D0 DONE STROBE CMPQ VDD VSS wancal_sar
+* logic on VDDL, with the gates that RUN forces on VDD
+xsar CLK RSTN RUN CAL READYL OUTP OUTN DLYOUT TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 CLKC DLYIN CKS CALSH UP8 DN8 CM8 UP7 DN7 CM7 UP6 DN6 CM6 UP5 DN5 CM5 UP4 DN4 CM4 UP3 DN3 CM3 UP2 DN2 CM2 UP1 DN1 CM1 UP0 DN0 CM0 D9 D8 D7 D6 D5 D4 D3 D2 D1 D0 DONE READY HALF ctrim5 ctrim4 ctrim3 ctrim2 ctrim1 ctrim0 STROBE CMPQ VDDL VDD VSS wancal_sar
 
 * reference decoupling, 4 x 5 pf across the reference and 2 x 5 pf on vcm.
 * vrefp is decoupled to vrefn, not to vss, so the charge that the arrays draw

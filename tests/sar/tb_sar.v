@@ -6,26 +6,34 @@ module tb_sar;
   localparam real TReset = 0.3;
   localparam int CalSteps = 8;
 
-  reg CLK = 0, EN = 0, CAL = 1, READY = 0;
+  reg CLK = 0, EN = 0, CAL = 1, READYL = 0;
   reg OUTP = 0, OUTN = 0;
-  wire CLKC, DLYIN, DLYOUT, CKS, CALSH, CALSHB, DONE, STROBE, CMPQ;
-  wire [8:0] up, upb, dn, dnb, cm, cmb;
+  reg [5:0] trim = 6'b100000;
+  wire RSTN, RUN;
+  wire CLKC, DLYIN, DLYOUT, CKS, CALSH, DONE, READY, HALF, STROBE, CMPQ;
+  wire [8:0] up, dn, cm;
   wire [9:0] d;
+  wire [5:0] ctrim;
+
+  // logic supply: reset released 30 ns after enable, the forced gates 1 ns later
+  assign #(30.0, 0.0) RSTN = EN;
+  assign #(1.0, 0.0) RUN = RSTN & EN;
 
   wancal_sar dut (
-      .CLK(CLK), .EN(EN), .CAL(CAL), .READY(READY), .OUTP(OUTP), .OUTN(OUTN),
-      .CLKC(CLKC), .DLYIN(DLYIN), .DLYOUT(DLYOUT), .CKS(CKS), .CALSH(CALSH), .CALSHB(CALSHB),
-      .UP8(up[8]), .UPB8(upb[8]), .DN8(dn[8]), .DNB8(dnb[8]), .CM8(cm[8]), .CMB8(cmb[8]),
-      .UP7(up[7]), .UPB7(upb[7]), .DN7(dn[7]), .DNB7(dnb[7]), .CM7(cm[7]), .CMB7(cmb[7]),
-      .UP6(up[6]), .UPB6(upb[6]), .DN6(dn[6]), .DNB6(dnb[6]), .CM6(cm[6]), .CMB6(cmb[6]),
-      .UP5(up[5]), .UPB5(upb[5]), .DN5(dn[5]), .DNB5(dnb[5]), .CM5(cm[5]), .CMB5(cmb[5]),
-      .UP4(up[4]), .UPB4(upb[4]), .DN4(dn[4]), .DNB4(dnb[4]), .CM4(cm[4]), .CMB4(cmb[4]),
-      .UP3(up[3]), .UPB3(upb[3]), .DN3(dn[3]), .DNB3(dnb[3]), .CM3(cm[3]), .CMB3(cmb[3]),
-      .UP2(up[2]), .UPB2(upb[2]), .DN2(dn[2]), .DNB2(dnb[2]), .CM2(cm[2]), .CMB2(cmb[2]),
-      .UP1(up[1]), .UPB1(upb[1]), .DN1(dn[1]), .DNB1(dnb[1]), .CM1(cm[1]), .CMB1(cmb[1]),
-      .UP0(up[0]), .UPB0(upb[0]), .DN0(dn[0]), .DNB0(dnb[0]), .CM0(cm[0]), .CMB0(cmb[0]),
+      .CLK(CLK), .RSTN(RSTN), .RUN(RUN), .CAL(CAL), .READYL(READYL), .OUTP(OUTP),
+      .OUTN(OUTN), .DLYOUT(DLYOUT),
+      .TRIM5(trim[5]), .TRIM4(trim[4]), .TRIM3(trim[3]), .TRIM2(trim[2]), .TRIM1(trim[1]),
+      .TRIM0(trim[0]),
+      .CLKC(CLKC), .DLYIN(DLYIN), .CKS(CKS), .CALSH(CALSH),
+      .UP8(up[8]), .DN8(dn[8]), .CM8(cm[8]), .UP7(up[7]), .DN7(dn[7]), .CM7(cm[7]),
+      .UP6(up[6]), .DN6(dn[6]), .CM6(cm[6]), .UP5(up[5]), .DN5(dn[5]), .CM5(cm[5]),
+      .UP4(up[4]), .DN4(dn[4]), .CM4(cm[4]), .UP3(up[3]), .DN3(dn[3]), .CM3(cm[3]),
+      .UP2(up[2]), .DN2(dn[2]), .CM2(cm[2]), .UP1(up[1]), .DN1(dn[1]), .CM1(cm[1]),
+      .UP0(up[0]), .DN0(dn[0]), .CM0(cm[0]),
       .D9(d[9]), .D8(d[8]), .D7(d[7]), .D6(d[6]), .D5(d[5]), .D4(d[4]), .D3(d[3]),
-      .D2(d[2]), .D1(d[1]), .D0(d[0]), .DONE(DONE), .STROBE(STROBE), .CMPQ(CMPQ)
+      .D2(d[2]), .D1(d[1]), .D0(d[0]), .DONE(DONE), .READY(READY), .HALF(HALF),
+      .CTRIM5(ctrim[5]), .CTRIM4(ctrim[4]), .CTRIM3(ctrim[3]), .CTRIM2(ctrim[2]),
+      .CTRIM1(ctrim[1]), .CTRIM0(ctrim[0]), .STROBE(STROBE), .CMPQ(CMPQ)
   );
 
   integer passed = 0, failed = 0;
@@ -60,8 +68,7 @@ module tb_sar;
   always @(posedge CLKC) begin : decide
     #(TDecide);
     for (int g = 0; g < 9; g++)
-      check(up[g] + dn[g] + cm[g] == 1 && upb[g] === ~up[g] && dnb[g] === ~dn[g]
-            && cmb[g] === ~cm[g], $sformatf("group %0d drive not settled at decision", g));
+      check(up[g] + dn[g] + cm[g] == 1, $sformatf("group %0d drive not settled at decision", g));
     if (CALSH) last_decision = $random(seed) & 1;
     else begin
       residue = dac_residue();
@@ -82,7 +89,7 @@ module tb_sar;
     end
   end
 
-  // break-dones_then-make on every group
+  // break-before-make on every group
   always @(up or dn or cm)
     for (int g = 0; g < 9; g++)
       if (up[g] + dn[g] + cm[g] > 1) check(0, $sformatf("group %0d two drives on", g));
@@ -99,13 +106,15 @@ module tb_sar;
     if (strobes == CalSteps) begin
       #0.2;
       CAL = 0;
-      READY = 1;
+      READYL = 1;
+      trim = 6'b010110;
     end
   end
 
-  always @(negedge EN) begin
+  always @(negedge RSTN) begin
     CAL = 1;
-    READY = 0;
+    READYL = 0;
+    trim = 6'b100000;
     strobes = 0;
   end
 
@@ -121,9 +130,9 @@ module tb_sar;
     code = d;
     t_done = $realtime;
     check((^d) !== 1'bx, "unknown code at done");
-    check($realtime - t_code > 0.5, $sformatf("code moved %0.2f ns dones_then done",
+    check($realtime - t_code > 0.5, $sformatf("code moved %0.2f ns before done",
                                              $realtime - t_code));
-    check(decisions == 10, $sformatf("%0d decisions dones_then done", decisions));
+    check(decisions == 10, $sformatf("%0d decisions before done", decisions));
   end
 
   always @(negedge DONE) t_done_fall = $realtime;
@@ -154,12 +163,13 @@ module tb_sar;
   endtask
 
   task automatic reset_state(input string when);
-    check(CLKC === 0 && CKS === 0 && CALSH === 0 && CALSHB === 1, {when, ": clocks not low"});
+    check(CLKC === 0 && CKS === 0 && CALSH === 0 && DLYIN === 0, {when, ": clocks not low"});
     check(up === 0 && dn === 0 && cm === 9'h1ff, {when, ": drives not at common mode"});
-    check(upb === 9'h1ff && dnb === 9'h1ff && cmb === 0, {when, ": complements wrong"});
-    check(d === 0 && DONE === 0 && STROBE === 0 && CMPQ === 0, {when, ": outputs not reset"});
+    check(d === 0 && DONE === 0 && READY === 0 && STROBE === 0 && CMPQ === 0,
+          {when, ": outputs not reset"});
+    check(HALF === 0 && ctrim === 0, {when, ": trim not forced low"});
     // reduction xor is x when any bit is x or z
-    check((^{DLYIN, CLKC, CKS, CALSH, CALSHB, up, upb, dn, dnb, cm, cmb, d, DONE, STROBE,
+    check((^{DLYIN, CLKC, CKS, CALSH, up, dn, cm, d, DONE, READY, HALF, ctrim, STROBE,
              CMPQ}) !== 1'bx, {when, ": unknown output"});
   endtask
 
@@ -167,9 +177,14 @@ module tb_sar;
     real period;
     EN = 1;
     #20.0;
-    check(CALSH === 1 && CALSHB === 0 && CKS === 0, "calibration: calsh or cks wrong");
+    check(CLKC === 0 && DLYIN === 0 && ctrim === 0, "wake: loop released before RUN");
+    #20.0;
+    check(CALSH === 1 && CKS === 0, "calibration: calsh or cks wrong");
     check(cm === 9'h1ff, "calibration: drives left common mode");
+    check(ctrim === 6'b100000 && HALF === 0, "calibration: trim not passed or half step on");
     wait (READY === 1'b1);
+    #1.0;
+    check(ctrim === 6'b010110 && HALF === 1, "calibration end: trim or half step wrong");
     period = (t_strobe_last - t_strobe_first) / (CalSteps - 1);
     check(strobes == CalSteps, $sformatf("calibration: %0d strobes", strobes));
     check(period > 10.0 && period < 20.0, $sformatf("calibration: loop period %0.2f ns", period));
@@ -212,7 +227,7 @@ module tb_sar;
     convert(341.2, 10'd853);
     convert(-341.8, 10'd170);
 
-    // clock rising dones_then the tenth decision
+    // clock rising before the tenth decision
     dones_then = dones;
     track(150.5);
     #60.0;
@@ -226,7 +241,7 @@ module tb_sar;
     check(dones == dones_then + 1 && d === 10'd662, "early clock: next conversion wrong");
     #1.0;
 
-    // clock just dones_then the tenth capture: conversion abandoned
+    // clock just before the tenth capture: conversion abandoned
     dones_then = dones;
     track(-50.5);
     wait (decisions == 10);
