@@ -4,7 +4,7 @@ CORNER ?= tt
 
 RTL = rtl/startup_ctrl.sv rtl/startup_ctrl_cosim.sv
 
-.PHONY: all build netlists test convert wake wake-worst signoff clean
+.PHONY: all build netlists test convert wake wake-worst supply signoff clean
 
 all: build
 
@@ -40,6 +40,10 @@ wake: build
 # enable placed so that READY lands just after a rising edge of CLK
 wake-worst: build
 	$(PYTHON) scripts/wake_worst.py $(CORNER)
+
+# logic supply at wake and during one conversion of the SAR logic, at the corners that bound it
+supply: build
+	for corner in tt ss_cold ff; do $(SIGNOFF) sim signoff/wancal.toml sar --corner $$corner || exit 1; done
 
 signoff: build
 	$(SIGNOFF) run signoff/wancal.toml

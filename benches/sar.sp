@@ -160,7 +160,7 @@ xsar clk rstn run cal readyl outp outn dlyout trim trim trim trim trim trim
 .meas tran run_after_rstn_ns param='(t_run-t_rstn)*1e9'
 .meas tran vddl_at_rstn find v(vddl) when v(rstn)={0.5*vdd} rise=1
 .meas tran vdd_at_rstn find v(vdd) when v(rstn)={0.5*vdd} rise=1
-.meas tran vddl_short_pct param='(1-vddl_at_rstn/vdd_at_rstn)*100'
+.meas tran vddl_at_rstn_pct param='vddl_at_rstn/vdd_at_rstn*100'
 
 * logic supply during the conversion, from the sample edge to done
 .meas tran vddl_start find v(vddl) when v(clk)={0.5*vdd} fall=1
