@@ -156,3 +156,71 @@ The same sample then reads 4.14 ns (schematic, ``signoff sim`` of ``comparator``
 samples), within the plan's 5 ns. That sample's trim range was also narrow (-45.2 and +45.0 mV);
 the range rows are held at the nominal corners, and the three ff samples of the wake bench
 end within 1 LSB after trim.
+
+Switched logic supply
+---------------------
+
+The SAR logic and the start-up controller run from VDDL, which ``wancal_power`` connects to VDD
+through a PMOS switch (60 um, l = 0.2 um) while EN is high. The switch gate is pulled up within a
+nanosecond of PD and pulled down by a weak device, so the switch's gate-drain capacitance sets the
+slope of VDDL at wake. Two 1 pF MIM capacitors decouple VDDL. RSTN holds the logic in reset until an
+RC delay of rhigh and MIM, read by a Schmitt trigger on VDD, has passed, and RUN follows RSTN by two
+kit delay cells. EN low clears RSTN and RUN through their final gates at once. Every net that leaves
+VDDL for a block on VDD ends in an and2 on VDD whose second input is RUN, so a low VDDL input and a
+low RUN both give the idle level. The array commands and CALSH are forced by the array's own
+drivers. HALF is READY and RUN, because READY rises with the same STROBE that lowers CAL, and a low
+READY from an unpowered VDDL leaves the half step off.
+
+The generator of the SAR logic checks that every gate on VDD is such an and2 and that no other
+output leaves VDDL. The kit cells on VDDL take nets of VDD (CLK, RSTN, OUTP, OUTN, DLYOUT) at gates
+only.
+
+The SAR logic dropped its complement outputs and its output buffers, and keeps its decisions and
+its output register in latches (``sg13g2_dlhrq_1``). A decision latch is open while its step is
+current and the comparator holds a decision, and the rise of its step flop closes it, so each bit
+settles before the step flop that lets the drives read it. The output latches are open for the
+fixed-width grant pulse, and close two gate delays before the grant to the clock can start the
+reset of the decision latches. The logic holds 1,494 transistors (1,362 on VDDL and 132 in the 22
+forced gates on VDD), where it held 1,928, all on VDD.
+
+==========================================  =======  =======  ====================================
+figure                                      tt       ss_cold  limit or budget
+==========================================  =======  =======  ====================================
+RSTN after EN (ns)                          23.0     43.4
+RUN after RSTN (ns)                         0.96     1.30
+VDDL at RSTN, share of VDD                  100.3%   100.2%   at least 95% at ss_cold
+largest VDD current at wake (mA)            1.25     0.84
+VDDL drop from the sample edge to DONE      37.8 mV  28.8 mV  below 60 mV at tt
+SAR logic current at 2 MS/s (uA)            16.5     14.3     20.8 uA at tt before the changes
+conversion time of the logic (ns)           123.6    142.5    115.3 ns at tt before the changes
+==========================================  =======  =======  ====================================
+
+These come from the bench ``sar`` (schematic, ``signoff sim`` at each corner), which runs the SAR
+logic and ``wancal_power`` alone with stand-ins for the comparator and the delay cell, and converts
+an input of 100.3 LSB to code 612 at both corners. VDDL reads a few millivolts above VDD when RSTN
+releases, because VDD itself dips on its bond wire during the inrush. The switch alone, in a DC
+operating point at ff and 85 C, leaks 46 nA with the whole 1.32 V across it, against a budget of
+0.1 uA.
+
+Power-down and wake figures of the whole converter
+--------------------------------------------------
+
+The bench ``powerdown`` holds EN low for 1 us with the clock running and full-scale inputs, and
+simulates the controller as its gate-level netlist on VDDL (``spice/startup_ctrl.spice``, typed by
+``scripts/gen_ctrl.py`` from the Yosys netlist on the typical Liberty). The other whole-converter
+benches keep the controller in d_cosim. The bench ``wake_ramp`` raises EN after 100 ns and ends
+shortly after RUN, before the trim search has made more than one decision. All figures below are
+from the schematic.
+
+============================================  ===========================  ======================
+figure                                        value                        run
+============================================  ===========================  ======================
+VDD current in power-down                     0.711 uA (limit 2 uA)        powerdown, ff, 85 C
+VREFP, VCM, VREFN currents in power-down      -0.0001, 0.0014, -0.014 uA   powerdown, ff, 85 C
+gate to input, p-side sampling switch         -999.3 mV                    powerdown, ff, 85 C
+gate to input, n-side sampling switch         0.66 mV                      powerdown, ff, 85 C
+==============================================  =========================  ======================
+
+The sampling switch (5 um by 0.13 um) has a threshold of 340 mV at ff and 85 C, taken as the gate
+voltage for 0.1 uA times W/L at 50 mV of drain voltage. Row sampling_gate_off holds the larger
+gate-to-input voltage of the two switches below 100 mV.
