@@ -183,21 +183,21 @@ fixed-width grant pulse, and close two gate delays before the grant to the clock
 reset of the decision latches. The logic holds 1,494 transistors (1,362 on VDDL and 132 in the 22
 forced gates on VDD), where it held 1,928, all on VDD.
 
-==========================================  =======  =======  ====================================
-figure                                      tt       ss_cold  limit or budget
-==========================================  =======  =======  ====================================
-RSTN after EN (ns)                          23.0     43.4
-RUN after RSTN (ns)                         0.96     1.30
-VDDL at RSTN, share of VDD                  100.3%   100.2%   at least 95% at ss_cold
-largest VDD current at wake (mA)            1.25     0.84
-VDDL drop from the sample edge to DONE      37.8 mV  28.8 mV  below 60 mV at tt
-SAR logic current at 2 MS/s (uA)            16.5     14.3     20.8 uA at tt before the changes
-conversion time of the logic (ns)           123.6    142.5    115.3 ns at tt before the changes
-==========================================  =======  =======  ====================================
+=========================================  =======  =======  =======  =============================
+figure                                     tt       ss_cold  ff       limit or budget
+=========================================  =======  =======  =======  =============================
+RSTN after EN (ns)                         23.0     43.4     17.3
+RUN after RSTN (ns)                        0.96     1.30     0.65
+VDDL at RSTN, share of VDD                 100.3%   100.2%   100.5%   at least 95% at ss_cold
+largest VDD current at wake (mA)           1.25     0.84     2.05
+VDDL drop from the sample edge to DONE     37.8 mV  28.8 mV  47.5 mV  below 60 mV at tt
+SAR logic current at 2 MS/s (uA)           16.5     14.3     19.0     20.8 uA at tt before
+conversion time of the logic (ns)          123.6    142.5    109.3    115.3 ns at tt before
+=========================================  =======  =======  =======  =============================
 
 These come from the bench ``sar`` (schematic, ``signoff sim`` at each corner), which runs the SAR
 logic and ``wancal_power`` alone with stand-ins for the comparator and the delay cell, and converts
-an input of 100.3 LSB to code 612 at both corners. VDDL reads a few millivolts above VDD when RSTN
+an input of 100.3 LSB to code 612 at every corner. The corner ff is at -40 C. VDDL reads a few millivolts above VDD when RSTN
 releases, because VDD itself dips on its bond wire during the inrush. The switch alone, in a DC
 operating point at ff and 85 C, leaks 46 nA with the whole 1.32 V across it, against a budget of
 0.1 uA.
@@ -212,15 +212,60 @@ benches keep the controller in d_cosim. The bench ``wake_ramp`` raises EN after 
 shortly after RUN, before the trim search has made more than one decision. All figures below are
 from the schematic.
 
-============================================  ===========================  ======================
-figure                                        value                        run
-============================================  ===========================  ======================
-VDD current in power-down                     0.711 uA (limit 2 uA)        powerdown, ff, 85 C
-VREFP, VCM, VREFN currents in power-down      -0.0001, 0.0014, -0.014 uA   powerdown, ff, 85 C
-gate to input, p-side sampling switch         -999.3 mV                    powerdown, ff, 85 C
-gate to input, n-side sampling switch         0.66 mV                      powerdown, ff, 85 C
-==============================================  =========================  ======================
+=========================================  ==============================  ====================
+figure                                     value                           run
+=========================================  ==============================  ====================
+VDD current in power-down                  0.711 uA (limit 2 uA)           powerdown, ff, 85 C
+VREFP, VCM, VREFN currents in power-down   -0.0001, 0.0014, -0.014 uA      powerdown, ff, 85 C
+gate to input, p-side sampling switch      -999.3 mV                       powerdown, ff, 85 C
+gate to input, n-side sampling switch      0.66 mV                         powerdown, ff, 85 C
+RSTN and RUN after EN                      43.7 and 45.3 ns                wake_ramp, ss_cold
+largest VREFP, VCM, VREFN current          3.8, 65.9, 6.1 uA               wake_ramp, ss_cold
+charge from VREFP, VCM, VREFN              -0.04, -3.8, -0.05 fC           wake_ramp, ss_cold
+largest VDD current                        0.94 mA                         wake_ramp, ss_cold
+RSTN and RUN after EN                      17.3 and 18.1 ns                wake_ramp, ff
+largest VREFP, VCM, VREFN current          2.8, 164, 4.9 uA                wake_ramp, ff
+charge from VREFP, VCM, VREFN              -0.03, 8.4, 0.05 fC             wake_ramp, ff
+largest VDD current                        2.45 mA                         wake_ramp, ff
+=========================================  ==============================  ====================
+
+The reference currents of ``wake_ramp`` are taken from EN to the rise of RUN, while VDDL ramps and
+every switch of the arrays is held off. A path between VCM and VREFN of the kind a gate released
+by PD alone would open carries milliamps for several nanoseconds, some picocoulombs. The peaks
+seen here deliver a few femtocoulombs in all. They are the 10 pF VCM decoupling to VSS following
+the ground bounce of the inrush, and the pad capacitances.
 
 The sampling switch (5 um by 0.13 um) has a threshold of 340 mV at ff and 85 C, taken as the gate
 voltage for 0.1 uA times W/L at 50 mV of drain voltage. Row sampling_gate_off holds the larger
 gate-to-input voltage of the two switches below 100 mV.
+
+The wake bench at tt (``signoff sim signoff/wancal.toml wake --corner tt --samples 0``, schematic,
+controller in d_cosim) ended its search on trim code 31 and converted +0.5 LSB to code 512 (offset
+0 LSB, residue -0.89 mV). READY came 160.3 ns after EN, the conversion took 143.8 ns, and the
+worst-phase bound read 904 ns.
+
+SAR bench stopped in the supply ramp
+------------------------------------
+
+With a 1 ns maximum step, the bench ``sar`` stopped at tt with timestep too small 4.7 ns after EN,
+as VDDL passed 0.5 V and the logic left its subthreshold region. The accepted step just before was
+0.77 ns, over which most logic nodes moved by 0.35 V. Smoothing the delay-cell stand-in of the
+bench, a short bond wire and a resistor model in place of rhigh all left the stop in place, and a
+relative tolerance of 1e-4 or a 0.2 ns maximum step removed it. The bench now runs with a 0.2 ns
+maximum step (193 s at tt, where the old logic on VDD took 243 s with 1 ns).
+
+The whole converter stopped the same way in ``wake_ramp`` at ss_cold, 6.6 ns after EN, with the
+trouble reported in the deep-well diode of the p-side sampling switch, whose nodes had not moved.
+That bench now has a 0.2 ns maximum step too. The wake bench keeps its own step, and its run at tt
+passed the ramp.
+
+Power-down bench with the wake appended
+---------------------------------------
+
+The wake ramp was first appended to the power-down bench, EN rising after 1 us. At ff and 85 C the
+run stopped with timestep too small in the deep-well diode of the p-side sampling switch at the
+third decision of the trim search (1044 ns), and at ss_cold during the ramp itself. A failed run
+also voids the locked row powerdown_current, so the wake moved to its own short bench
+``wake_ramp``, and ``powerdown`` again holds EN low throughout. The first version also found the
+rise of RSTN 36 ps into the run, while VDD itself came up in the transient from rest. The wake
+measures now start at EN.
