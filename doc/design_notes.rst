@@ -242,7 +242,10 @@ gate-to-input voltage of the two switches below 100 mV.
 The wake bench at tt (``signoff sim signoff/wancal.toml wake --corner tt --samples 0``, schematic,
 controller in d_cosim) ended its search on trim code 31 and converted +0.5 LSB to code 512 (offset
 0 LSB, residue -0.89 mV). READY came 160.3 ns after EN, the conversion took 143.8 ns, and the
-worst-phase bound read 904 ns.
+worst-phase bound read 904 ns. The same bench at ss_cold (no mismatch) also ended on code 31 and
+read 512 (offset 0 LSB, residue -0.91 mV), with READY 208.4 ns after EN, a conversion of 163.5 ns
+and a bound of 972 ns. READY there lands 92 ns before the rising edge of CLK that the bench places
+for it, and the reset delay of ss_cold (43 ns) takes part of the margin that it had before.
 
 SAR bench stopped in the supply ramp
 ------------------------------------
