@@ -6,7 +6,7 @@ CORNER ?= tt
 
 RTL = rtl/startup_ctrl.sv rtl/startup_ctrl_cosim.sv
 
-.PHONY: all build netlists layout deps test convert wake wake-worst overrun signoff clean
+.PHONY: all build netlists layout deps test convert wake wake-worst overrun supply signoff clean
 
 all: build
 
@@ -21,6 +21,7 @@ netlists:
 	mkdir -p build/netlists/spice
 	$(PYTHON) scripts/gen_array.py build/netlists/spice/wancal_array.spice
 	$(PYTHON) scripts/gen_sar.py --quiet --out build/netlists --sdf build/sar/wancal_sar_cells.sdf
+	$(PYTHON) scripts/gen_ctrl.py build/netlists/spice/startup_ctrl.spice
 
 layout: build/gds/wancal_array.gds
 
@@ -58,6 +59,10 @@ wake-worst: build
 # CLK stepped through the end of the tenth decision at tt and ss_cold, outside CI
 overrun: build
 	$(PYTHON) scripts/overrun.py tt ss_cold
+
+# logic supply at wake and during one conversion of the SAR logic, at the corners that bound it
+supply: build
+	for corner in tt ss_cold ff; do $(SIGNOFF) sim signoff/wancal.toml sar --corner $$corner || exit 1; done
 
 signoff: build
 	$(SIGNOFF) run signoff/wancal.toml
