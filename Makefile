@@ -4,7 +4,7 @@ CORNER ?= tt
 
 RTL = rtl/startup_ctrl.sv rtl/startup_ctrl_cosim.sv
 
-.PHONY: all build netlists test convert wake wake-worst signoff clean
+.PHONY: all build netlists test convert wake wake-worst crossings signoff clean
 
 all: build
 
@@ -39,6 +39,11 @@ wake: build
 # enable placed so that READY lands just after a rising edge of CLK
 wake-worst: build
 	$(PYTHON) scripts/wake_worst.py $(CORNER)
+
+# each block's shortest bench at the crossings of the ranges, outside CI, two runs at a time
+CROSSINGS = slow_cold,fast_hot_low,ss_bcs,ff_wcs
+crossings: build
+	$(SIGNOFF) sim benches/crossings.toml comparator bootstrap delay bias cdac sar --corner $(CROSSINGS) --samples 0 -j 2
 
 signoff: build
 	$(SIGNOFF) run signoff/wancal.toml

@@ -51,7 +51,8 @@ rtrim2 trim2_source trim2 2k
 rtrim1 trim1_source trim1 2k
 rtrim0 trim0_source trim0 2k
 
-vhalf half 0 0
+vhalf half_source 0 0
+rhalf half_source half 2k
 xdut inp inn clkc outp outn trim5 trim4 trim3 trim2 trim1 trim0 half nbias pd vdd vss wancal_comparator
 
 * SAR logic inputs and wire
@@ -72,7 +73,7 @@ lhold_n hold xdut.integ_n 1
 .csparam common_mode={vcm}
 
 .control
-save outp outn clkc xdut.latch_p xdut.latch_n
+save outp outn clkc nbias xdut.latch_p xdut.latch_n
 let half = supply/2
 let tenth = supply/10
 
@@ -121,6 +122,11 @@ while step < steps
   let step = step + 1
 end
 let center = (low + high)/2
+tran 20p 4n
+let bias_level = v(nbias)[length(time)-1]
+set nbias_value = $&bias_level
+destroy all
+let nbias_mv = $nbias_value*1000
 
 * codes 0 to 63 in order
 * code 0 is searched below the centre, then each code from just under the previous
@@ -178,6 +184,61 @@ while code < 64
   end
   let code = code + 1
 end
+
+* half step at codes 31 and 32
+* a fine search at each, with HALF low at both codes and high at code 32
+let fine = vector(3)*0
+let index = 0
+while index < 3
+  if index = 0
+    let bits = 31
+  else
+    let bits = 32
+  end
+  let level = floor(bits/32)*supply
+  alter vtrim5 dc = $&level
+  let level = (floor(bits/16) - 2*floor(bits/32))*supply
+  alter vtrim4 dc = $&level
+  let level = (floor(bits/8) - 2*floor(bits/16))*supply
+  alter vtrim3 dc = $&level
+  let level = (floor(bits/4) - 2*floor(bits/8))*supply
+  alter vtrim2 dc = $&level
+  let level = (floor(bits/2) - 2*floor(bits/4))*supply
+  alter vtrim1 dc = $&level
+  let level = (bits - 2*floor(bits/2))*supply
+  alter vtrim0 dc = $&level
+  if index = 2
+    alter vhalf dc = $&supply
+  end
+  let low = trips[bits] - 0.002
+  let high = trips[bits] + 0.003
+  let step = 0
+  while step < 9
+    let middle = (low + high)/2
+    let plus = middle/2
+    let minus = -middle/2
+    alter vdiff_p dc = $&plus
+    alter vdiff_n dc = $&minus
+    tran 20p 4n
+    let result = v(xdut.latch_p)[length(time)-1] - v(xdut.latch_n)[length(time)-1]
+    set outcome = $&result
+    destroy all
+    if $outcome > 0
+      let high = middle
+    else
+      let low = middle
+    end
+    let step = step + 1
+  end
+  let fine[$&index] = (low + high)/2
+  let index = index + 1
+end
+alter vhalf dc = 0
+let offset_fine_mv = fine[1]*1000
+let offset_half_mv = fine[2]*1000
+let half_step_mv = (fine[2] - fine[1])*1000
+let step_32_mv = (fine[1] - fine[0])*1000
+let half_ratio = half_step_mv/step_32_mv
 
 * trim figures
 let offset_mv = trips[32]*1000
@@ -300,6 +361,12 @@ let offset_trim63_mv = trips[63]*1000
 echo "offset_mv = $&offset_mv"
 echo "offset_trim0_mv = $&offset_trim0_mv"
 echo "offset_trim63_mv = $&offset_trim63_mv"
+echo "nbias_mv = $&nbias_mv"
+echo "offset_fine_mv = $&offset_fine_mv"
+echo "offset_half_mv = $&offset_half_mv"
+echo "half_step_mv = $&half_step_mv"
+echo "step_32_mv = $&step_32_mv"
+echo "half_ratio = $&half_ratio"
 echo "trim_low_mv = $&trim_low_mv"
 echo "trim_high_mv = $&trim_high_mv"
 echo "trim_step_max_mv = $&trim_step_max_mv"

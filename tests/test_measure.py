@@ -158,3 +158,84 @@ def test_convert_figures_fail_on_a_missing_done():
     found["t_done3"] = 2700e-9
     with pytest.raises(measure.MeasureError):
         convert.figures(found, 1.2, period, track, starts)
+
+
+def conversion(residues, gain=-8.0, trip=-0.3e-3, supply=1.2, step=20e-9, dt=0.05e-9):
+    """CLKC, integration nodes and top plates of decisions whose outputs follow gain * (residue - trip)."""
+    time = np.arange(0, step * (len(residues) + 1), dt)
+    clock = np.zeros_like(time)
+    common = np.full_like(time, supply)
+    output = np.zeros_like(time)
+    top = np.zeros_like(time)
+    for index, residue in enumerate(residues):
+        rise = step * (index + 0.5)
+        inside = (time >= rise) & (time < rise + step / 2)
+        clock[inside] = supply
+        fall = np.clip((time[inside] - rise) / 3e-9, 0, 1) * supply
+        common[inside] = supply - fall
+        output[inside] = gain * (residue - trip) * fall / (supply / 2)
+        top[time >= rise - step / 4] = residue
+    return time, clock, common + output / 2, common - output / 2, 0.5 + top / 2, 0.5 - top / 2
+
+
+RESIDUES = [300e-3, -200e-3, 100e-3, 50e-3, -20e-3, 10e-3, 6e-3, -3e-3, 1.5e-3, -0.45e-3]
+
+
+def test_decision_trip_known_answer():
+    waves = conversion(RESIDUES)
+    found = measure.decision_trip(*waves, 0, waves[0][-1], 1.2)
+    assert found["trip_mv"] == pytest.approx(-0.3, abs=1e-3)
+    assert found["lsb_top_mv"] == pytest.approx(1.95, abs=1e-3)
+    assert found["trip_lsb"] == pytest.approx(-0.3 / 1.95, abs=1e-3)
+    assert found["decision_gain"] == pytest.approx(-8.0, rel=1e-3)
+    moved = measure.decision_trip(*conversion(RESIDUES, trip=0.6e-3), 0, waves[0][-1], 1.2)
+    assert moved["trip_mv"] == pytest.approx(0.6, abs=1e-3)
+
+
+def test_decision_trip_in_both_orders():
+    flipped = RESIDUES[:8] + [-1.5e-3, 0.45e-3]
+    waves = conversion(flipped, trip=0.2e-3)
+    found = measure.decision_trip(*waves, 0, waves[0][-1], 1.2)
+    assert found["trip_mv"] == pytest.approx(0.2, abs=1e-3)
+    first, second = (1.5e-3, -8.0 * 1.8e-3), (-0.45e-3, 8.0 * 0.15e-3)
+    assert measure.trip_from_decisions(first, second)[1] == pytest.approx(-0.3e-3)
+    assert measure.trip_from_decisions(second, first)[1] == pytest.approx(-0.3e-3)
+
+
+def test_decision_trip_sign_follows_the_top_plates():
+    time, clock, integ_p, integ_n, top_p, top_n = conversion(RESIDUES)
+    swapped = measure.decision_trip(time, clock, integ_p, integ_n, top_n, top_p, 0, time[-1], 1.2)
+    assert swapped["trip_mv"] == pytest.approx(0.3, abs=1e-3)
+
+
+def test_decision_trip_rejects_garbled_input():
+    time, clock, integ_p, integ_n, top_p, top_n = conversion(RESIDUES)
+    with pytest.raises(measure.MeasureError):
+        measure.decision_trip(time, clock, integ_p, integ_n, top_p, top_n, 30e-9, time[-1], 1.2)
+    with pytest.raises(measure.MeasureError):
+        measure.decision_trip(time, clock, np.full_like(time, 1.2), integ_n * 0 + 1.2, top_p, top_n, 0, time[-1], 1.2)
+    broken = integ_p.copy()
+    broken[100] = math.nan
+    with pytest.raises(measure.MeasureError):
+        measure.decision_trip(time, clock, broken, integ_n, top_p, top_n, 0, time[-1], 1.2)
+    with pytest.raises(measure.MeasureError):
+        measure.decision_trip(time, clock, integ_p, integ_n, top_p, top_n[:-1], 0, time[-1], 1.2)
+    with pytest.raises(measure.MeasureError):
+        measure.trip_from_decisions((1e-3, 2e-3), (1e-3, 3e-3))
+
+
+def decisions_table(waves):
+    rows = [" ".join(f"{value:.7e}" for value in row) for row in np.array(waves).T]
+    return "\n".join([" time v(clkc) v(integ_p) v(integ_n) v(topp) v(topn)"] + rows)
+
+
+def test_wake_trip_figures_from_a_table():
+    time, *rest = conversion(RESIDUES)
+    waves = (time + 200.2e-9, *rest)
+    found = measure.measures("tclk_ns = 500\ntsamp_ns = 100\ntfirst_ns = 100\nt_done = 4.1e-07")
+    figures = wake_post.trip_figures(decisions_table(waves), found, 1.2)
+    assert figures["trip_mv"] == pytest.approx(-0.3, abs=2e-3)
+    with pytest.raises(measure.MeasureError):
+        wake_post.trip_figures(decisions_table(waves).replace("v(topn)", ""), found, 1.2)
+    with pytest.raises(measure.MeasureError):
+        wake_post.trip_figures(decisions_table(waves).replace("e-", "x-", 1), found, 1.2)

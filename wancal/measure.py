@@ -104,3 +104,73 @@ def need(found, *names):
             raise MeasureError(f"the simulation gave no value for {name}")
         values.append(value)
     return values
+
+
+def crossings(times, values, level, start, stop, rising=True):
+    """Interpolated times in (start, stop) at which a waveform passes level, rising or falling."""
+    time, value = _finite(times, "the time axis"), _finite(values, "the waveform")
+    if time.size != value.size or time.size < 2 or np.any(np.diff(time) <= 0):
+        raise MeasureError("the waveform needs rising time points, one for each value")
+    above = value > level
+    if rising:
+        index = np.flatnonzero(above[1:] & ~above[:-1])
+    else:
+        index = np.flatnonzero(~above[1:] & above[:-1])
+    found = time[index] + (level - value[index]) * (time[index + 1] - time[index]) / (value[index + 1] - value[index])
+    return found[(found > start) & (found < stop)]
+
+
+def trip_from_decisions(first, second):
+    """Gain and trip point from two decisions, each (residue, output) with output = gain * (residue - trip)."""
+    (residue_a, output_a), (residue_b, output_b) = first, second
+    _finite([residue_a, output_a, residue_b, output_b], "the decisions")
+    if residue_a == residue_b:
+        raise MeasureError("two decisions at the same residue give no gain")
+    gain = (output_a - output_b) / (residue_a - residue_b)
+    if gain == 0:
+        raise MeasureError("the first stage shows no gain between the two decisions")
+    return gain, residue_a - output_a / gain
+
+
+def decision_trip(times, clock, integ_p, integ_n, top_p, top_n, start, stop, supply, decisions=10):
+    """Trip point of the comparator from the last two decisions of a conversion.
+
+    Each residue is the top-plate difference where CLKC rises, and each output the difference of the
+    integration nodes where their common mode has fallen to half the supply, just before the latch
+    takes over. The two residues differ by the last switched bit, one LSB at the top plates.
+    """
+    time = _finite(times, "the time axis")
+    waves = [_finite(wave, "a waveform") for wave in (clock, integ_p, integ_n, top_p, top_n)]
+    if any(wave.size != time.size for wave in waves):
+        raise MeasureError("every waveform needs one value for each time point")
+    clock, integ_p, integ_n, top_p, top_n = waves
+    rises = crossings(time, clock, supply / 2, start, stop)
+    if rises.size != decisions:
+        raise MeasureError(f"the conversion holds {rises.size} rises of CLKC, not {decisions}")
+    common = (integ_p + integ_n) / 2
+    pairs = []
+    for index in (decisions - 2, decisions - 1):
+        end = rises[index + 1] if index + 1 < decisions else stop
+        falls = crossings(time, common, supply / 2, rises[index], end, rising=False)
+        if falls.size == 0:
+            raise MeasureError(f"the integration nodes of decision {index + 1} never fall to half the supply")
+        residue = np.interp(rises[index], time, top_p - top_n)
+        output = np.interp(falls[0], time, integ_p - integ_n)
+        pairs.append((float(residue), float(output)))
+    gain, trip = trip_from_decisions(*pairs)
+    step = abs(pairs[0][0] - pairs[1][0])
+    return {"trip_mv": trip * 1e3, "trip_lsb": trip / step, "lsb_top_mv": step * 1e3, "decision_gain": gain}
+
+
+def read_columns(text, columns):
+    """Rows of numbers under a header line, as written by ngspice's wrdata with vector names."""
+    lines = [line.split() for line in text.splitlines() if line.strip()]
+    if not lines or len(lines[0]) != columns:
+        raise MeasureError(f"the table has no header of {columns} columns")
+    try:
+        table = np.array([[float(item) for item in line] for line in lines[1:]])
+    except ValueError as error:
+        raise MeasureError(f"the table holds a value that is no number ({error})") from None
+    if table.ndim != 2 or table.shape[0] < 2 or table.shape[1] != columns:
+        raise MeasureError(f"the table needs two or more rows of {columns} numbers")
+    return table.T

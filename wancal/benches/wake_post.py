@@ -37,12 +37,26 @@ def figures(found, vdd):
     }
 
 
+def trip_figures(table_text, found, vdd):
+    """Trip point of the trimmed comparator from the last two decisions of the conversion."""
+    time, clock, integ_p, integ_n, top_p, top_n = measure.read_columns(table_text, 6)
+    tclk, tsamp, tfirst = measure.need(found, "tclk_ns", "tsamp_ns", "tfirst_ns")
+    (t_done,) = measure.need(found, "t_done")
+    start = t_done - conversion_time_ns(t_done, tfirst * 1e-9, tsamp * 1e-9, tclk * 1e-9) * 1e-9
+    return measure.decision_trip(time, clock, integ_p, integ_n, top_p, top_n, start, t_done, vdd)
+
+
 def main():
-    log = Path(os.environ["SIGNOFF_DIR"]) / "run.log"
-    if not log.is_file():
-        sys.exit(f"wake: {log} is missing")
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    log, table = folder / "run.log", folder / "decisions.txt"
+    for path in (log, table):
+        if not path.is_file():
+            sys.exit(f"wake: {path} is missing")
+    vdd = float(os.environ["SIGNOFF_VDD"])
     try:
-        found = figures(measure.measures(log.read_text(errors="replace")), float(os.environ["SIGNOFF_VDD"]))
+        measured = measure.measures(log.read_text(errors="replace"))
+        found = figures(measured, vdd)
+        found.update(trip_figures(table.read_text(errors="replace"), measured, vdd))
     except measure.MeasureError as error:
         sys.exit(f"wake: {error}")
     for name, value in found.items():
