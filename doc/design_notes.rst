@@ -136,6 +136,33 @@ row trim_step_mismatch is therefore not met and stays in ``signoff/pending``. Th
 the split tail (two mirror devices and the degeneration resistor), which sets I/gm on each side;
 a larger tail device and resistor are the next attempt.
 
+The second attempt on the mismatch row enlarged the degeneration resistor four times in area (1 by
+2.76 um in place of 0.5 by 1.28 um), because the kit gives rhigh a sheet-resistance spread of 5%
+on top of its width and length spread. The tail mirrors were left as they were. By the kit's
+mismatch parameters (threshold sigma 3.9 mV um over the root of the area) a 13 by 0.25 um tail has
+a sigma of 2.2 mV, and the two tails share their error with the 0.5 by 0.25 um bias diode, whose
+sigma is 11 mV. The comparator bench at ss_hot with three samples gave these results (schematic,
+``signoff sim`` of ``comparator`` at ss_hot with ``--samples 3``):
+
+========= ========== =========== ============ ============ ===================
+sample    NBIAS (mV) range (mV)  step 32 (mV) mean (mV)    largest step (mV)
+========= ========== =========== ============ ============ ===================
+nominal   395.9      -69.7/+67.4 2.29         2.18         2.30 (code 32)
+1         385.7      -62.5/+62.2 2.26         1.98         2.26 (code 32)
+2         408.1      -80.2/+77.0 3.00         2.50         3.01 (code 32)
+3         393.7      -69.3/+68.0 2.59         2.18         2.63 (code 32)
+========= ========== =========== ============ ============ ===================
+
+The row is still missed (3.01 mV against 2.4 mV), and the mean step still spreads from 0.91 to
+1.15 times its nominal value. That spread follows NBIAS, which moves with the bias diode's own
+threshold draw: in sample 2 NBIAS sat 12 mV above nominal and the mean step 15% above it.
+The resistor is therefore not the main term, and it was returned to 0.5 by 1.28 um, because the
+larger one also cut the trim range at ff to +49.1 mV at its first length. The step at code 32 also
+grows under mismatch, to 1.14 to 1.20 times the mean step against 1.05 with no mismatch, probably
+because the carry to bit 5 exchanges the most trim capacitance. The next attempt is a bias diode
+of larger area, with the mirrors in the comparator and the delay cell resized to keep their ratio
+to it.
+
 Power-down current over the limit
 ---------------------------------
 

@@ -173,7 +173,7 @@ def conversion(residues, gain=-8.0, trip=-0.3e-3, supply=1.2, step=20e-9, dt=0.0
         clock[inside] = supply
         fall = np.clip((time[inside] - rise) / 3e-9, 0, 1) * supply
         common[inside] = supply - fall
-        output[inside] = gain * (residue - trip) * fall / (supply / 2)
+        output[inside] = gain * (residue - trip) * fall / 0.15
         top[time >= rise - step / 4] = residue
     return time, clock, common + output / 2, common - output / 2, 0.5 + top / 2, 0.5 - top / 2
 

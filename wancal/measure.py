@@ -132,12 +132,13 @@ def trip_from_decisions(first, second):
     return gain, residue_a - output_a / gain
 
 
-def decision_trip(times, clock, integ_p, integ_n, top_p, top_n, start, stop, supply, decisions=10):
+def decision_trip(times, clock, integ_p, integ_n, top_p, top_n, start, stop, supply, drop=0.15, decisions=10):
     """Trip point of the comparator from the last two decisions of a conversion.
 
     Each residue is the top-plate difference where CLKC rises, and each output the difference of the
-    integration nodes where their common mode has fallen to half the supply, just before the latch
-    takes over. The two residues differ by the last switched bit, one LSB at the top plates.
+    integration nodes where their common mode has fallen by drop below the supply. The latch takes
+    over about 0.3 V below the supply at tt and then kicks the integration nodes, so the default
+    reads them earlier. The two residues differ by the last switched bit, one LSB at the top plates.
     """
     time = _finite(times, "the time axis")
     waves = [_finite(wave, "a waveform") for wave in (clock, integ_p, integ_n, top_p, top_n)]
@@ -151,9 +152,9 @@ def decision_trip(times, clock, integ_p, integ_n, top_p, top_n, start, stop, sup
     pairs = []
     for index in (decisions - 2, decisions - 1):
         end = rises[index + 1] if index + 1 < decisions else stop
-        falls = crossings(time, common, supply / 2, rises[index], end, rising=False)
+        falls = crossings(time, common, supply - drop, rises[index], end, rising=False)
         if falls.size == 0:
-            raise MeasureError(f"the integration nodes of decision {index + 1} never fall to half the supply")
+            raise MeasureError(f"the integration nodes of decision {index + 1} never fall {drop} V")
         residue = np.interp(rises[index], time, top_p - top_n)
         output = np.interp(falls[0], time, integ_p - integ_n)
         pairs.append((float(residue), float(output)))
