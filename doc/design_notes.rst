@@ -183,3 +183,48 @@ The same sample then reads 4.14 ns (schematic, ``signoff sim`` of ``comparator``
 samples), within the plan's 5 ns. That sample's trim range was also narrow (-45.2 and +45.0 mV);
 the range rows are held at the nominal corners, and the three ff samples of the wake bench
 end within 1 LSB after trim.
+
+Trim residue of one sign
+------------------------
+
+Over twelve corner and mismatch wake runs the offset after trim read 0 or +1 LSB and never -1 LSB,
+and at tt an input of +0.5 LSB converted to 513. A binary search ends on the last code on one side
+of the null, so the trip point it leaves lies between zero and one trim step below the input, never
+above. The comparator now adds one bit-0 trim unit on the p side when HALF rises after the search,
+which raises the trip point by half a step and centres the residue. A half step present during the
+search would only move the code it ends on. The unit and its driver equal those of bit 0, and its
+twin on the n side is held off so that both integration nodes carry the same load.
+
+The comparator bench finds the trip point at code 32 with HALF low and high, and at code 31, to
+about 10 uV (schematic, ``signoff sim`` of ``comparator`` at each corner, no mismatch):
+
+======= ============== ============= ============== ============== =============
+corner  half step (mV) step 31 to 32 mean step (mV) half / step 32 half / mean
+======= ============== ============= ============== ============== =============
+tt      0.98           1.83          1.96           0.53           0.50
+ss_hot  1.12           2.34          2.22           0.48           0.51
+ss_cold 0.97           2.02          1.89           0.48           0.51
+ff      0.82           1.41          1.63           0.58           0.50
+======= ============== ============= ============== ============== =============
+
+The half step is half the mean step at every corner. Against the step from code 31 to 32 it reads
+0.48 to 0.58, because that carry step itself runs from 0.87 (ff) to 1.07 (ss_cold) of the mean,
+with an error that changes sign between corners. A search that ends at code 31 at ff therefore leaves a
+residue from -0.58 to +0.42 of its step, 0.8 mV at most, which is 0.4 LSB. In the three ss_hot
+mismatch samples of the second trim-step attempt above (larger resistor) the half step read 0.98 to
+1.27 mV, 0.42 to 0.43 of a step at code 32 that mismatch had widened.
+
+The wake bench shows where the trimmed trip point sits. At each decision the first stage's output
+is G (r - t), with r the top-plate difference at that decision and t the trip point. The ninth and
+tenth decisions of the conversion have the smallest residues and differ by one LSB at the top
+plates, so their two outputs give both G and t. The outputs are read where the integration nodes
+have fallen 0.15 V below the supply, because the latch takes over about 0.3 V below it and its
+kickback bends the difference. At tt (schematic, ``signoff sim`` of ``wake`` at tt, no mismatch)
+the search ended at TRIM 31, the input of +0.5 LSB converted to 512 (offset 0 LSB), and the trip
+point sat at +0.05 mV (0.03 LSB) with G = -1.5 and a top-plate LSB of 1.87 mV. The same reading
+taken 0.1 to 0.3 V below the supply gave +0.02 to +0.07 mV. Without the half step (0.98 mV at tt in
+the comparator bench) the trip point would sit near -0.93 mV, just inside half an LSB.
+
+The first wake deck with these measures kept its ``.meas`` lines beside a ``.control`` block, and
+ngspice in batch mode then ran the whole transient twice. Every measure now sits in the control
+block, which runs the transient once and writes the decision waveforms for the post script.

@@ -1,0 +1,128 @@
+Crossings
+=========
+
+The locked corners pair slow devices with low supply and fast devices with high supply, and move
+the passives with the devices. The specification's ranges (1.08 to 1.32 V, -40 to 85 C, every
+process and passive corner) also allow crossings of those, so each block's shortest bench runs once
+at the four corners below, outside CI (``make crossings``, configuration ``benches/crossings.toml``).
+The configuration holds the block budgets of the plan as rows, so the target reports each one as
+met or missed. Every figure below comes from the schematic, with no mismatch, from that one run
+(``signoff sim benches/crossings.toml BENCH --corner slow_cold,fast_hot_low,ss_bcs,ff_wcs
+--samples 0``).
+
+============ ======= ======= ====== ========== ==========
+crossing     devices VDD (V) T (C)  resistors  capacitors
+============ ======= ======= ====== ========== ==========
+slow_cold    ss      1.08    -40    typ        typ
+fast_hot_low ff      1.08    85     typ        typ
+ss_bcs       ss      1.2     27     bcs        bcs
+ff_wcs       ff      1.2     27     wcs        wcs
+============ ======= ======= ====== ========== ==========
+
+Results
+-------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 14 48 26
+
+   * - Bench
+     - Crossing
+     - Figures
+     - Against the budget
+   * - comparator
+     - slow_cold
+     - range -56.3/+54.4 mV, largest step 1.84 mV, monotonic, decision 2.21 ns, noise 0.24 mV rms, half step 0.89 mV
+     - met
+   * - comparator
+     - fast_hot_low
+     - range -64.3/+62.4 mV, largest step 2.12 mV, monotonic, decision 2.40 ns, noise 0.44 mV rms (integration 0.62 ns)
+     - missed: noise over 0.35 mV
+   * - comparator
+     - ss_bcs
+     - range -54.1/+52.5 mV, largest step 1.79 mV, monotonic, decision 2.60 ns, noise 0.21 mV rms
+     - met
+   * - comparator
+     - ff_wcs
+     - range -69.3/+67.4 mV, largest step 2.30 mV, monotonic, decision 2.82 ns, noise 0.37 mV rms (integration 0.99 ns)
+     - missed: noise over 0.35 mV
+   * - bootstrap
+     - slow_cold
+     - Ron 185 to 200 Ohm, settles in 19.6 ns, largest device voltage 1.21 V on a 1.08 V supply
+     - met for Ron and settling; 0.13 V of overstress
+   * - bootstrap
+     - fast_hot_low
+     - Ron 182 to 191 Ohm, settles in 19.2 ns, largest device voltage 1.14 V on a 1.08 V supply
+     - met for Ron and settling; 0.06 V of overstress
+   * - bootstrap
+     - ss_bcs
+     - Ron 157 to 166 Ohm, settles in 18.9 ns, largest device voltage 1.31 V on a 1.2 V supply
+     - met for Ron and settling; 0.11 V of overstress
+   * - bootstrap
+     - ff_wcs
+     - Ron 141 to 145 Ohm, settles in 18.4 ns, largest device voltage 1.27 V on a 1.2 V supply (supply peak 1.27 V)
+     - met for Ron and settling; 0.07 V of overstress
+   * - cdac
+     - slow_cold
+     - MSB settles in 2.30 ns, top-plate parasitic 2.94%, array 1110 fF
+     - met
+   * - cdac
+     - fast_hot_low
+     - MSB settles in 0.76 ns, parasitic 2.95%
+     - met
+   * - cdac
+     - ss_bcs
+     - MSB settles in 0.91 ns, parasitic 3.23%, array 1008 fF
+     - met
+   * - cdac
+     - ff_wcs
+     - MSB settles in 0.78 ns, parasitic 2.68%, array 1212 fF
+     - met
+   * - delay
+     - slow_cold
+     - rising delay 10.7 ns, falling 0.50 ns, static 1.3 nA
+     - met
+   * - delay
+     - fast_hot_low
+     - rising delay 10.7 ns, falling 0.34 ns, static 20 nA
+     - met
+   * - delay
+     - ss_bcs
+     - rising delay 10.0 ns, falling 0.40 ns, static 1.6 nA
+     - met
+   * - delay
+     - ff_wcs
+     - rising delay 12.2 ns, falling 0.27 ns, static 14 nA
+     - met
+   * - bias
+     - slow_cold
+     - NBIAS 476 mV, settles in 70 ns, 0.003 mV in power-down
+     - met
+   * - bias
+     - fast_hot_low
+     - NBIAS 272 mV, settles in 80 ns, 0.002 mV in power-down
+     - met
+   * - bias
+     - ss_bcs
+     - NBIAS 434 mV, settles in 74 ns, 0.003 mV in power-down
+     - met
+   * - bias
+     - ff_wcs
+     - NBIAS 312 mV, settles in 74 ns, 0.001 mV in power-down
+     - met
+
+Misses
+------
+
+The comparator's noise estimate exceeds its 0.35 mV budget at fast_hot_low (0.44 mV rms) and at
+ff_wcs (0.37 mV rms). Fast devices at 85 C or with the larger passives integrate for a shorter time
+(0.62 ns and 0.99 ns against 1.30 ns at the locked ff corner), and the estimate integrates the
+noise up to 1/(2 t_int), so its bandwidth doubles. The converter's figure of merit that this budget
+protects is the model's SNDR, a stretch row, while the offset rows hold the trim search, which
+averages nothing. The miss is listed in ``signoff/pending`` until the integration capacitance or
+the first stage's current is set against it.
+
+Every bootstrap run puts more than VDD across a device at the start of tracking, 0.06 to 0.13 V
+over the nominal supply. This is the open item of the note "Gate overstress at the start of
+tracking" in ``doc/design_notes.rst``, which reads 0.04 to 0.11 V at the locked corners. The
+crossings add no new case to it.
