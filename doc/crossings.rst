@@ -117,10 +117,9 @@ Misses
 The comparator's noise estimate exceeds its 0.35 mV budget at fast_hot_low (0.44 mV rms) and at
 ff_wcs (0.37 mV rms). Fast devices at 85 C or with the larger passives integrate for a shorter time
 (0.62 ns and 0.99 ns against 1.30 ns at the locked ff corner), and the estimate integrates the
-noise up to 1/(2 t_int), so its bandwidth doubles. The converter's figure of merit that this budget
-protects is the model's SNDR, a stretch row, while the offset rows hold the trim search, which
-averages nothing. The miss is listed in ``signoff/pending`` until the integration capacitance or
-the first stage's current is set against it.
+noise up to 1/(2 t_int), so its bandwidth doubles at fast_hot_low. The miss is listed in
+``signoff/pending`` until the integration capacitance or the first stage's current is set
+against it.
 
 Every bootstrap run puts more than VDD across a device at the start of tracking, 0.06 to 0.13 V
 over the nominal supply. This is the open item of the note "Gate overstress at the start of

@@ -184,19 +184,19 @@ RESIDUES = [300e-3, -200e-3, 100e-3, 50e-3, -20e-3, 10e-3, 6e-3, -3e-3, 1.5e-3, 
 def test_decision_trip_known_answer():
     waves = conversion(RESIDUES)
     found = measure.decision_trip(*waves, 0, waves[0][-1], 1.2)
-    assert found["trip_mv"] == pytest.approx(-0.3, abs=1e-3)
+    assert found["first_stage_trip_mv"] == pytest.approx(-0.3, abs=1e-3)
     assert found["lsb_top_mv"] == pytest.approx(1.95, abs=1e-3)
-    assert found["trip_lsb"] == pytest.approx(-0.3 / 1.95, abs=1e-3)
-    assert found["decision_gain"] == pytest.approx(-8.0, rel=1e-3)
+    assert found["first_stage_trip_lsb"] == pytest.approx(-0.3 / 1.95, abs=1e-3)
+    assert found["first_stage_gain"] == pytest.approx(-8.0, rel=1e-3)
     moved = measure.decision_trip(*conversion(RESIDUES, trip=0.6e-3), 0, waves[0][-1], 1.2)
-    assert moved["trip_mv"] == pytest.approx(0.6, abs=1e-3)
+    assert moved["first_stage_trip_mv"] == pytest.approx(0.6, abs=1e-3)
 
 
 def test_decision_trip_in_both_orders():
     flipped = RESIDUES[:8] + [-1.5e-3, 0.45e-3]
     waves = conversion(flipped, trip=0.2e-3)
     found = measure.decision_trip(*waves, 0, waves[0][-1], 1.2)
-    assert found["trip_mv"] == pytest.approx(0.2, abs=1e-3)
+    assert found["first_stage_trip_mv"] == pytest.approx(0.2, abs=1e-3)
     first, second = (1.5e-3, -8.0 * 1.8e-3), (-0.45e-3, 8.0 * 0.15e-3)
     assert measure.trip_from_decisions(first, second)[1] == pytest.approx(-0.3e-3)
     assert measure.trip_from_decisions(second, first)[1] == pytest.approx(-0.3e-3)
@@ -205,7 +205,7 @@ def test_decision_trip_in_both_orders():
 def test_decision_trip_sign_follows_the_top_plates():
     time, clock, integ_p, integ_n, top_p, top_n = conversion(RESIDUES)
     swapped = measure.decision_trip(time, clock, integ_p, integ_n, top_n, top_p, 0, time[-1], 1.2)
-    assert swapped["trip_mv"] == pytest.approx(0.3, abs=1e-3)
+    assert swapped["first_stage_trip_mv"] == pytest.approx(0.3, abs=1e-3)
 
 
 def test_decision_trip_rejects_garbled_input():
@@ -234,7 +234,7 @@ def test_wake_trip_figures_from_a_table():
     waves = (time + 200.2e-9, *rest)
     found = measure.measures("tclk_ns = 500\ntsamp_ns = 100\ntfirst_ns = 100\nt_done = 4.1e-07")
     figures = wake_post.trip_figures(decisions_table(waves), found, 1.2)
-    assert figures["trip_mv"] == pytest.approx(-0.3, abs=2e-3)
+    assert figures["first_stage_trip_mv"] == pytest.approx(-0.3, abs=2e-3)
     with pytest.raises(measure.MeasureError):
         wake_post.trip_figures(decisions_table(waves).replace("v(topn)", ""), found, 1.2)
     with pytest.raises(measure.MeasureError):

@@ -133,7 +133,10 @@ def trip_from_decisions(first, second):
 
 
 def decision_trip(times, clock, integ_p, integ_n, top_p, top_n, start, stop, supply, drop=0.15, decisions=10):
-    """Trip point of the comparator from the last two decisions of a conversion.
+    """Trip point of the comparator's first stage from the last two decisions of a conversion.
+
+    The latch's own offset is not in it, so under mismatch it can differ from the trip point of the
+    whole comparator by several millivolts.
 
     Each residue is the top-plate difference where CLKC rises, and each output the difference of the
     integration nodes where their common mode has fallen by drop below the supply. The latch takes
@@ -160,7 +163,12 @@ def decision_trip(times, clock, integ_p, integ_n, top_p, top_n, start, stop, sup
         pairs.append((float(residue), float(output)))
     gain, trip = trip_from_decisions(*pairs)
     step = abs(pairs[0][0] - pairs[1][0])
-    return {"trip_mv": trip * 1e3, "trip_lsb": trip / step, "lsb_top_mv": step * 1e3, "decision_gain": gain}
+    return {
+        "first_stage_trip_mv": trip * 1e3,
+        "first_stage_trip_lsb": trip / step,
+        "lsb_top_mv": step * 1e3,
+        "first_stage_gain": gain,
+    }
 
 
 def read_columns(text, columns):

@@ -38,7 +38,7 @@ def figures(found, vdd):
 
 
 def trip_figures(table_text, found, vdd):
-    """Trip point of the trimmed comparator from the last two decisions of the conversion."""
+    """Trip point of the trimmed comparator's first stage from the last two decisions of the conversion."""
     time, clock, integ_p, integ_n, top_p, top_n = measure.read_columns(table_text, 6)
     tclk, tsamp, tfirst = measure.need(found, "tclk_ns", "tsamp_ns", "tfirst_ns")
     (t_done,) = measure.need(found, "t_done")
