@@ -214,7 +214,7 @@ residue from -0.58 to +0.42 of its step, 0.8 mV at most, which is 0.4 LSB. In th
 mismatch samples of the second trim-step attempt above (larger resistor) the half step read 0.98 to
 1.27 mV, 0.42 to 0.43 of a step at code 32 that mismatch had widened.
 
-The wake bench shows where the trimmed trip point sits. At each decision the first stage's output
+The wake bench shows where the trimmed first stage trips. At each decision the first stage's output
 is G (r - t), with r the top-plate difference at that decision and t the trip point. The ninth and
 tenth decisions of the conversion have the smallest residues and differ by one LSB at the top
 plates, so their two outputs give both G and t. The outputs are read where the integration nodes
@@ -224,6 +224,16 @@ the search ended at TRIM 31, the input of +0.5 LSB converted to 512 (offset 0 LS
 point sat at +0.05 mV (0.03 LSB) with G = -1.5 and a top-plate LSB of 1.87 mV. The same reading
 taken 0.1 to 0.3 V below the supply gave +0.02 to +0.07 mV. Without the half step (0.98 mV at tt in
 the comparator bench) the trip point would sit near -0.93 mV, just inside half an LSB.
+
+Under mismatch this figure leaves out the latch. In the first ss_hot sample (``signoff sim`` of
+``wake`` at ss_hot with ``--samples 3``, schematic) the search ended at TRIM 29 and the input
+converted to 512 (offset 0 LSB), yet the first stage tripped at -4.29 mV (-2.29 LSB), which
+alone would have given 514. The latch's input devices (0.6 by 0.13 um) have a threshold sigma of
+about 14 mV by the kit's parameters, and the search nulls their offset, divided by the first
+stage's gain up to the latch, together with the first stage's own. The wake bench therefore
+prints the figure as ``first_stage_trip_mv`` and ``first_stage_trip_lsb``. A figure for the whole
+comparator needs the latch nodes, read early in regeneration where their difference still
+follows the input, and is not built yet.
 
 The first wake deck with these measures kept its ``.meas`` lines beside a ``.control`` block, and
 ngspice in batch mode then ran the whole transient twice. Every measure now sits in the control
