@@ -110,6 +110,22 @@ Results
      - ff_wcs
      - NBIAS 312 mV, settles in 74 ns, 0.001 mV in power-down
      - met
+   * - sar
+     - slow_cold
+     - no result: ngspice had not finished the 265 ns transient after 30 minutes
+     - missed: the bench does not complete
+   * - sar
+     - fast_hot_low
+     - code 612 (expected 612), conversion 115 ns with the stand-ins, 20.2 uA
+     - met
+   * - sar
+     - ss_bcs
+     - no result: timestep too small at 211 ns on the bench's supply wire (vdd_wire)
+     - missed: the bench does not complete
+   * - sar
+     - ff_wcs
+     - code 612 (expected 612), conversion 108 ns with the stand-ins, 21.6 uA
+     - met
 
 Misses
 ------
@@ -125,3 +141,9 @@ Every bootstrap run puts more than VDD across a device at the start of tracking,
 over the nominal supply. This is the open item of the note "Gate overstress at the start of
 tracking" in ``doc/design_notes.rst``, which reads 0.04 to 0.11 V at the locked corners. The
 crossings add no new case to it.
+
+The SAR logic bench did not complete at two crossings. At slow_cold the transient had not ended
+after 30 minutes, and at ss_bcs it stopped with a timestep too small on the supply wire, 211 ns
+into the run. Both runs used the SAR logic as committed when the crossings were run, before the
+logic moves to its own switched supply, and are listed in ``signoff/pending`` until the rebuilt
+logic runs at these crossings.
