@@ -235,6 +235,19 @@ prints the figure as ``first_stage_trip_mv`` and ``first_stage_trip_lsb``. A fig
 comparator needs the latch nodes, read early in regeneration where their difference still
 follows the input, and is not built yet.
 
+With the half step the wake runs gave these results (schematic, input +0.5 LSB):
+
+=============== ========= ==== ====== ====================== ==================
+run             TRIM      code offset first-stage trip (mV)  final residue (mV)
+=============== ========= ==== ====== ====================== ==================
+tt              31        512  0      +0.05                  -0.92
+ss_hot sample 1 29        512  0      -4.29                  -0.64
+ss_hot sample 2 26        512  0      -7.05                  -0.68
+=============== ========= ==== ====== ====================== ==================
+
+Every run read offset 0 LSB, so these runs alone do not yet show the spread on both sides of zero
+that the half step should give.
+
 The first wake deck with these measures kept its ``.meas`` lines beside a ``.control`` block, and
 ngspice in batch mode then ran the whole transient twice. Every measure now sits in the control
 block, which runs the transient once and writes the decision waveforms for the post script.
