@@ -243,10 +243,12 @@ run             TRIM      code offset first-stage trip (mV)  final residue (mV)
 tt              31        512  0      +0.05                  -0.92
 ss_hot sample 1 29        512  0      -4.29                  -0.64
 ss_hot sample 2 26        512  0      -7.05                  -0.68
+ss_hot sample 3 36        513  +1     +6.72                  -0.79
 =============== ========= ==== ====== ====================== ==================
 
-Every run read offset 0 LSB, so these runs alone do not yet show the spread on both sides of zero
-that the half step should give.
+The four runs read 0 or +1 LSB, within the offset_trimmed row (``signoff sim`` of ``wake`` at ss_hot
+with ``--samples 3`` met it, and wake_time at 837 to 915 ns), but they do not yet show a run at -1
+LSB. The remaining corners and samples are run in the full sign-off.
 
 The first wake deck with these measures kept its ``.meas`` lines beside a ``.control`` block, and
 ngspice in batch mode then ran the whole transient twice. Every measure now sits in the control
