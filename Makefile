@@ -6,7 +6,7 @@ CORNER ?= tt
 
 RTL = rtl/startup_ctrl.sv rtl/startup_ctrl_cosim.sv
 
-.PHONY: all build netlists layout deps test convert wake wake-worst overrun supply signoff clean
+.PHONY: all build netlists layout deps test convert wake wake-worst overrun supply crossings signoff clean
 
 all: build
 
@@ -63,6 +63,11 @@ overrun: build
 # logic supply at wake and during one conversion of the SAR logic, at the corners that bound it
 supply: build
 	for corner in tt ss_cold ff; do $(SIGNOFF) sim signoff/wancal.toml sar --corner $$corner || exit 1; done
+
+# each block's shortest bench at the crossings of the ranges, outside CI, two runs at a time
+CROSSINGS = slow_cold,fast_hot_low,ss_bcs,ff_wcs
+crossings: build
+	$(SIGNOFF) sim benches/crossings.toml comparator bootstrap delay bias cdac sar --corner $(CROSSINGS) --samples 0 -j 2
 
 signoff: build
 	$(SIGNOFF) run signoff/wancal.toml

@@ -136,6 +136,33 @@ row trim_step_mismatch is therefore not met and stays in ``signoff/pending``. Th
 the split tail (two mirror devices and the degeneration resistor), which sets I/gm on each side;
 a larger tail device and resistor are the next attempt.
 
+The second attempt on the mismatch row enlarged the degeneration resistor four times in area (1 by
+2.76 um in place of 0.5 by 1.28 um), because the kit gives rhigh a sheet-resistance spread of 5%
+on top of its width and length spread. The tail mirrors were left as they were. By the kit's
+mismatch parameters (threshold sigma 3.9 mV um over the root of the area) a 13 by 0.25 um tail has
+a sigma of 2.2 mV, and the two tails share their error with the 0.5 by 0.25 um bias diode, whose
+sigma is 11 mV. The comparator bench at ss_hot with three samples gave these results (schematic,
+``signoff sim`` of ``comparator`` at ss_hot with ``--samples 3``):
+
+========= ========== =========== ============ ============ ===================
+sample    NBIAS (mV) range (mV)  step 32 (mV) mean (mV)    largest step (mV)
+========= ========== =========== ============ ============ ===================
+nominal   395.9      -69.7/+67.4 2.29         2.18         2.30 (code 32)
+1         385.7      -62.5/+62.2 2.26         1.98         2.26 (code 32)
+2         408.1      -80.2/+77.0 3.00         2.50         3.01 (code 32)
+3         393.7      -69.3/+68.0 2.59         2.18         2.63 (code 32)
+========= ========== =========== ============ ============ ===================
+
+The row is still missed (3.01 mV against 2.4 mV), and the mean step still spreads from 0.91 to
+1.15 times its nominal value. That spread follows NBIAS, which moves with the bias diode's own
+threshold draw: in sample 2 NBIAS sat 12 mV above nominal and the mean step 15% above it.
+The resistor is therefore not the main term, and it was returned to 0.5 by 1.28 um, because the
+larger one also cut the trim range at ff to +49.1 mV at its first length. The step at code 32 also
+grows under mismatch, to 1.14 to 1.20 times the mean step against 1.05 with no mismatch, probably
+because the carry to bit 5 exchanges the most trim capacitance. The next attempt is a bias diode
+of larger area, with the mirrors in the comparator and the delay cell resized to keep their ratio
+to it.
+
 Power-down current over the limit
 ---------------------------------
 
@@ -270,6 +297,7 @@ alone does not explain it. Variant 4 changes the solver and the time-step tolera
 which of the two removed the stop was not separated. The circuit is unchanged. The
 bench ``overrange`` converts a normal input, both over-range inputs and the normal input again at
 tt and ff in every CI run.
+
 Switched logic supply
 ---------------------
 
@@ -385,3 +413,73 @@ also voids the locked row powerdown_current, so the wake moved to its own short 
 ``wake_ramp``, and ``powerdown`` again holds EN low throughout. The first version also found the
 rise of RSTN 36 ps into the run, while VDD itself came up in the transient from rest. The wake
 measures now start at EN.
+
+Trim residue of one sign
+------------------------
+
+Over twelve corner and mismatch wake runs the offset after trim read 0 or +1 LSB and never -1 LSB,
+and at tt an input of +0.5 LSB converted to 513. A binary search ends on the last code on one side
+of the null, so the trip point it leaves lies between zero and one trim step below the input, never
+above. The comparator now adds one bit-0 trim unit on the p side when HALF rises after the search,
+which raises the trip point by half a step and centres the residue. A half step present during the
+search would only move the code it ends on. The unit and its driver equal those of bit 0, and its
+twin on the n side is held off so that both integration nodes carry the same load.
+
+The comparator bench finds the trip point at code 32 with HALF low and high, and at code 31, to
+about 10 uV (schematic, ``signoff sim`` of ``comparator`` at each corner, no mismatch):
+
+======= ============== ============= ============== ============== =============
+corner  half step (mV) step 31 to 32 mean step (mV) half / step 32 half / mean
+======= ============== ============= ============== ============== =============
+tt      0.98           1.83          1.96           0.53           0.50
+ss_hot  1.12           2.34          2.22           0.48           0.51
+ss_cold 0.97           2.02          1.89           0.48           0.51
+ff      0.82           1.41          1.63           0.58           0.50
+======= ============== ============= ============== ============== =============
+
+The half step is half the mean step at every corner. Against the step from code 31 to 32 it reads
+0.48 to 0.58, because that carry step itself runs from 0.87 (ff) to 1.07 (ss_cold) of the mean,
+with an error that changes sign between corners. A search that ends at code 31 at ff therefore leaves a
+residue from -0.58 to +0.42 of its step, 0.8 mV at most, which is 0.4 LSB. In the three ss_hot
+mismatch samples of the second trim-step attempt above (larger resistor) the half step read 0.98 to
+1.27 mV, 0.42 to 0.43 of a step at code 32 that mismatch had widened.
+
+The wake bench shows where the trimmed first stage trips. At each decision the first stage's output
+is G (r - t), with r the top-plate difference at that decision and t the trip point. The ninth and
+tenth decisions of the conversion have the smallest residues and differ by one LSB at the top
+plates, so their two outputs give both G and t. The outputs are read where the integration nodes
+have fallen 0.15 V below the supply, because the latch takes over about 0.3 V below it and its
+kickback bends the difference. At tt (schematic, ``signoff sim`` of ``wake`` at tt, no mismatch)
+the search ended at TRIM 31, the input of +0.5 LSB converted to 512 (offset 0 LSB), and the trip
+point sat at +0.05 mV (0.03 LSB) with G = -1.5 and a top-plate LSB of 1.87 mV. The same reading
+taken 0.1 to 0.3 V below the supply gave +0.02 to +0.07 mV. Without the half step (0.98 mV at tt in
+the comparator bench) the trip point would sit near -0.93 mV, just inside half an LSB.
+
+Under mismatch this figure leaves out the latch. In the first ss_hot sample (``signoff sim`` of
+``wake`` at ss_hot with ``--samples 3``, schematic) the search ended at TRIM 29 and the input
+converted to 512 (offset 0 LSB), yet the first stage tripped at -4.29 mV (-2.29 LSB), which
+alone would have given 514. The latch's input devices (0.6 by 0.13 um) have a threshold sigma of
+about 14 mV by the kit's parameters, and the search nulls their offset, divided by the first
+stage's gain up to the latch, together with the first stage's own. The wake bench therefore
+prints the figure as ``first_stage_trip_mv`` and ``first_stage_trip_lsb``. A figure for the whole
+comparator needs the latch nodes, read early in regeneration where their difference still
+follows the input, and is not built yet.
+
+With the half step the wake runs gave these results (schematic, input +0.5 LSB):
+
+=============== ========= ==== ====== ====================== ==================
+run             TRIM      code offset first-stage trip (mV)  final residue (mV)
+=============== ========= ==== ====== ====================== ==================
+tt              31        512  0      +0.05                  -0.92
+ss_hot sample 1 29        512  0      -4.29                  -0.64
+ss_hot sample 2 26        512  0      -7.05                  -0.68
+ss_hot sample 3 36        513  +1     +6.72                  -0.79
+=============== ========= ==== ====== ====================== ==================
+
+The four runs read 0 or +1 LSB, within the offset_trimmed row (``signoff sim`` of ``wake`` at ss_hot
+with ``--samples 3`` met it, and wake_time at 837 to 915 ns), but they do not yet show a run at -1
+LSB. The remaining corners and samples are run in the full sign-off.
+
+The first wake deck with these measures kept its ``.meas`` lines beside a ``.control`` block, and
+ngspice in batch mode then ran the whole transient twice. Every measure now sits in the control
+block, which runs the transient once and writes the decision waveforms for the post script.
