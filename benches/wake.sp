@@ -24,6 +24,9 @@ vinn inn_source 0 {vcm-vin/2}
 * because a full operating point of the latches and the floating bootstrap latch does not converge
 .ic v(ibias)=0.35
 
+* sparse direct solver: the same answer in fewer seconds on some 1,500 transistors
+.option klu
+
 .control
 save en clk ready done d9 d8 d7 d6 d5 d4 d3 d2 d1 d0
 save xdut.xcore.topp xdut.xcore.topn xdut.trim5 xdut.trim4 xdut.trim3 xdut.trim2 xdut.trim1 xdut.trim0
