@@ -163,6 +163,31 @@ because the carry to bit 5 exchanges the most trim capacitance. The next attempt
 of larger area, with the mirrors in the comparator and the delay cell resized to keep their ratio
 to it.
 
+The third attempt on the mismatch row made the bias diode 2 by 0.25 um with four fingers (four
+times the area, a threshold sigma of about 5.5 mV in place of 11 mV), the comparator's tails 52 um
+with 16 fingers and the delay cell's starving device 4 um with four fingers, so that every mirror
+kept its ratio to the diode. The comparator bench at ss_hot with three samples gave these results
+(schematic, ``signoff sim`` of ``comparator`` at ss_hot with ``--samples 3``, in a separate work
+tree):
+
+========= ========== =========== ===================
+sample    NBIAS (mV) range (mV)  largest step (mV)
+========= ========== =========== ===================
+nominal   329        -82.8/+80.0 2.82 (code 32)
+1         324        -78.8/+78.5 2.96
+2         341        -94.2/+90.2 3.71
+========= ========== =========== ===================
+
+The larger diode runs at a lower gate overdrive, so NBIAS fell by 67 mV, the tail current per
+unit of trim capacitance rose, and the trim gain rose with it: the nominal step (2.82 mV) already
+misses the limit, and sample 2 is worse than before (3.71 mV). Integration time read 1.00 ns and
+noise 355 uV at nominal. The attempt was not merged. With three recorded attempts the row stays in
+``signoff/pending`` as unmet, with its best figure, 2.77 mV at ss_hot, mismatch sample 2, from the
+design as it stands (CI of the first landing). What is left is a trim whose gain does not follow
+the bias current, for example trim capacitors on the integration nodes sized against the
+integration capacitance rather than a current-steered trim; that is a change of the comparator's
+architecture and is not made here.
+
 Power-down current over the limit
 ---------------------------------
 
@@ -483,3 +508,61 @@ LSB. The remaining corners and samples are run in the full sign-off.
 The first wake deck with these measures kept its ``.meas`` lines beside a ``.control`` block, and
 ngspice in batch mode then ran the whole transient twice. Every measure now sits in the control
 block, which runs the transient once and writes the decision waveforms for the post script.
+
+CI over its time with the drawn array
+-------------------------------------
+
+The first CI run with the drawn array, the logic on VDDL and the over-range bench (``.ci/run`` on
+a clean clone, started 2026-12-24 19:21 UTC) was on course for well over 60 minutes: each wake run
+took about 1,200 s of CPU and each convert run about 3,100 s, eight runs sharing the 8 cores (CPU
+seconds read from ``/proc`` once a minute). Counted over the whole configuration that is about
+44,000 s of CPU, at least 92 minutes on 8 cores however the runs are ordered, before the array's
+own configuration.
+
+A 100 ps maximum step costs ten time points for every idle nanosecond, so the idle phases are no
+longer cheap. The CI run's own wake deck at tt, mismatch sample 1 (850 ns, extracted arrays, gear,
+KLU, xtrtol 4) was run again with other maximum steps, one run each, the machine loaded with 12
+runs on 8 cores (ngspice's ``rusage`` counts):
+
+.. list-table::
+   :header-rows: 1
+
+   * - maximum step
+     - Newton iterations
+     - accepted / rejected points
+     - analysis CPU (s)
+     - result
+   * - 100 ps (as in CI)
+     - 40,810
+     - 11,506 / 2,084
+     - 1,223
+     - code 512
+   * - 200 ps
+     - 34,807
+     - 8,178 / 2,443
+     - 1,020
+     - code 513
+   * - 500 ps
+     - stopped at 122.5 ns
+     -
+     -
+     - timestep too small in the deep-well diode of the P-side sampling switch
+   * - 1 ns
+     - stopped at 122.9 ns
+     -
+     -
+     - the same
+
+A 200 ps step saves 17% and moved the +0.5 LSB input from 512 to 513. The input then sits within a
+fraction of an LSB of a code edge, so a change in the integration error is enough to move it. The
+500 ps and 1 ns runs stopped 22 ns after EN, when the bootstrap first charges, and again in the
+isolated p-well's diode. Matrix loading, that is the PSP evaluations, took 88% of the analysis time,
+at 3.5 Newton iterations for each accepted point over the run and 30 ms for each iteration on the
+loaded machine. The 200 ps step was not
+adopted. One run does not show that it is safe at every corner and sample, and a run that stops
+fails CI. Ending each wake run at its first DONE (``stop when`` in the deck) would change nothing
+before DONE and save the 130 to 180 ns that follow it, about 10% of a wake run at 100 ps. It was
+tried with ``signoff sim`` of ``wake`` at tt with ``--samples 2`` and is not in the committed deck,
+so that the CI run above covers the benches as committed. Neither measure brings CI near 60
+minutes: that needs the cost of a decision, roughly 1,300 Newton iterations once the idle points (about
+2 iterations each) are set apart, to fall by half.

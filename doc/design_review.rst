@@ -3,7 +3,9 @@ Design review
 
 The plan of the converter was reviewed before any circuit was drawn, and again later from the
 specification and the plan alone. Each finding below was worked through a concrete case, and the
-plan or the circuit was changed. The last column names the bench or run that shows the fix. A run
+plan or the circuit was changed. A finding numbered here is the one of that number in the plan's
+review (findings 1 to 10 of the plan, 11 to 18 of the changed plan); a project finding was met
+while building. The last column names the bench or run that shows the fix. A run
 that does not exist yet is marked as open, and its row stands in ``signoff/pending``.
 
 .. list-table::
@@ -14,120 +16,126 @@ that does not exist yet is marked as open, and its row stands in ``signoff/pendi
      - Severity
      - Fix
      - Covered by
-   * - READY passed two flip-flops on CLK and tracking waited for a full high phase, so enable to
+   * - (finding 1) READY passed two flip-flops on CLK and tracking waited for a full high phase, so enable to
        first code reached 2.24 us at ss_cold with READY just after a rising edge.
      - serious
      - One flip-flop on the rising edge of CLK (``RQ`` in ``wancal_sar``) gates tracking in the same
        high phase. The worst phase is then t_ready + 600 ns + t_conv.
      - ``wake`` bench, row wake_time at four corners with three mismatch samples.
        ``make wake-worst`` places READY just after a rising edge at tt.
-   * - A first stage in weak inversion gives a trim gain that follows n kT/q. Reaching 50 mV at
+   * - (finding 2) A first stage in weak inversion gives a trim gain that follows n kT/q. Reaching 50 mV at
        ss_cold left steps of 2.45 mV at ss_hot, and a 30 mV offset ended at 2.3 LSB after the search.
      - serious
      - The first stage runs from a tail current mirrored from IBIAS, in moderate inversion. Range
        at least 50 mV and every step at most 2.4 mV at every corner.
      - ``comparator`` bench, rows trim_range_low, trim_range_high and the project rows trim_step
        and trim_step_mismatch. Row offset_trimmed on the ``wake`` bench.
-   * - The tenth decision and a rise of CLK within a gate delay of each other gave a runt DONE
+   * - (finding 3) The tenth decision and a rise of CLK within a gate delay of each other gave a runt DONE
        while the reset cleared the decision flops, so D took a mix of two codes.
      - serious
      - A NAND mutex in ``wancal_sar`` lets exactly one act. A won decision loads D and then raises
        DONE. A won clock edge abandons the conversion, so DONE stays low and D keeps its code.
      - The SAR logic testbench in Icarus (overrun case). The transistor overrun sweep through the
        end of conversion is open.
-   * - An input common mode of 0.45 to 0.55 V with a comparator in weak inversion made a decision
+   * - (finding 4) An input common mode of 0.45 to 0.55 V with a comparator in weak inversion made a decision
        take 34 ns at ss_cold, so ten decisions took 530 ns.
      - serious
      - The input common mode is 0.475 to 0.525 V, and the first stage current comes from IBIAS.
      - ``convert`` bench at common modes 0.475, 0.5 and 0.525 V, rows conversion_time and
        function_corners.
-   * - The planned CI simulated about 84 us of the whole converter, 105 minutes on 8 cores.
+   * - (finding 5) The planned CI simulated about 84 us of the whole converter, 105 minutes on 8 cores.
      - serious
      - Runs are counted in simulated time, at most 2.5 us each and 20 us in all.
      - The README records each bench's simulated time and the CPU time of CI.
-   * - D changes at the rising edge of DONE, so a host that captures D on that edge stores the
+   * - (project finding) D changes at the rising edge of DONE, so a host that captures D on that edge stores the
        previous code or a mixture, and every later code is one conversion late.
      - serious
      - The grant of the arbiter loads D, and DONE is set by a flip-flop clocked from the grant
        through a delay chain, so D settles before DONE rises.
      - ``convert`` and ``wake`` read D at the half-supply crossing of DONE's rising edge. The SAR
        logic testbench checks that D is stable when DONE rises.
-   * - No row gates the trim step. A weight-32 element 10% heavy leaves a 6.7 mV step near zero
+   * - (project finding) No row gates the trim step. A weight-32 element 10% heavy leaves a 6.7 mV step near zero
        while both range rows pass, and a part whose offset falls there keeps 3.4 LSB.
      - serious
      - Project rows hold the largest step over all 64 codes to 2.4 mV at every corner and over
        three mismatch samples. The trim unit and the weights of bits 4 and 5 were re-centred; the
        nominal row is met (2.35 mV at ss_hot), the mismatch row is not (2.77 mV) and is listed.
      - ``comparator`` bench, rows trim_step and trim_step_mismatch.
-   * - The controller was planned for one decision every 20 ns, but the loop takes about 10 ns at
+   * - (finding 6) The controller was planned for one decision every 20 ns, but the loop takes about 10 ns at
        ff.
      - minor
      - STROBE is constrained at 8 ns in the flow, and TRIM must settle before the next CLKC.
      - Row ctrl_setup_slack (open), row offset_trimmed at ff.
-   * - The sampling switches take an active-high PD that no block made.
+   * - (finding 7) The sampling switches take an active-high PD that no block made.
      - minor
      - ``wancal_bias`` makes PD from EN.
      - Every whole-converter bench.
-   * - The SAR logic was budgeted at 8 uW, but the sequencer alone takes about 7.7 uW.
+   * - (finding 8) The SAR logic was budgeted at 8 uW, but the sequencer alone takes about 7.7 uW.
      - minor
      - Logic budget 20 uW, total about 28 uW.
      - Row power.
-   * - IBIAS counted in the power row but applied in power-down put power-down at 2.0 uA.
+   * - (finding 9) IBIAS counted in the power row but applied in power-down put power-down at 2.0 uA.
      - minor
      - Both rows measure the VDD pin. IBIAS flows to VSS and is listed apart.
      - Rows power and powerdown_current.
-   * - The controller runs as RTL in d_cosim, so its leakage never reaches the power-down figure.
+   * - (finding 10) The controller runs as RTL in d_cosim, so its leakage never reaches the power-down figure.
      - minor
      - The gate-level netlist joins the power-down bench once the flow exists. The leakage of one
        flip-flop at ff and 85 C is recorded in the design notes.
      - Row powerdown_current. The gate-level netlist is open.
-   * - The SAR logic and the controller stay powered in power-down. The controller's 18
+   * - (finding 11) The SAR logic and the controller stay powered in power-down. The controller's 18
        flip-flops leak about 0.45 uA at ff and 85 C, which the RTL in d_cosim never shows, and the
        bench read 1.95 uA with the SAR logic alone.
      - serious
      - The SAR logic and the controller run from VDDL behind a PMOS switch in ``wancal_power``,
        and the controller's gate-level netlist sits on VDDL in the power-down bench.
      - ``powerdown`` bench, row powerdown_current at ff and 85 C.
-   * - The trim search ends on the last code on one side of the null, so over twelve corner and
+   * - (finding 12) The trim search ends on the last code on one side of the null, so over twelve corner and
        mismatch runs the offset read 0 or +1 LSB and never -1.
      - serious
      - One trim unit on the side that raises the trip point (HALF) is switched in when CAL falls,
        which centres the residue within half a step each way.
      - ``comparator`` bench prints the trip point with HALF low and high. ``wake`` bench, row
        offset_trimmed, prints the trimmed trip point beside the code.
-   * - A half step present during the search shifts every trip point alike and is absorbed, so the
+   * - (finding 15) A half step present during the search shifts every trip point alike and is absorbed, so the
        residue still reaches a whole step (2.77 mV at ss_hot with mismatch).
      - serious
      - HALF is low during the search and rises with the fall of CAL.
      - ``wake`` bench, row offset_trimmed at four corners with three samples.
-   * - With the forced gates released by PD, every VDDL net reads low while VDDL ramps, and a gate
+   * - (finding 14) With the forced gates released by PD, every VDDL net reads low while VDDL ramps, and a gate
        that maps a low input to an on switch shorts VCM to VREFN at every wake.
      - serious
      - The forced gates take RUN, made on VDD, which rises only after RSTN has released the logic.
        The final drivers in ``wancal_array`` are AND gates for NMOS switches and NAND gates for
        PMOS switches, so a low command leaves every switch off.
      - ``powerdown`` bench at wake: VREFP, VCM and VREFN currents while VDDL ramps.
-   * - The power-down bench printed the level of CKS, not the sampling switches' gates.
+   * - (project finding) The power-down bench printed the level of CKS, not the sampling switches' gates.
      - minor
      - The bench prints each sampling switch's largest gate-to-input voltage in power-down.
      - ``powerdown`` bench, project row on that voltage.
-   * - CI took 82 minutes on 8 cores (about 450 comparator decisions at 35 to 60 s of CPU each).
+   * - (finding 13, 16) CI took 82 minutes on 8 cores (about 450 comparator decisions at 35 to 60 s of CPU each).
      - serious
-     - Whole-converter decks run with KLU and a 1 ns maximum step. The SAR logic has fewer
-       transistors. A larger XSPICE time-step tolerance was tried and dropped (design notes).
+     - The SAR logic went from 1,928 to 1,494 transistors. Whole-converter decks run with gear, KLU,
+       a 100 ps maximum step and xtrtol 4, and the wake runs end at their first DONE. A 1 ns step
+       proved fragile and was dropped; a 200 ps step saved 17% in one run and is not adopted yet
+       (design notes "Time step of the whole-converter runs" and "CI over its time with the drawn
+       array"). CI is still over 60 minutes and the row stays open.
      - README records each bench's runs, decisions, simulated time and minutes, and CI's time.
-   * - EN 20 ns after the start leaves the bias diode 40 mV low at ss_cold through the first trim
+   * - (finding 17) EN 20 ns after the start leaves the bias diode 40 mV low at ss_cold through the first trim
        decisions.
      - minor
      - EN rises 100 ns after the start in every whole-converter bench.
      - ``wake`` and ``convert`` benches.
-   * - A differential input of 1.05 V stopped the whole-converter transient with "timestep too
+   * - (finding 18) A differential input of 1.05 V stopped the whole-converter transient with "timestep too
        small" in the isolated p-well diode of the P-side sampling switch.
      - serious
-     - See the design note on over-range inputs.
+     - The circuit is unchanged. The whole-converter decks run with KLU, a 100 ps maximum step and
+       xtrtol 4, with which the same inputs ran through at tt and ff. Which of the solver and the
+       tolerance removed the stop was not separated (design note "Over-range input stopped the
+       transient").
      - ``overrange`` bench at tt and ff: 1023 and 0 for both directions, and the normal input
        before and after.
-   * - ``make test`` in a clean clone stopped with "No module named pytest", because only CI
+   * - (project finding) ``make test`` in a clean clone stopped with "No module named pytest", because only CI
        installed the Python packages.
      - minor
      - ``make test`` installs ``requirements.txt`` first.

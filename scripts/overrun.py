@@ -1,4 +1,4 @@
-"""CLK stepped by 0.1 ns through the end of the tenth decision, on transistors: a pilot run, then three sweep runs."""
+"""CLK stepped by 0.1 ns through the end of the tenth decision, on transistors: a pilot run, then four sweep runs."""
 
 import re
 import subprocess
@@ -9,7 +9,7 @@ CONFIG = "benches/overrun.toml"
 
 
 def sim(corner, out, *settings):
-    command = ["signoff", "sim", CONFIG, "overrun", "--corner", corner, "--out", out, "-j", "3"]
+    command = ["signoff", "sim", CONFIG, "overrun", "--corner", corner, "--out", out, "-j", "4"]
     for setting in settings:
         command += ["--at", setting]
     done = subprocess.run(command, capture_output=True, text=True)
@@ -32,13 +32,13 @@ def main():
         values = {name: figure(pilot, name) for name in ("code_a", "code_b", "grant_a_ns", "grant_b_ns")}
         print(f"{corner}: pilot codes {values['code_a']} and {values['code_b']}, "
               f"grants {values['grant_a_ns']} and {values['grant_b_ns']} ns after the sample edge")
-        settings = ["part=0,1,2"] + [f"{name}={value}" for name, value in values.items()]
+        settings = ["part=0,1,2,3"] + [f"{name}={value}" for name, value in values.items()]
         sim(corner, f"build/overrun/{corner}/sweep", *settings)
         rows = []
         for table in Path(f"build/overrun/{corner}/sweep").rglob("steps.txt"):
             rows += [line.split() for line in table.read_text().splitlines() if line.strip()]
-        if len(rows) != 21:
-            sys.exit(f"overrun: {corner} gave {len(rows)} steps, not 21")
+        if len(rows) != 11:
+            sys.exit(f"overrun: {corner} gave {len(rows)} steps, not 11")
         for step, outcome, code, verdict in sorted(rows, key=lambda row: float(row[0])):
             print(f"{corner} {step} ns  {outcome:4s}  code {code:>4s}  {verdict}")
         wrong = sum(row[3] != "right" for row in rows)

@@ -12,8 +12,9 @@ TRACK = 100e-9
 EDGE = 200e-12
 # complementary codes near 341 and 682 have mirrored residues, so both conversions take about as long
 INPUTS = [(-170.5, 0.500), (170.5, 0.500)]
-STEPS_NS = [round(-1.0 + 0.1 * k, 1) for k in range(21)]
-PARTS = 3
+# the race lies within a few gate delays of the grant, so +-0.5 ns holds it with room
+STEPS_NS = [round(-0.5 + 0.1 * k, 1) for k in range(11)]
+PARTS = 4
 GRANT = "v(xdut.xcore.xsar.ga)"
 
 
@@ -100,7 +101,9 @@ def sweep(vdd, codes, grants, steps):
         time += TRACK + grants[which] + step * 1e-9
     starts.append(time)
     inputs.append(INPUTS[0])
-    found = run("sweep", inputs, starts, time + TRACK + 400e-9)
+    # the last swept conversion is judged at the end of the tracking that follows it, so the run
+    # stops there and the conversion that this tracking starts is not simulated
+    found = run("sweep", inputs, starts, time + TRACK + 10e-9)
     # D starts from reset at zero before the first conversion
     return judge(found, vdd, starts, expected, 0)
 
