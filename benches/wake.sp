@@ -12,6 +12,8 @@ ven en_source 0 pwl(0 0 {ten} 0 {ten+200p} {vdd})
 vinp inp_source 0 {vcm+vin/2}
 vinn inn_source 0 {vcm-vin/2}
 
+* the run ends about 3.5 ns after the first DONE (stop below); tstop only bounds a run whose DONE
+* never comes
 .param tstop=850n
 .csparam stop_time={tstop}
 .csparam period={tclk}
@@ -27,14 +29,21 @@ vinn inn_source 0 {vcm-vin/2}
 * sparse direct solver: the same answer in fewer seconds on some 1,500 transistors
 .option klu
 
+* a copy of DONE behind 5 kOhm and 1 pF, which passes half the supply about 3.5 ns after DONE,
+* ends the run once the first code is out
+edone_copy done_copy 0 done 0 1
+rdone_late done_copy done_late 5k
+cdone_late done_late 0 1p
+
 .control
-save en clk ready done d9 d8 d7 d6 d5 d4 d3 d2 d1 d0
+save en clk ready done done_late d9 d8 d7 d6 d5 d4 d3 d2 d1 d0
 save xdut.xcore.topp xdut.xcore.topn xdut.trim5 xdut.trim4 xdut.trim3 xdut.trim2 xdut.trim1 xdut.trim0
 save xdut.xcore.clkc xdut.xcore.xcmp.integ_p xdut.xcore.xcmp.integ_n
+let half = supply/2
+stop when v(done_late) > $&half
 tran 100p $&stop_time uic
 
 * timing
-let half = supply/2
 meas tran t_en when v(en)=$&half rise=1
 meas tran t_ready when v(ready)=$&half rise=1
 meas tran t_done when v(done)=$&half rise=1

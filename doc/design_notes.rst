@@ -562,7 +562,72 @@ loaded machine. The 200 ps step was not
 adopted. One run does not show that it is safe at every corner and sample, and a run that stops
 fails CI. Ending each wake run at its first DONE (``stop when`` in the deck) would change nothing
 before DONE and save the 130 to 180 ns that follow it, about 10% of a wake run at 100 ps. It was
-tried with ``signoff sim`` of ``wake`` at tt with ``--samples 2`` and is not in the committed deck,
-so that the CI run above covers the benches as committed. Neither measure brings CI near 60
+tried with ``signoff sim`` of ``wake`` at tt with ``--samples 2``; the note that follows adopts it. Neither measure brings CI near 60
 minutes: that needs the cost of a decision, roughly 1,300 Newton iterations once the idle points (about
 2 iterations each) are set apart, to fall by half.
+
+Runs ended at DONE, and the transient tolerance
+-----------------------------------------------
+
+The whole-converter runs still went on for 130 to 410 ns after their last code. The wake and
+convert decks now end the transient soon after the last DONE: a copy of DONE behind 5 kOhm and
+1 pF passes half the supply about 3.5 ns after DONE and a ``stop when`` ends the run there (in
+the convert deck only after the last tracking phase). The stop time of each deck only bounds a
+run whose DONE never comes. The convert bench now reads its average currents and the reference
+charge over three whole periods, from the first start to the last, so that the end of the run
+does not enter them.
+
+The runs below are ``signoff sim`` of the ``wake`` and ``convert`` benches on the schematic blocks
+with the extracted arrays, one run each on copies of the working tree, with up to 12 runs sharing
+the 8 cores (CPU seconds read from ``/proc``). The machine ran the same deck 2.3 times faster per
+Newton iteration than in the CI trial of the note above: the 100 ps wake run at tt, sample 1, took
+529 s with the same 11,505 accepted points.
+
+.. list-table::
+   :header-rows: 1
+
+   * - wake run at tt, sample 1
+     - accepted points
+     - CPU (s)
+     - result
+   * - 100 ps, run to 850 ns
+     - 11,505
+     - 529
+     - code 512
+   * - 100 ps, ended at DONE
+     - 9,737
+     - 472
+     - code 512, the same trim code, wake_time within 0.01 ns
+   * - 200 ps, ended at DONE
+     - 7,278
+     - 409
+     - code 512 at tt; at ff sample 1 the run stopped at 286.5 ns, "timestep too small" in the
+       deep-well diode of the P-side sampling switch
+   * - 1 ns, ended at DONE
+     - stopped at 122 to 123 ns
+     -
+     - stopped when the reset delay's Schmitt trigger in ``wancal_power`` flips, with
+       ``rshunt`` 1e12, ``itl4`` 40, ``gmin`` 1e-10 or trapezoidal integration, each tried alone
+
+The 200 ps and 1 ns steps were rejected: a run that stops fails CI. The stop at DONE changes
+nothing before DONE and is kept.
+
+XSPICE sets ``trtol`` to 1 when a digital model is in the circuit, and the configuration had raised
+it to 4 with ``xtrtol``. The wake bench at tt and ff, two mismatch samples each, was run with
+xtrtol 4 and 7 (ngspice's own default), 100 ps and the stop at DONE, 12 runs on the 8 cores:
+
+- mean CPU 410 s a run with xtrtol 7 against 500 s with 4, 18% less;
+- the same code, 512, and the same trim codes in every run, offset 0 LSB;
+- READY and the first DONE moved by at most 0.40 and 0.64 ns, the final residue by at most
+  0.005 mV, wake_time 966.55 ns against 967.43 ns.
+
+A convert run at ss_cold with xtrtol 4 and the stop ended at 2.167 us, after the third conversion,
+with the average VDD current 27.5 uA and 6.21 pC drawn from VREFP over the three periods.
+``itl4`` 25 in place of the default gave 495 s, no gain, and was dropped. xtrtol 7 is adopted in
+``signoff/wancal.toml`` and the overrun configuration. It was run at ss_cold, ss_hot and in the
+convert and over-range benches only in the full sign-off of CI, which is the test of this change.
+
+Of the SAR logic's 1,494 transistors the kit's flip-flop (34 transistors) and latch (20) carry
+most. Rebuilding it on the kit's cells would save some 200 to 300 transistors, 10 to 14%, and
+cells of the project's own would leave the architecture's static standard cells; neither was
+attempted.

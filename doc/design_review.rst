@@ -116,10 +116,10 @@ that does not exist yet is marked as open, and its row stands in ``signoff/pendi
    * - (finding 13, 16) CI took 82 minutes on 8 cores (about 450 comparator decisions at 35 to 60 s of CPU each).
      - serious
      - The SAR logic went from 1,928 to 1,494 transistors. Whole-converter decks run with gear, KLU,
-       a 100 ps maximum step and xtrtol 4, and the wake runs end at their first DONE. A 1 ns step
-       proved fragile and was dropped; a 200 ps step saved 17% in one run and is not adopted yet
-       (design notes "Time step of the whole-converter runs" and "CI over its time with the drawn
-       array"). CI is still over 60 minutes and the row stays open.
+       a 100 ps maximum step and xtrtol 7, and the wake and convert runs end about 3.5 ns after
+       their last DONE. 200 ps and 1 ns steps stopped with "timestep too small" and were rejected
+       (design notes "Time step of the whole-converter runs", "CI over its time with the drawn
+       array" and "Runs ended at DONE, and the transient tolerance").
      - README records each bench's runs, decisions, simulated time and minutes, and CI's time.
    * - (finding 17) EN 20 ns after the start leaves the bias diode 40 mV low at ss_cold through the first trim
        decisions.

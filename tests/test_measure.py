@@ -130,7 +130,7 @@ def test_conversion_time_takes_the_last_sample_edge():
 
 
 def convert_found(times, codes):
-    found = {"i_vdd_avg": 25e-6, "q_vrefp": 4e-12}
+    found = {"i_vdd_avg": 25e-6, "q_vrefp": 3e-12}
     for index, (time, code) in enumerate(zip(times, codes)):
         found[f"t_done{index}"] = time
         found |= {f"level{index}_{9 - bit}": value for bit, value in enumerate(levels(code))}

@@ -20,7 +20,13 @@ def timing(inputs=INPUTS):
     return period, track, [FIRST_RISE + index * period for index in range(len(inputs))]
 
 
-def stimulus(period, track, starts, inputs=INPUTS):
+def stimulus(period, track, starts, vdd, inputs=INPUTS, step="100p"):
+    """The sources and the control section of a run that ends about 3.5 ns after the last DONE.
+
+    A copy of DONE behind 5 kOhm and 1 pF stops the transient once it passes half the supply after
+    the last sampling phase. A last conversion that never ends runs on to the 400 ns limit and
+    10 ns beyond, where its missing DONE fails the bench.
+    """
     def source(side):
         points, previous = [], None
         for index, (bin_centre, common) in enumerate(inputs):
@@ -32,27 +38,36 @@ def stimulus(period, track, starts, inputs=INPUTS):
             previous = level
         return " ".join(points)
 
-    # the last conversion may take up to the 400 ns limit
-    stop = starts[-1] + track + 410e-9
+    half = vdd / 2
+    last_track_end = starts[-1] + track
+    stop = last_track_end + 410e-9
     lines = [
         f"vclk clk_source 0 pulse(0 {{vdd}} {FIRST_RISE:.4e} 200p 200p {track - 200e-12:.4e} {period:.4e})",
         f"ven en_source 0 pwl(0 0 {ENABLE:.4e} 0 {ENABLE + 200e-12:.4e} {{vdd}})",
         f"vinp inp_source 0 pwl({source(+1)})",
         f"vinn inn_source 0 pwl({source(-1)})",
+        "edone_copy done_copy 0 done 0 1",
+        "rdone_late done_copy done_late 5k",
+        "cdone_late done_late 0 1p",
         ".ic v(ibias)=0.35",
         ".option klu",
-        f".tran 100p {stop:.4e} uic",
-        ".save v(done) v(ready) " + " ".join(f"v(d{bit})" for bit in range(10)) + " i(vvdd) i(vvrefp)",
-        ".meas tran t_ready when v(ready)='vdd/2' rise=1",
+        ".control",
+        "save done done_late ready " + " ".join(f"d{bit}" for bit in range(10)) + " i(vvdd) i(vvrefp)",
+        f"stop when time > {last_track_end:.4e} when v(done_late) > {half:.6g}",
+        f"tran {step} {stop:.4e} uic",
+        f"meas tran t_ready when v(ready)={half:.6g} rise=1",
     ]
     for index, start in enumerate(starts):
         after = start + track
-        lines.append(f".meas tran t_done{index} when v(done)='vdd/2' rise=1 td={after:.4e}")
-        lines += [f".meas tran level{index}_{bit} find v(d{bit}) when v(done)='vdd/2' rise=1 td={after:.4e}"
+        lines.append(f"meas tran t_done{index} when v(done)={half:.6g} rise=1 td={after:.4e}")
+        lines += [f"meas tran level{index}_{bit} find v(d{bit}) when v(done)={half:.6g} rise=1 td={after:.4e}"
                   for bit in range(9, -1, -1)]
-    window = f"from={starts[0]:.4e} to={starts[0] + len(starts) * period:.4e}"
-    lines.append(f".meas tran i_vdd_avg avg par('-i(vvdd)') {window}")
-    lines.append(f".meas tran q_vrefp integ par('-i(vvrefp)') {window}")
+    # whole periods from the first sampling edge to the last, so the run need not go on after the last DONE
+    window = f"from={starts[0]:.4e} to={starts[-1]:.4e}"
+    lines += ["let supply_current = -i(vvdd)", "let reference_current = -i(vvrefp)"]
+    lines.append(f"meas tran i_vdd_avg avg supply_current {window}")
+    lines.append(f"meas tran q_vrefp integ reference_current {window}")
+    lines.append(".endc")
     return "\n".join(lines)
 
 
@@ -78,7 +93,7 @@ def figures(found, vdd, period, track, starts):
         "code_err_lsb": measure.best_fit_error(inputs, codes),
         "t_conv_ns": max(conversion),
         "p_vdd_uw": i_vdd * vdd * 1e6,
-        "q_ref_pc": q_ref / len(starts) * 1e12,
+        "q_ref_pc": q_ref / (len(starts) - 1) * 1e12,
     }
     return result
 
@@ -86,8 +101,8 @@ def figures(found, vdd, period, track, starts):
 def main():
     period, track, starts = timing()
     try:
-        text = deck.run("wancal convert", stimulus(period, track, starts))
         vdd = float(os.environ["SIGNOFF_VDD"])
+        text = deck.run("wancal convert", stimulus(period, track, starts, vdd))
         found = figures(measure.measures(text), vdd, period, track, starts)
     except (deck.SimulationError, measure.MeasureError) as error:
         sys.exit(f"convert: {error}")

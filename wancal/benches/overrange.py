@@ -28,8 +28,9 @@ def figures(found, vdd, period, track, starts):
 def main():
     period, track, starts = convert.timing(INPUTS)
     try:
-        text = deck.run("wancal overrange", convert.stimulus(period, track, starts, INPUTS))
-        found = figures(measure.measures(text), float(os.environ["SIGNOFF_VDD"]), period, track, starts)
+        vdd = float(os.environ["SIGNOFF_VDD"])
+        text = deck.run("wancal overrange", convert.stimulus(period, track, starts, vdd, INPUTS))
+        found = figures(measure.measures(text), vdd, period, track, starts)
     except (deck.SimulationError, measure.MeasureError) as error:
         sys.exit(f"overrange: {error}")
     for name, value in found.items():
