@@ -631,3 +631,28 @@ Of the SAR logic's 1,494 transistors the kit's flip-flop (34 transistors) and la
 most. Rebuilding it on the kit's cells would save some 200 to 300 transistors, 10 to 14%, and
 cells of the project's own would leave the architecture's static standard cells; neither was
 attempted.
+
+CI past 60 minutes: runs started in the order of the rows
+---------------------------------------------------------
+
+``.ci/run`` on a clean clone of commit dc42025 (started 2026-12-24 23:29 UTC, 8 cores) was still
+running after 59 minutes, with the over-range run at ff not finished and the array's own
+configuration not yet started, when the machine was shut down; the run has no verdict. CPU seconds
+of each ngspice run, read from ``/proc`` every 20 s, eight runs sharing the cores:
+
+- wake, 12 runs: 411 to 506 s each;
+- convert at ss_hot, ss_cold, tt and ff: 1,446 to 1,573 s; at 4 MS/s: 1,260 s;
+- over-range at tt: about 1,700 s; at ff more than 1,655 s when the run was cut off;
+- comparator, 16 runs: 197 to 253 s; SAR logic at tt 172 s and at ss_cold 820 s; power-down 87 s.
+
+That is about 21,300 s of CPU, 44 minutes on 8 cores if no core stood idle. The runs started in
+the order of the rows: the locked rows first, then the project's rows in the order of
+``signoff/wancal.toml``, where the twelve short comparator runs of trim_step_mismatch stood above
+the over-range rows. The two over-range runs, the longest of all, therefore started only at about
+30 minutes, and the SAR logic at ss_cold at about 33, while cores had stood free before.
+
+Fix: the project's rows now list the over-range rows and the SAR logic's supply rows first, so that
+their runs start as soon as the first wake runs end and the short comparator runs fill the end;
+no row, limit, corner or sample count changed. ``.ci/run`` also starts the two configurations side
+by side, so that the array's DRC, LVS, extraction and bench use cores that the whole-converter runs
+leave idle near their end. The README gives the time of the CI run that followed.

@@ -119,8 +119,11 @@ that does not exist yet is marked as open, and its row stands in ``signoff/pendi
        a 100 ps maximum step and xtrtol 7, and the wake and convert runs end about 3.5 ns after
        their last DONE. 200 ps and 1 ns steps stopped with "timestep too small" and were rejected
        (design notes "Time step of the whole-converter runs", "CI over its time with the drawn
-       array" and "Runs ended at DONE, and the transient tolerance").
-     - README records each bench's runs, decisions, simulated time and minutes, and CI's time.
+       array", "Runs ended at DONE, and the transient tolerance"). The project's rows list their
+       longest runs first and the two configurations run side by side (design note "CI past 60
+       minutes: runs started in the order of the rows").
+     - ``.ci/run`` on a clean clone; README records each bench's runs, decisions, simulated time
+       and minutes, and CI's time.
    * - (finding 17) EN 20 ns after the start leaves the bias diode 40 mV low at ss_cold through the first trim
        decisions.
      - minor
