@@ -188,6 +188,12 @@ the bias current, for example trim capacitors on the integration nodes sized aga
 integration capacitance rather than a current-steered trim; that is a change of the comparator's
 architecture and is not made here.
 
+The CI run of d740999 read the row at 3.15 mV (ss_hot, sample 2), with 2.73 mV at ss_hot sample 3
+and 2.49 mV at tt sample 2 also over, and nine of the twelve runs within 2.4 mV (schematic,
+``signoff run`` of ``signoff/wancal.toml``). Since the first landing the comparator has gained the
+half-step unit of the centred trim; whether that unit or another change moved the figure from
+2.77 mV was not separated. The nominal row still reads 2.35 mV.
+
 Power-down current over the limit
 ---------------------------------
 
@@ -656,3 +662,10 @@ their runs start as soon as the first wake runs end and the short comparator run
 no row, limit, corner or sample count changed. ``.ci/run`` also starts the two configurations side
 by side, so that the array's DRC, LVS, extraction and bench use cores that the whole-converter runs
 leave idle near their end. The README gives the time of the CI run that followed.
+
+The CI run that followed (commit d740999, clean clone, empty HOME, started 2026-12-25 00:43 UTC)
+took 52.2 minutes and ended with exit 0: ``SIGNOFF OPEN`` for ``wancal``, whose failing rows all
+stand in ``signoff/pending``, and ``SIGNOFF PASS`` for ``wancal_array``. The over-range runs
+started at 22 minutes and ended at 48; the array's three bench runs shared the cores with the
+first wake runs and ended at 6 minutes. The planted trim fault's four comparator runs start only
+after every row's run has ended and took the last 4 minutes.

@@ -59,7 +59,8 @@ that does not exist yet is marked as open, and its row stands in ``signoff/pendi
      - serious
      - Project rows hold the largest step over all 64 codes to 2.4 mV at every corner and over
        three mismatch samples. The trim unit and the weights of bits 4 and 5 were re-centred; the
-       nominal row is met (2.35 mV at ss_hot), the mismatch row is not (2.77 mV) and is listed.
+       nominal row is met (2.35 mV at ss_hot), the mismatch row is not (3.15 mV at ss_hot in the
+       CI run of d740999, 2.77 mV in the first landing) and is listed.
      - ``comparator`` bench, rows trim_step and trim_step_mismatch.
    * - (finding 6) The controller was planned for one decision every 20 ns, but the loop takes about 10 ns at
        ff.
@@ -101,7 +102,8 @@ that does not exist yet is marked as open, and its row stands in ``signoff/pendi
        residue still reaches a whole step (2.77 mV at ss_hot with mismatch).
      - serious
      - HALF is low during the search and rises with the fall of CAL.
-     - ``wake`` bench, row offset_trimmed at four corners with three samples.
+     - ``wake`` bench, row offset_trimmed at four corners with three samples: -1, 0 and +1 LSB in
+       the CI run of d740999.
    * - (finding 14) With the forced gates released by PD, every VDDL net reads low while VDDL ramps, and a gate
        that maps a low input to an on switch shorts VCM to VREFN at every wake.
      - serious

@@ -20,55 +20,84 @@ INN -[boot N]+-TOPN-[CDAC N: 512 units, bottom-plate switches]   CKS, CALSH, PD
 
 ## Results
 
-Figures are from the schematic (no layout exists yet) and from the whole-converter run of
-`signoff run signoff/wancal.toml` on 2026-12-24 ("full run"), unless a row names another run. No
-figure here comes from the model, which is not built yet. Rows not met stand in `signoff/pending`.
+Unless a row names another run, every figure comes from the CI run of commit d740999 (`.ci/run`
+on a clean clone with an empty HOME, started 2026-12-25 00:43 UTC, 8 cores), called "CI run"
+below. Its source is one of:
 
-| row | limit | result | where | source |
+- **extracted array**: the whole converter, with both arrays simulated from the drawn layout's
+  capacitance-only extraction (`signoff/wancal.toml` lists the layout of `wancal_array`) and the
+  other blocks from their schematics;
+- **schematic**: a block bench on the block's schematic.
+
+No figure here comes from the model, which is not built yet. Rows not met stand in
+`signoff/pending`.
+
+| row | limit | result | margin | where | source |
+|---|---|---|---|---|---|
+| function_typical: code error from the best-fit line | at most 1 LSB | 0.32 LSB (codes 26, 344, 668, 987) | 0.68 LSB | tt | extracted array |
+| function_corners | at most 2 LSB | 0.48 (ss_hot), 0.22 (ss_cold), 0.21 (ff), 0.32 (tt) LSB | 1.52 LSB | four corners | extracted array |
+| conversion_time | at most 400 ns | 164.3 ns (ss_hot), 167.9 ns (ss_cold) | 232 ns | slow corners | extracted array |
+| power, VDD pin at 2 MS/s | at most 60 uW | 41.1 uW; 59.2 uW at ff, 30.8 uW at ss_hot and 29.8 uW at ss_cold, where no limit applies | 18.9 uW | tt | extracted array |
+| powerdown_current | at most 2 uA | 0.712 uA, with the controller's gate-level netlist on VDDL; VREFP 0.16 nA, VCM 3.7 nA, VREFN -13.6 nA | 1.29 uA (64%) | ff, 85 C | extracted array |
+| sampling_gate_off (project row) | at most 100 mV | 0.59 mV gate to input, n side; the p side is held 999 mV below its input | 99 mV | ff, 85 C | extracted array |
+| offset_trimmed, wake bench | within +-2 LSB | -1 LSB (3 runs), 0 (8 runs), +1 (1 run); codes 511 to 513 for an input of +0.5 LSB | 1 LSB | 4 corners x 3 mismatch samples | extracted array |
+| wake_time, worst-phase bound | at most 2000 ns | 1032 ns (ss_cold sample 1); READY 120 to 237 ns after EN | 968 ns | 4 corners x 3 samples | extracted array |
+| overrange_high / overrange_low (project rows) | 1023 / 0 | 1023 / 0 | | tt, ff | extracted array |
+| overrange_recovery (project row) | at most 1 LSB | 0 LSB (668 before and after at tt, 669 at ff) | 1 LSB | tt, ff | extracted array |
+| speed_4msps (stretch row) | at most 1 LSB | 0.32 LSB at 4 MS/s | 0.68 LSB | tt | extracted array |
+| trim_range_low / trim_range_high | -50 / +50 mV | -52.1 / +50.8 mV | 2.1 / 0.8 mV | ff (narrowest) | schematic |
+| trim_step (project row) | at most 2.4 mV | 2.35 mV | 0.05 mV | ss_hot (largest) | schematic |
+| trim_step_mismatch (project row) | at most 2.4 mV | 3.15 mV at ss_hot sample 2, not met; 2.73 mV (ss_hot sample 3) and 2.49 mV (tt sample 2) also over | -0.75 mV | 4 corners x 3 samples | schematic |
+| trim_monotonic (project row) | monotonic | monotonic at every corner | | 4 corners | schematic |
+| logic_supply_settled (project row) | at least 95% | 100.2% of VDD when RSTN releases | 5.2% | ss_cold | schematic |
+| logic_supply_droop (project row) | at most 60 mV | 37.8 mV in one conversion | 22.2 mV | tt | schematic |
+| weight_error (array configuration) | at most 0.25 LSB | 0.016 LSB | 0.23 LSB | ss_cold (largest of tt, ss_cold, ff) | extracted array |
+| DRC, LVS of `wancal_array` | no violation | no violation; 792 devices and 34 ports match | | | drawn array |
+| latchup_tie_distance, wide_metal_space (array, `wancal.rules`) | 0 | 0 areas, 0 pairs | | | drawn array |
+| ctrl_bench, ctrl_reset | 0 failures, 0 unknown outputs | 0, 0 | | RTL in Icarus | |
+| dnl_high, dnl_low, missing_codes, model_agreement | model rows | not built, listed | | | |
+| ctrl_setup_slack, ctrl_hold_slack, ctrl_route | flow rows | not built, listed | | | |
+
+The drawn array measures 21,547 um2 (LVS), and its extraction adds 3,217 fF of wiring
+capacitance to each array. With the extracted arrays the converter's gain is about 1.055 (codes
+26 and 987 for inputs of -460.5 and +450.5 LSB at tt), against about 1.04 on the schematic arrays
+of the first landing, and each conversion draws 2.06 pC from VREFP at tt (0.56 pC on the
+schematic arrays). The top-plate parasitic scales every DAC step by C / (C + Cp) while the
+sampled input is not scaled, so the input range that reaches code 0 or 1023 is about 5% smaller
+than 2 VREF; the function rows judge the distance from the best-fit line.
+
+The trim now ends on both sides of the null: over the twelve wake runs the offset read -1, 0 and
++1 LSB, with the trimmed comparator's residue between -1.05 and +2.93 mV (CI run, extracted
+array). Wake with READY placed just after a rising edge of CLK (`make wake-worst`, tt, schematic
+arrays, first landing): READY came 4.9 ns after a rising edge of CLK and the first valid code
+870.6 ns after EN, within the worst-phase bound of 878.5 ns that the plain run printed.
+
+### Cost of CI
+
+CPU seconds of each ngspice run of the CI run, read from `/proc` every 20 s, eight runs or more
+sharing the 8 cores. A decision is one comparison of the comparator in the whole converter: a
+wake run makes 2 warm-up decisions, 6 of the trim search and 10 of one conversion; a convert or
+over-range run makes the same 8 and then 10 for each of four inputs.
+
+| bench | runs in CI | decisions a run | simulated time a run | minutes of CPU a run |
 |---|---|---|---|---|
-| function_typical: code error from the best-fit line, whole ADC | at most 1 LSB | 0.34 LSB (codes 32, 347, 667, 981) | tt | full run, schematic |
-| function_corners | at most 2 LSB | 0.36 LSB (ss_hot), 0.34 LSB (ss_cold), 0.07 LSB (ff), 0.34 LSB (tt) | four corners | full run, schematic |
-| conversion_time | at most 400 ns | 156 ns (ss_hot), 160 ns (ss_cold) | slow corners | full run, schematic |
-| power, VDD pin at 2 MS/s | at most 60 uW | 40.0 uW (tt); 57.4 uW at ff and 29.5 uW at ss_hot, where no limit applies | tt | full run, schematic |
-| powerdown_current | at most 2 uA | 1.95 uA | ff, 85 C | full run, schematic |
-| offset_trimmed, wake bench | within +-2 LSB | 0 to +1 LSB (code 512 or 513 for +0.5 LSB), residue -0.5 to -0.9 mV | 4 corners x 3 mismatch samples | full run, schematic |
-| wake_time, worst-phase bound | at most 2000 ns | 967 ns worst (ss_cold sample 1); READY 125 to 194 ns after EN | 4 corners x 3 samples | full run, schematic |
-| trim_range_low / trim_range_high | -50 / +50 mV | -52.4 / +51.0 mV | ff (narrowest) | full run, schematic |
-| trim_step (project row) | at most 2.4 mV | 2.35 mV | ss_hot (largest) | full run, schematic |
-| trim_step_mismatch (project row) | at most 2.4 mV | 2.77 mV, not met | ss_hot, sample 2 | full run, schematic |
-| trim_monotonic (project row) | monotonic | monotonic at every corner and sample | all | full run, schematic |
-| comparator decision at 1 mV | 5 ns (plan) | 2.2 to 3.2 ns | nominal corners | full run, schematic |
-| comparator noise, a .noise estimate | 0.35 mV (plan) | 0.23 to 0.31 mV rms, an estimate | nominal corners | full run, schematic |
-| comparator offset sigma | 10 mV (plan) | offsets -26 to +2 mV over 12 samples | 3 samples a corner | full run, schematic |
-| ctrl_bench, ctrl_reset | 0 failures, 0 unknown outputs | 0, 0 | RTL in Icarus | full run |
-| dnl_high, dnl_low, missing_codes, model_agreement | model rows | not built, listed | | |
-| ctrl_setup_slack, ctrl_hold_slack, ctrl_route | flow rows | not built, listed | | |
+| wake | 12 (4 corners x 3 samples) | 18 | 0.61 to 0.70 us (ends 3.5 ns after DONE) | 7.3 to 8.3 |
+| convert | 4 corners | 48 | 2.14 to 2.17 us | 24.5 to 25.5 |
+| convert at 4 MS/s | 1 | 48 | 1.35 us | 20.6 |
+| overrange | 2 (tt, ff) | 48 | 2.15 us | 25.7 to 25.9 |
+| powerdown | 1 | 0 | 1.0 us | 1.5 |
+| sar (logic with stand-ins for the analog blocks) | 2 (tt, ss_cold) | 10 | 0.34 us | 2.5, 12.6 |
+| comparator | 4 corners + 12 mismatch samples + 4 in the planted fault | | 4 to 8 ns a transient, many transients | 3.6 to 4.5 |
+| array (configuration `wancal_array`) | 3 (tt, ss_cold, ff) | | 0.77 us | 3.9 to 4.3 |
 
-Wake with READY placed just after a rising edge of CLK (`make wake-worst`, tt, schematic):
-enable at 269.7 ns, READY 135.3 ns later and 4.9 ns after a rising edge of CLK; the first
-valid code came 870.6 ns after EN, within the worst-phase bound of 878.5 ns that the plain run
-printed. The stretch row speed_4msps (4 MS/s at tt) reads 0.34 LSB in the full run.
-
-The converter's gain is about 1.04: codes 32 and 981 for inputs of -460.5 and +450.5 LSB at tt.
-The top-plate parasitic scales every DAC step by C / (C + Cp) while the sampled input is not
-scaled, so codes spread by (C + Cp) / C and the input range that reaches code 0 or 1023 is about
-4% smaller than 2 VREF. Each conversion draws about 0.56 pC from VREFP (full run, tt).
-
-Cost of the whole-converter runs (full run, 8 runs at a time on 8 cores; CPU time as ngspice
-printed it). One simulated nanosecond of the whole netlist costs about 1.0 s of CPU alone
-(wake at tt, 850 ns in 844 s) and about 1.3 s with eight runs sharing the machine.
-
-| bench | runs in CI | simulated time a run | minutes a run |
-|---|---|---|---|
-| wake | 12 (4 corners x 3 samples) | 0.85 us | 18 |
-| convert | 4 corners + 1 at 4 MS/s | 2.41 us (1.61 us at 4 MS/s) | 52 |
-| powerdown | 1 | 1.0 us | 2 |
-
-That is 22.5 us of whole-converter time in a CI run, above the plan's 20 us, because the plan's
-own list (12 wake runs of about 1 us and 4 convert runs of about 2.5 us) already reaches it. CI
-takes 82 minutes on 8 cores (`.ci/run` on a clean clone with an empty HOME, 2026-12-24), above the
-30 minutes that it aims at; the convert runs at tt
-and ff start late in signoff's order and set the end.
+That is 22,360 s of CPU, 46.6 minutes on 8 cores with no core idle. The CI run took 52.2 minutes
+from the clone to its last line (make, the tests, both configurations side by side), under the
+60-minute limit by 7.8 minutes and 22.2 minutes over the 30-minute aim. Its end is set by the
+two over-range runs, which start at 22 minutes after the locked rows' runs, and by the planted
+fault's four comparator runs, which start after every row's run has ended (48 to 52 minutes).
+The whole-converter runs carry 80% of the CPU; reaching the aim needs the cost of a decision, now
+about 30 s of CPU in a loaded machine, to fall by about half (design notes, "CI over its time
+with the drawn array").
 
 
 ## Use
@@ -80,22 +109,32 @@ reasons, and `signoff run` then ends with `SIGNOFF OPEN`.
 
 | command | what it does |
 |---|---|
-| `make convert` | the whole converter wakes, trims and converts four DC inputs at tt, and prints the codes |
-| `make test` | the tests of the measurement code, the controller and the SAR logic |
+| `make deps` | installs the Python packages of `requirements.txt` (`make test` runs it first) |
+| `make test` | the tests of the measurement code, the placement scorer, the rule measurements, the controller and the SAR logic |
+| `make convert` | the whole converter wakes, trims and converts four DC inputs at `CORNER` (tt by default), and prints the codes |
+| `make wake` | the wake bench at `CORNER`, no mismatch |
+| `make wake-worst` | wake at `CORNER` with READY placed just after a rising edge of CLK |
+| `make supply` | the SAR logic behind its supply switch at tt, ss_cold and ff: inrush, VDDL at reset release and droop |
+| `make overrun` | CLK stepped through the end of the tenth decision at tt and ss_cold, outside CI (results in `doc/design_notes.rst`) |
+| `make crossings` | each block's shortest bench at the crossings of the ranges, outside CI (results in `doc/crossings.rst`) |
 | `make signoff` | every row of `signoff/wancal.toml` at every corner |
-| `make wake-worst` | wake at tt with READY placed just after a rising edge of CLK |
+| `make layout` | the drawn array's GDS, `build/gds/wancal_array.gds` |
 
-`.ci/run` installs the Python packages of `requirements.txt`, builds the controller model and the
-generated netlists, runs the tests and then `signoff run` on each configuration in `signoff/`.
+`.ci/run` installs the Python packages of `requirements.txt`, builds the controller model, the
+generated netlists and the array's layout, runs the tests and then `signoff run` on both
+configurations in `signoff/` side by side: `wancal.toml` (the converter) and `wancal_array.toml`
+(the drawn array: DRC, LVS, extraction, weight error and the project's rule measurements). It
+took 52 minutes on 8 cores in the CI run.
 
 ## Files
 
 | folder | contents |
 |---|---|
 | `spice/` | one subcircuit a block, and the levels `wancal_core` and `wancal` |
-| `rtl/` | the start-up controller in SystemVerilog and its d_cosim wrapper |
-| `benches/` | ngspice decks, one a bench |
-| `wancal/` | measurement code and the command benches |
-| `scripts/` | generators of the regular netlists |
-| `signoff/` | the sign-off configuration, the locked limits and the pending list |
-| `doc/` | design review and design notes |
+| `rtl/` | the start-up controller in SystemVerilog, its d_cosim wrapper and the SAR logic's cells |
+| `benches/` | ngspice decks, one a bench, and the configurations of the crossings and the overrun sweep |
+| `wancal/` | measurement code, the placement scorer, the layout rule measurements and the command benches |
+| `scripts/` | generators of the regular netlists, the array's layout script and the sweep drivers |
+| `signoff/` | the two sign-off configurations, the locked limits and the pending list |
+| `tests/` | tests of the Python code, the controller's and the SAR logic's benches, and the planted faults |
+| `doc/` | design review, design notes, crossings and the layout plot |
