@@ -198,6 +198,18 @@ def test_overrun_judge_takes_either_outcome_and_catches_a_mixed_code():
     assert rows[1][1] and not rows[1][3]
 
 
+def test_overrun_deck_measures_only_the_simulated_conversions_and_clk_times_rise():
+    starts = [400e-9, 900e-9, 1400e-9]
+    text = overrun.body(overrun.INPUTS + [overrun.INPUTS[0]], starts, 1500e-9)
+    assert "grant1 " in text and "done1 " in text and "level1_0 " in text
+    assert "grant2 " not in text and "done2 " not in text and "level2_0 " not in text
+    times = [float(value) for value in overrun.clock(starts, 1500e-9).split()[0::2]]
+    assert all(later > earlier for earlier, later in zip(times, times[1:]))
+    assert times[-1] == 1500e-9
+    times = [float(value) for value in overrun.clock(starts, 1510e-9).split()[0::2]]
+    assert times[-1] == 1510e-9
+
+
 def conversion(residues, gain=-8.0, trip=-0.3e-3, supply=1.2, step=20e-9, dt=0.05e-9):
     """CLKC, integration nodes and top plates of decisions whose outputs follow gain * (residue - trip)."""
     time = np.arange(0, step * (len(residues) + 1), dt)

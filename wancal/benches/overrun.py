@@ -33,7 +33,10 @@ def clock(starts, stop):
     for start in starts:
         points += [f"{start:.5e} 0", f"{start + EDGE:.5e} {{vdd}}",
                    f"{start + TRACK - EDGE:.5e} {{vdd}}", f"{start + TRACK:.5e} 0"]
-    points.append(f"{stop:.5e} 0")
+    # a run that stops where the last tracking ends needs no further point, and a repeated time
+    # is one that ngspice warns of
+    if stop > starts[-1] + TRACK:
+        points.append(f"{stop:.5e} 0")
     return " ".join(points)
 
 
@@ -48,9 +51,11 @@ def body(inputs, starts, stop):
         f".tran 100p {stop:.5e} uic",
         f".save v(done) {GRANT} " + " ".join(f"v(d{bit})" for bit in range(10)),
     ]
-    for index, start in enumerate(starts):
+    # the last start only ends the conversion before it: its own conversion is not simulated, so it
+    # has no measures
+    for index, start in enumerate(starts[:-1]):
         sample = start + TRACK
-        window_end = starts[index + 1] + TRACK if index + 1 < len(starts) else stop
+        window_end = starts[index + 1] + TRACK
         lines.append(f".meas tran grant{index} when {GRANT}='vdd/2' rise=1 td={sample:.5e}")
         lines.append(f".meas tran done{index} when v(done)='vdd/2' rise=1 td={sample:.5e}")
         lines += [f".meas tran level{index}_{bit} find v(d{bit}) at={window_end - 5e-9:.5e}" for bit in range(9, -1, -1)]
