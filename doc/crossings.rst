@@ -112,7 +112,9 @@ Results
      - met
    * - sar
      - slow_cold
-     - no result: ngspice had not finished the 265 ns transient after 30 minutes
+     - no result: ngspice had not finished the 265 ns transient after 30 minutes. Run again on the
+       logic on VDDL (2026-12-25): no end within the tool's 30 minutes, and no end after 62 minutes
+       of CPU when the same deck was run alone outside the tool, where it was stopped
      - missed: the bench does not complete
    * - sar
      - fast_hot_low
@@ -120,8 +122,10 @@ Results
      - met
    * - sar
      - ss_bcs
-     - no result: timestep too small at 211 ns on the bench's supply wire (vdd_wire)
-     - missed: the bench does not complete
+     - first run: timestep too small at 211 ns on the bench's supply wire (vdd_wire). Run again on
+       the logic on VDDL (2026-12-25): code 612 (expected 612), conversion 131.2 ns with the
+       stand-ins, 15.9 uA, inrush 1.02 mA, VDDL 100.2% of VDD at RSTN, droop 37.8 mV
+     - met
    * - sar
      - ff_wcs
      - code 612 (expected 612), conversion 108 ns with the stand-ins, 21.6 uA
@@ -142,8 +146,12 @@ over the nominal supply. This is the open item of the note "Gate overstress at t
 tracking" in ``doc/design_notes.rst``, which reads 0.04 to 0.11 V at the locked corners. The
 crossings add no new case to it.
 
-The SAR logic bench did not complete at two crossings. At slow_cold the transient had not ended
-after 30 minutes, and at ss_bcs it stopped with a timestep too small on the supply wire, 211 ns
-into the run. Both runs used the SAR logic as committed when the crossings were run, before the
-logic moves to its own switched supply, and are listed in ``signoff/pending`` until the rebuilt
-logic runs at these crossings.
+The SAR logic bench did not complete at two crossings in the first run. At slow_cold the
+transient had not ended after 30 minutes, and at ss_bcs it stopped with a timestep too small on the
+supply wire, 211 ns into the run. Both runs used the SAR logic before its move to the switched
+supply VDDL. Run again on the logic on VDDL (``signoff sim benches/crossings.toml sar --corner
+slow_cold,ss_bcs --samples 0 -j 2``, 2026-12-25), ss_bcs completed and met every figure. slow_cold
+again had no end within the tool's 30 minutes, nor after 62 minutes of CPU run alone. The locked
+corner ss_cold, which differs from slow_cold only in its wcs resistors and capacitors, completes in
+12.6 minutes in CI (755 s of CPU). Why the typical passives slow the run this much was not found;
+the case stays listed in ``signoff/pending``.

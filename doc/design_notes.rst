@@ -329,6 +329,66 @@ which of the two removed the stop was not separated. The circuit is unchanged. T
 bench ``overrange`` converts a normal input, both over-range inputs and the normal input again at
 tt and ff in every CI run.
 
+Overrun pilot stopped in the isolated p-well
+--------------------------------------------
+
+The first run of ``make overrun`` on the logic on VDDL (2026-12-25) stopped at tt in the pilot,
+with "timestep too small" at 1.0348 us, 35 ns after the second sample edge, reported again in the
+deep-well diode of the P-side sampling switch's isolated p-well. The pilot's deck was run again
+alone to 1.06 us with every node saved from 1.03 us: it stopped at the same time, while the
+bootstrap switch sat idle in hold (bottom plate and gate within 2 mV of VSS, the well reverse-biased
+by 1.2 V) and the comparator's latch was regenerating (OUTP falling from 1.20 to 0.39 V over the
+last five accepted points, the step shrinking from 65 ps). The diode is again a victim of a failed
+Newton iteration at a latch decision, as in the note "Over-range input stopped the transient". The
+same deck with xtrtol 4 in place of 7 ran through. The CI decks run with 7 (note "Runs ended at
+DONE, and the transient tolerance") and every one of them ran through in the CI run of d740999;
+ngspice gives the same run for the same deck, so those runs stay as they are, but a new deck at 7
+may stop like this one. The overrun configuration ``benches/overrun.toml`` now sets xtrtol 4, and
+both of its corners were run with it.
+
+The pilot at ss_cold also failed at first, on a fault of the bench, not of the circuit: the deck
+measured the grant and DONE of the conversion started by the last CLK edge, which the run does not
+simulate, and those two measures failed. The deck now measures only the conversions that a run
+simulates, and CLK has no repeated time point at the end of the pilot. A test of the bench covers
+both.
+
+Overrun sweep
+-------------
+
+``make overrun`` (``scripts/overrun.py``, configuration ``benches/overrun.toml``, xtrtol 4, 2026-12-25)
+converts two inputs of -170.5 and +170.5 LSB (codes 332 and 691, whose conversions take about as
+long) at a 500 ns period in a pilot run, which gives the time from the sample edge to the grant of
+the tenth decision. Four sweep runs then convert the two inputs in turn, each time with the next
+rising edge of CLK placed at that grant time plus a step, from -0.5 to +0.5 ns by 0.1 ns. Each
+conversion is judged right when it gives a DONE with the expected code before the next edge, or no
+DONE and D unchanged. Transistors throughout: the schematic blocks with the extracted arrays and the
+controller in d_cosim.
+
+======  ========================  ========================  ======================================
+step    tt (grant 144.6 ns)       ss_cold (grant 164.8 ns)  ss_cold, xtrtol 7 (grant 165.2 ns)
+======  ========================  ========================  ======================================
+-0.5    no DONE, D kept (0)       no DONE, D kept (0)       no DONE, D kept (0)
+-0.4    no DONE, D kept (0)       DONE, 332                 DONE, 332
+-0.3    DONE, 332                 DONE, 332                 DONE, 332
+-0.2    DONE, 332                 DONE, 332                 DONE, 332
+-0.1    DONE, 691                 DONE, 691                 DONE, 691
++0.0    DONE, 691                 DONE, 691                 DONE, 691
++0.1    DONE, 691                 DONE, 691                 DONE, 691
++0.2    DONE, 691                 DONE, 691                 DONE, 691
++0.3    DONE, 332                 DONE, 332                 DONE, 332
++0.4    DONE, 332                 DONE, 332                 DONE, 332
++0.5    DONE, 332                 DONE, 332                 DONE, 332
+======  ========================  ========================  ======================================
+
+The grant times are those of the first input's conversion in each pilot; the second input's came
+0.55 to 0.82 ns later, and each step is placed against the grant of its own input. Every step of
+both corners gave one of the two allowed outcomes: 9 of 11 steps gave DONE at tt and 10 of 11 at
+ss_cold, and no step gave a mixed code or a DONE with a wrong code. The ss_cold column with
+xtrtol 7 is the first sweep at that corner, run before the configuration moved to 4; its pilot
+read the grant 0.35 ns later, and every step gave the same outcome. With a step of 0.1 ns the sweep
+resolves the race only to 0.1 ns: a CLK edge within a gate delay of the grant is taken by one side
+of the mutex or the other, and both sides were seen.
+
 Switched logic supply
 ---------------------
 

@@ -35,8 +35,10 @@ that does not exist yet is marked as open, and its row stands in ``signoff/pendi
      - serious
      - A NAND mutex in ``wancal_sar`` lets exactly one act. A won decision loads D and then raises
        DONE. A won clock edge abandons the conversion, so DONE stays low and D keeps its code.
-     - The SAR logic testbench in Icarus (overrun case). The transistor overrun sweep through the
-       end of conversion is open.
+     - The SAR logic testbench in Icarus (overrun case), and ``make overrun`` on transistors: CLK
+       stepped by 0.1 ns from 0.5 ns before to 0.5 ns after the tenth decision's grant at tt and
+       ss_cold, every step a DONE with the right code or no DONE with D kept (design note "Overrun
+       sweep").
    * - (finding 4) An input common mode of 0.45 to 0.55 V with a comparator in weak inversion made a decision
        take 34 ns at ss_cold, so ten decisions took 530 ns.
      - serious
@@ -137,7 +139,10 @@ that does not exist yet is marked as open, and its row stands in ``signoff/pendi
      - The circuit is unchanged. The whole-converter decks run with KLU, a 100 ps maximum step and
        xtrtol 4, with which the same inputs ran through at tt and ff. Which of the solver and the
        tolerance removed the stop was not separated (design note "Over-range input stopped the
-       transient").
+       transient"). With xtrtol 7, which CI now uses, the overrun pilot at tt (normal inputs) stopped
+       the same way at a latch decision and ran through with 4; the overrun configuration uses 4,
+       and the CI decks, which ran through at 7, stay at 7 (design note "Overrun pilot stopped in
+       the isolated p-well"). A deck at 7 may still stop; this stays open.
      - ``overrange`` bench at tt and ff: 1023 and 0 for both directions, and the normal input
        before and after.
    * - (project finding) ``make test`` in a clean clone stopped with "No module named pytest", because only CI

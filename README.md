@@ -72,6 +72,13 @@ array). Wake with READY placed just after a rising edge of CLK (`make wake-worst
 arrays, first landing): READY came 4.9 ns after a rising edge of CLK and the first valid code
 870.6 ns after EN, within the worst-phase bound of 878.5 ns that the plain run printed.
 
+Outside CI, `make overrun` (2026-12-25, schematic blocks with the extracted arrays) stepped the
+rising edge of CLK by 0.1 ns from 0.5 ns before to 0.5 ns after the tenth decision's grant at tt
+and ss_cold: each of the 11 steps at each corner gave either a DONE with the right code or no DONE
+with D unchanged (design notes, "Overrun sweep"). `make crossings` records each block at the
+crossings of the ranges in `doc/crossings.rst`; the comparator's noise estimate at fast_hot_low and
+ff_wcs and the SAR logic bench at slow_cold stand in `signoff/pending`.
+
 ### Cost of CI
 
 CPU seconds of each ngspice run of the CI run, read from `/proc` every 20 s, eight runs or more
