@@ -729,3 +729,6 @@ stand in ``signoff/pending``, and ``SIGNOFF PASS`` for ``wancal_array``. The ove
 started at 22 minutes and ended at 48; the array's three bench runs shared the cores with the
 first wake runs and ended at 6 minutes. The planted trim fault's four comparator runs start only
 after every row's run has ended and took the last 4 minutes.
+
+The CI run of 49fcb9d (clean clone, empty HOME, started 2026-12-25 03:26 UTC), which adds the
+overrun bench's fix and its test, took 52.7 minutes with exit 0 and the same figure for every row.

@@ -99,7 +99,9 @@ over-range run makes the same 8 and then 10 for each of four inputs.
 
 That is 22,360 s of CPU, 46.6 minutes on 8 cores with no core idle. The CI run took 52.2 minutes
 from the clone to its last line (make, the tests, both configurations side by side), under the
-60-minute limit by 7.8 minutes and 22.2 minutes over the 30-minute aim. Its end is set by the
+60-minute limit by 7.8 minutes and 22.2 minutes over the 30-minute aim. The CI run of commit
+49fcb9d (clean clone, empty HOME, started 2026-12-25 03:26 UTC) took 52.7 minutes and printed the
+same figures for every row. Its end is set by the
 two over-range runs, which start at 22 minutes after the locked rows' runs, and by the planted
 fault's four comparator runs, which start after every row's run has ended (48 to 52 minutes).
 The whole-converter runs carry 80% of the CPU; reaching the aim needs the cost of a decision, now
@@ -131,7 +133,7 @@ reasons, and `signoff run` then ends with `SIGNOFF OPEN`.
 generated netlists and the array's layout, runs the tests and then `signoff run` on both
 configurations in `signoff/` side by side: `wancal.toml` (the converter) and `wancal_array.toml`
 (the drawn array: DRC, LVS, extraction, weight error and the project's rule measurements). It
-took 52 minutes on 8 cores in the CI run.
+took 52 to 53 minutes on 8 cores in the CI runs of d740999 and 49fcb9d.
 
 ## Files
 
