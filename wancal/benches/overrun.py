@@ -64,7 +64,7 @@ def body(inputs, starts, stop):
 
 def run(name, inputs, starts, stop):
     # a conversion that CLK abandons raises no DONE, so its measure fails by design
-    expected = [f"done{index}" for index in range(len(starts))]
+    expected = [f"done{index}" for index in range(len(starts) - 1)]
     text = deck.run(f"wancal overrun {name}", body(inputs, starts, stop), name, may_fail=expected)
     return measure.measures(text)
 
