@@ -389,6 +389,17 @@ read the grant 0.35 ns later, and every step gave the same outcome. With a step 
 resolves the race only to 0.1 ns: a CLK edge within a gate delay of the grant is taken by one side
 of the mutex or the other, and both sides were seen.
 
+SAR logic bench without an end at slow_cold
+-------------------------------------------
+
+The bench ``sar`` on the logic on VDDL ran at the crossing slow_cold (ss, 1.08 V, -40 C, typical
+passives; ``signoff sim benches/crossings.toml sar``, 2026-12-25) and had no end within the tool's
+30 minutes. The same deck, run alone outside the tool, had no end after 62 minutes of CPU and was
+stopped. The locked corner ss_cold, which differs only in its wcs resistors and capacitors, ends in
+755 s of CPU in CI. Both decks start from ngspice's transient fallback for the operating point,
+after gmin and source stepping failed. The cause was not found and nothing was changed; the case
+stands in ``signoff/pending`` and in ``doc/crossings.rst``.
+
 Switched logic supply
 ---------------------
 
