@@ -375,6 +375,9 @@ echo "trim_step_max_code = $&trim_step_max_code"
 echo "t_dec_ns = $&t_dec_ns"
 echo "t_int_ns = $&t_int_ns"
 echo "noise_est_uv = $&noise_est_uv"
+
+* trip points of codes 0 to 63 in volts, one line for the datasheet's plot
+echo $&trips > trips.txt
 .endc
 
 .end
