@@ -77,10 +77,10 @@ echo "tfirst_ns = $&tfirst_ns"
 echo "vin_in_lsb = $&input_lsb"
 echo "vdd_volts = $&supply"
 
-* decisions for the trip point, read by the post script
+* decisions for the trip point, read by the post script, and the wake for the datasheet's plot
 set wr_singlescale
 set wr_vecnames
 option numdgt=7
-wrdata decisions.txt v(xdut.xcore.clkc) v(xdut.xcore.xcmp.integ_p) v(xdut.xcore.xcmp.integ_n) v(xdut.xcore.topp) v(xdut.xcore.topn)
+wrdata decisions.txt v(xdut.xcore.clkc) v(xdut.xcore.xcmp.integ_p) v(xdut.xcore.xcmp.integ_n) v(xdut.xcore.topp) v(xdut.xcore.topn) v(en) v(ready) v(done) v(xdut.trim5) v(xdut.trim4) v(xdut.trim3) v(xdut.trim2) v(xdut.trim1) v(xdut.trim0)
 .endc
 .end

@@ -274,9 +274,11 @@ def test_decision_trip_rejects_garbled_input():
         measure.trip_from_decisions((1e-3, 2e-3), (1e-3, 3e-3))
 
 
-def decisions_table(waves):
-    rows = [" ".join(f"{value:.7e}" for value in row) for row in np.array(waves).T]
-    return "\n".join([" time v(clkc) v(integ_p) v(integ_n) v(topp) v(topn)"] + rows)
+def decisions_table(waves, extra=0):
+    columns = np.vstack([np.array(waves), np.full((extra, len(waves[0])), 1.2)])
+    rows = [" ".join(f"{value:.7e}" for value in row) for row in columns.T]
+    names = list(wake_post.DECISION_COLUMNS) + [f"v(xdut.trim{bit})" for bit in range(extra)]
+    return "\n".join([" " + " ".join(names)] + rows)
 
 
 def test_wake_trip_figures_from_a_table():
@@ -285,7 +287,11 @@ def test_wake_trip_figures_from_a_table():
     found = measure.measures("tclk_ns = 500\ntsamp_ns = 100\ntfirst_ns = 100\nt_done = 4.1e-07")
     figures = wake_post.trip_figures(decisions_table(waves), found, 1.2)
     assert figures["first_stage_trip_mv"] == pytest.approx(-0.3, abs=2e-3)
+    extended = wake_post.trip_figures(decisions_table(waves, extra=3), found, 1.2)
+    assert extended["first_stage_trip_mv"] == figures["first_stage_trip_mv"]
     with pytest.raises(measure.MeasureError):
-        wake_post.trip_figures(decisions_table(waves).replace("v(topn)", ""), found, 1.2)
+        wake_post.trip_figures(decisions_table(waves).replace("v(xdut.xcore.topn)", ""), found, 1.2)
+    with pytest.raises(measure.MeasureError):
+        wake_post.trip_figures(decisions_table(waves).replace("topn", "topp"), found, 1.2)
     with pytest.raises(measure.MeasureError):
         wake_post.trip_figures(decisions_table(waves).replace("e-", "x-", 1), found, 1.2)

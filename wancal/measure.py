@@ -183,3 +183,16 @@ def read_columns(text, columns):
     if table.ndim != 2 or table.shape[0] < 2 or table.shape[1] != columns:
         raise MeasureError(f"the table needs two or more rows of {columns} numbers")
     return table.T
+
+
+def read_named_columns(text, names):
+    """The named columns of a wrdata table, picked by the vector names of its header line."""
+    lines = [line.split() for line in text.splitlines() if line.strip()]
+    if not lines:
+        raise MeasureError("the table is empty")
+    header = lines[0]
+    for name in names:
+        if header.count(name) != 1:
+            raise MeasureError(f"the table's header holds {header.count(name)} columns named {name}")
+    table = read_columns(text, len(header))
+    return [table[header.index(name)] for name in names]

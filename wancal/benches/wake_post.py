@@ -6,6 +6,9 @@ from pathlib import Path
 
 from wancal import measure
 
+DECISION_COLUMNS = ("time", "v(xdut.xcore.clkc)", "v(xdut.xcore.xcmp.integ_p)", "v(xdut.xcore.xcmp.integ_n)",
+                    "v(xdut.xcore.topp)", "v(xdut.xcore.topn)")
+
 
 def conversion_time_ns(t_done, first_rise, track, period, edge=200e-12):
     """DONE less the last falling edge of CLK before it; the pulse source crosses half swing mid-edge."""
@@ -39,7 +42,7 @@ def figures(found, vdd):
 
 def trip_figures(table_text, found, vdd):
     """Trip point of the trimmed comparator's first stage from the last two decisions of the conversion."""
-    time, clock, integ_p, integ_n, top_p, top_n = measure.read_columns(table_text, 6)
+    time, clock, integ_p, integ_n, top_p, top_n = measure.read_named_columns(table_text, DECISION_COLUMNS)
     tclk, tsamp, tfirst = measure.need(found, "tclk_ns", "tsamp_ns", "tfirst_ns")
     (t_done,) = measure.need(found, "t_done")
     start = t_done - conversion_time_ns(t_done, tfirst * 1e-9, tsamp * 1e-9, tclk * 1e-9) * 1e-9
