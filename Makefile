@@ -6,7 +6,7 @@ CORNER ?= tt
 
 RTL = rtl/startup_ctrl.sv rtl/startup_ctrl_cosim.sv
 
-.PHONY: all build netlists layout deps test convert wake wake-worst overrun supply crossings signoff clean
+.PHONY: all build netlists layout deps test convert wake wake-worst overrun supply crossings plots signoff clean
 
 all: build
 
@@ -31,6 +31,11 @@ build/gds/wancal_array.gds: scripts/layout_array.py wancal/placement.py spice/wa
 
 doc/wancal_array.png: build/gds/wancal_array.gds scripts/layout_png.py
 	klayout -zz -r scripts/layout_png.py -rd gds=$< -rd png=$@
+
+# the datasheet's plots, each from its own signoff sim run (PLOTS=trim for one of them)
+PLOTS ?= trim wake model
+plots: build doc/wancal_array.png
+	$(PYTHON) scripts/plots.py $(PLOTS)
 
 KIT_VERILOG = $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog
 
