@@ -6,7 +6,7 @@ CORNER ?= tt
 
 RTL = rtl/startup_ctrl.sv rtl/startup_ctrl_cosim.sv
 
-.PHONY: all build netlists layout deps test convert wake wake-worst overrun supply crossings plots signoff clean
+.PHONY: all build netlists layout deps test convert wake wake-worst overrun supply crossings plots datasheet-table signoff clean
 
 all: build
 
@@ -36,6 +36,14 @@ doc/wancal_array.png: build/gds/wancal_array.gds scripts/layout_png.py
 PLOTS ?= trim wake model
 plots: build doc/wancal_array.png
 	$(PYTHON) scripts/plots.py $(PLOTS)
+
+# the table of electrical characteristics from the values of a sign-off run, for example
+# make datasheet-table RUN="CI run of commit 210936e" SIGNOFF_OUT=../ci-clone/build/signoff
+SIGNOFF_OUT ?= build/signoff
+datasheet-table:
+	$(PYTHON) scripts/datasheet_table.py --run "$(RUN)" --out doc/datasheet_table.rst \
+	  --table signoff/wancal.toml $(SIGNOFF_OUT)/wancal/spec/values.csv \
+	  --table signoff/wancal_array.toml $(SIGNOFF_OUT)/wancal_array/spec/values.csv
 
 KIT_VERILOG = $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog
 
