@@ -139,7 +139,7 @@ def draw_wake(columns, t_en, supply, path, command):
     axes[0].plot(time_ns, enable, linewidth=1, label="EN")
     axes[0].plot(time_ns, ready, linewidth=1, label="READY")
     axes[0].plot(time_ns, done, linewidth=1, label="DONE")
-    axes[0].set_ylabel("(V)")
+    axes[0].set_ylabel("level (V)")
     axes[0].legend(loc="center left", fontsize=8)
     axes[1].step(time_ns, code_from_bits(trim_bits, supply), where="post", linewidth=1)
     axes[1].set_ylabel("TRIM code")
@@ -150,7 +150,7 @@ def draw_wake(columns, t_en, supply, path, command):
     axes[3].plot(time_ns, (top_p - top_n) * 1e3, linewidth=0.8)
     axes[3].set_ylabel("TOPP - TOPN (mV)")
     axes[3].set_xlabel("time after EN rises (ns)")
-    axes[3].set_xlim(time_ns[0], time_ns[-1])
+    axes[3].set_xlim(time_ns[0], time_ns[-1] + 10)
     for axis in axes:
         axis.grid(True, linewidth=0.3)
     figure.tight_layout()
