@@ -1,0 +1,370 @@
+Wancal datasheet
+================
+
+Wancal is a 10-bit, 2 MS/s fully differential asynchronous SAR ADC hard macro on IHP SG13G2,
+built from sg13_lv devices at 1.2 V. The inputs are sampled on the top plates of two binary
+arrays of 512 cap_cmim units through bootstrapped switches. A double-tail latched comparator
+decides each bit, and a current-starved delay cell times the bit loop. The comparator's offset is
+nulled by a 6-bit capacitive trim, which a start-up controller searches each time EN rises. No
+trim code is kept between bursts, and the first valid code follows within 2 us of enable.
+
+This is a draft. Every figure in it comes from simulation. Unless a section names another run,
+the figures are those of the CI run of commit 210936e (``.ci/run`` on a clean clone, both
+sign-off configurations), whose figures equal those of the README's results.
+
+Ports
+-----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 12 72
+
+   * - Port
+     - Direction
+     - Function
+   * - VDD, VSS
+     - supply
+     - 1.2 V supply, 1.08 to 1.32 V.
+   * - VREFP, VREFN
+     - reference
+     - 1.0 V and 0 V. VREFP is decoupled on chip to VREFN by 20 pF.
+   * - VCM
+     - reference
+     - 0.5 V mid-reference, decoupled on chip to VSS by 10 pF.
+   * - IBIAS
+     - input
+     - 1 uA bias current into an NMOS diode. It stays applied in power-down.
+   * - INP, INN
+     - input
+     - Differential analog input.
+   * - CLK
+     - input
+     - Sampling clock. The input is tracked while CLK is high and sampled at its falling edge.
+   * - EN
+     - input
+     - High to run. Low for power-down.
+   * - D[9:0]
+     - output
+     - Code of the last finished conversion, offset binary, valid when DONE rises.
+   * - DONE
+     - output
+     - Rises after the tenth decision and falls when the next tracking phase starts.
+   * - READY
+     - output
+     - Calibration has finished. Every DONE after READY marks a valid code.
+
+The figures below hold for the bench sources that every testbench uses.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 75
+
+   * - Port
+     - Source in the testbenches
+   * - INP, INN
+     - ideal source, 1 kOhm in series, 1 pF pad
+   * - VREFP, VCM
+     - ideal source, 10 Ohm and 1.5 nH in series, 1 pF pad
+   * - VREFN, VSS, VDD
+     - 0.5 Ohm and 1 nH in series
+   * - CLK, EN
+     - 50 Ohm, 200 ps edges
+   * - IBIAS
+     - 1 uA in parallel with 10 MOhm and 1 pF
+   * - D[9:0], DONE, READY
+     - 20 fF load each
+
+Input and code
+--------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 35 65
+
+   * - Quantity
+     - Value
+   * - differential input range
+     - plus and minus VREF (1.0 V) nominal, each pin from 0 to 1.0 V
+   * - input common mode
+     - 0.475 to 0.525 V
+   * - LSB
+     - 2 VREF / 1024 = 1.953 mV
+   * - code
+     - offset binary, 512 for an input just above 0 V
+   * - over-range
+     - saturates at 0 or 1023
+
+An input of +1.05 V converts to 1023 and -1.05 V to 0 at tt and ff, and the same normal input
+converts to the same code before and after both (rows overrange_high, overrange_low and
+overrange_recovery). Because of the gain error given below, codes 0 and 1023 are reached about
+5% inside plus and minus VREF.
+
+Operation
+---------
+
+Wake
+~~~~
+
+When EN rises, the bias branches start and a PMOS switch connects the logic supply VDDL to VDD.
+The SAR logic and the controller are held in reset until VDDL has settled, which takes 23 ns at tt
+and 43 ns at ss_cold (bench ``sar``, schematic). The outputs and every switch of both arrays are
+held off until the reset has been released.
+
+Calibration
+~~~~~~~~~~~
+
+During calibration both top plates are tied to VCM and the bit loop runs freely. The controller
+skips the first two decisions and then sets TRIM from its MSB down over six decisions. A binary
+search ends on the last code on one side of the null, which leaves a residue of one sign. One trim
+unit worth half a step is therefore switched in when calibration ends, and it centres the residue
+on zero. READY then rises. The wake plot below shows the eight decisions of calibration and the
+search from TRIM 32 to 31 at tt.
+
+READY is taken by one flip-flop on the rising edge of CLK, and the first tracking phase starts in
+that same high phase. In the worst phase of EN against CLK, READY arrives just after a rising
+edge, and the first valid code comes one period, one tracking phase and one conversion after
+READY.
+
+Conversion
+~~~~~~~~~~
+
+While CLK is high, every bottom plate sits at VCM and the bootstrapped switches track the inputs.
+The sample is taken at the falling edge of CLK. The first decision compares the top plates
+directly. After each of the first nine decisions the next capacitor in order of weight, from 256
+units down to 1, leaves VCM on both arrays. It moves towards VREFN on the side whose top plate was
+higher and towards VREFP on the other, so the top-plate common mode stays at that of the input.
+DONE rises after the tenth decision, with D already settled, and falls at the next rising edge of
+CLK.
+
+When the tenth decision and a rising edge of CLK come close together, an arbiter lets exactly one
+of them act. If the decision wins, D is loaded and DONE rises. If the clock wins, the conversion is
+abandoned, DONE stays low for that period and D keeps the previous code. The host must therefore
+take D at the rising edge of DONE and treat a period without DONE as a lost sample. Outside CI,
+``make overrun`` stepped the rising edge of CLK by 0.1 ns through the tenth decision at tt and
+ss_cold, and every step gave either DONE with the right code or no DONE with D unchanged
+(design notes, "Overrun sweep").
+
+Power-down
+~~~~~~~~~~
+
+With EN low, VDDL is switched off, every array switch is off, the gates of the sampling switches
+are held at VSS, and D, DONE and READY are held low. IBIAS stays applied. The trim code is lost,
+which costs nothing because the next wake calibrates again. EN may fall at any moment. A
+conversion or calibration in flight is then lost and no DONE follows.
+
+Timing
+------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 22 48
+
+   * - Parameter
+     - Value
+     - Condition and source
+   * - CLK period
+     - 500 ns
+     - 2 MS/s. The stretch row speed_4msps runs at 250 ns.
+   * - sampling phase (CLK high)
+     - 100 ns
+     - 50 ns at 4 MS/s
+   * - conversion time, falling edge of CLK to DONE
+     - 145.4 to 167.9 ns
+     - bench ``convert``, the longest of four conversions at each corner, no mismatch, extracted
+       arrays. Limit 400 ns at the slow corners.
+   * - conversion time with mismatch
+     - 104.9 to 195.4 ns
+     - bench ``wake``, one conversion in each of 12 runs (4 corners, 3 mismatch samples)
+   * - EN to READY
+     - 120.5 to 237.0 ns
+     - bench ``wake``, the same 12 runs
+   * - EN to first valid code, worst phase
+     - 825.4 to 1032.4 ns
+     - row wake_time, the same 12 runs. Limit 2000 ns.
+   * - D setup before DONE
+     - not measured
+     - No transistor-level figure exists. The SAR logic's testbench in Icarus, with typical cell
+       delays, checks that D has been stable for at least 0.5 ns at every rise of DONE.
+   * - DONE high
+     - until the next rising edge of CLK
+     -
+
+Electrical characteristics
+--------------------------
+
+The table is typed by ``scripts/datasheet_table.py`` from the values that signoff wrote in the CI
+run of commit 210936e (``make datasheet-table``). It gives one line for each row and corner, the
+rows of the specification first and the project's own after them, for the converter and then for
+the drawn array. Where a row runs over mismatch samples, the minimum, median (as typical) and
+maximum over the samples are given. Where it runs without mismatch, its one value is given as
+typical. The source is the model, the schematic (a block bench), the extracted array (the whole
+converter, with both arrays simulated from the drawn layout's capacitance-only extraction and the
+other blocks from their schematics), the drawn layout or the controller's RTL.
+
+The corners are these, with VREF at 1.0 V and VCM at 0.5 V at each of them.
+
+======= ======= ======= ====== ===============================
+corner  devices VDD (V) T (C)  resistors, capacitors, HBTs
+======= ======= ======= ====== ===============================
+tt      tt      1.2     27     typical
+ss_hot  ss      1.08    85     wcs
+ss_cold ss      1.08    -40    wcs
+ff      ff      1.32    -40    bcs
+======= ======= ======= ====== ===============================
+
+The rows powerdown_current and sampling_gate_off are taken at ff and 85 C. The row
+trim_step_mismatch is not met. It reads 3.15 mV at ss_hot, mismatch sample 2, against 2.4 mV and
+stands in ``signoff/pending`` after three recorded attempts (design notes, "Trim step at ss_hot").
+Rows marked not measured have no bench yet.
+
+.. include:: datasheet_table.rst
+
+Offset before trim
+------------------
+
+The comparator bench finds the trip point of the comparator at TRIM 32 with the half-step unit
+off (``offset_mv``, schematic). Its offset at each corner and mismatch sample, in mV, is given
+below (``run.log`` of each comparator run of the CI run of commit 210936e).
+
+======== ============ ======== ======== ========
+corner   no mismatch  sample 1 sample 2 sample 3
+======== ============ ======== ======== ========
+tt       +0.92        -13.19   -0.60    -6.83
+ss_hot   +1.19        -21.65   +1.32    -11.01
+ss_cold  +1.03        -25.16   +1.61    -13.12
+ff       +0.69        -8.85    -2.56    -4.69
+======== ============ ======== ======== ========
+
+The largest offset, -25.2 mV at ss_cold in sample 1, lies well inside the trim range at that
+corner (-60.5 to +58.4 mV). Sample 1 reads the most negative offset and sample 2 the highest at
+every corner, so the twelve runs look like three mismatch draws seen at four corners. Three draws
+give no estimate of the offset's sigma.
+
+Reference charge
+----------------
+
+The convert bench integrates the current drawn from the VREFP pin over three whole periods, from
+the first rising edge of CLK to the fourth, and divides it by three (``q_ref_pc``, extracted arrays).
+The three conversions give codes near 26, 344 and 668.
+
+======================== ========== ======== ======== ========
+quantity                 tt         ss_hot   ss_cold  ff
+======================== ========== ======== ======== ========
+VREFP charge (pC)        2.061      2.076    2.072    2.052
+======================== ========== ======== ======== ========
+
+At 2 MS/s the reference source must therefore deliver about 4.1 uA on average. At 4 MS/s and tt
+the charge per conversion reads 2.061 pC, the same as at 2 MS/s.
+
+Gain error
+----------
+
+The top-plate parasitic of the drawn arrays scales every DAC step by C / (C + Cp), while the
+sampled input is not scaled. At tt the inputs of -460.5 and +450.5 LSB convert to codes 26 and
+987, a gain of about 1.055 codes per LSB, so the gain error is about +5.5% (README, extracted
+arrays). The schematic arrays of the first landing gave about 1.04.
+
+Power
+-----
+
+The power is drawn from the VDD pin at 2 MS/s, averaged over the same three periods as the
+reference charge (``p_vdd_uw``, extracted arrays). The references and the bench's bias current
+are not in it.
+
+==================== =========== =======================
+corner               power (uW)  limit
+==================== =========== =======================
+tt                   41.08       60 uW
+ss_hot               30.79       none at this corner
+ss_cold              29.82       none at this corner
+ff                   59.21       none at this corner
+tt at 4 MS/s         82.08       none (stretch row only)
+==================== =========== =======================
+
+The SAR logic is the largest part. Its own bench at tt, which runs the logic and its supply
+switch with stand-ins for the comparator and the delay cell, reads 16.5 uA for one conversion in a
+500 ns period (19.8 uW, schematic, bench ``sar``). The parts of the analog blocks are not
+measured separately.
+
+Power-down current
+------------------
+
+The powerdown bench holds EN low for 1 us with the clock running and full-scale inputs, and
+averages each pin current over the last 0.5 us, at ff and 85 C (extracted arrays, the controller as
+its gate-level netlist on VDDL).
+
+========= ============= ==================================================
+pin       current       note
+========= ============= ==================================================
+VDD       0.712 uA      limit 2 uA
+VREFP     0.16 nA
+VCM       3.7 nA
+VREFN     -13.6 nA      negative, so the current leaves the macro at VREFN
+========= ============= ==================================================
+
+The gate of each sampling switch is held off. The n-side gate sits 0.59 mV from its input, and
+the p-side gate 999 mV below its input (row sampling_gate_off).
+
+Area
+----
+
+Only the arrays are drawn. The other parts are estimated and are marked so.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 14 46
+
+   * - Part
+     - Area (um2)
+     - Source
+   * - two ``wancal_array`` cells, each 226.72 by 95.04 um
+     - 43,095
+     - drawn, 21,547 um2 each from LVS of the array configuration
+   * - decoupling of VREFP (20 pF), VCM (10 pF) and VDD (10 pF)
+     - 26,600
+     - estimated, the plates of the eight 57.7 by 57.7 um MIM capacitors of the schematic,
+       spacing not counted
+   * - comparator, bootstrap switches, bias, delay cell, SAR logic, supply switch and controller
+     - 5,000
+     - estimated, the plan's budget
+   * - core, in all
+     - about 74,700
+     - estimated
+
+The estimate exceeds the plan's core budget of 0.05 mm2, mainly because each drawn array is about
+five times the 65 by 65 um that the plan assumed for it.
+
+Figures not in this draft
+-------------------------
+
+The model's figures (DNL, INL, missing codes, SNDR and the agreement of model and transistors)
+and the controller's flow figures (setup and hold slack, route violations) are not in this draft.
+They will be filled in once those benches exist.
+
+Plots
+-----
+
+Each plot is made by ``make plots`` (``scripts/plots.py``) from a run of ``signoff sim``, whose
+command is given with the plot. ``make plots PLOTS=trim`` makes one of them.
+
+.. figure:: trim_transfer.png
+
+   Trip point of the comparator against the trim code, and the step from each code to the one
+   below, at four corners (schematic comparator, no mismatch). ``signoff sim signoff/wancal.toml
+   comparator --corner tt,ss_hot,ss_cold,ff --samples 0 -j 2``, which took about 13 minutes of CPU.
+
+.. figure:: wake.png
+
+   One wake at tt, from EN to the first code, with an input of +0.5 LSB (extracted arrays, no
+   mismatch). READY rose 161.3 ns after EN with TRIM 31, and the input converted to 512 with DONE
+   544.1 ns after EN. ``signoff sim signoff/wancal.toml wake --corner tt --samples 0``, which took
+   about 6 minutes of CPU.
+
+The model's DNL and INL at ss_cold (``doc/model_linearity.png``) will come from ``signoff sim
+signoff/wancal.toml model --corner ss_cold --samples 2``, drawing both mismatch samples, because
+``signoff sim`` takes no single sample. The model bench does not exist yet, so ``make plots``
+fails for this plot and the plot is not in this draft.
+
+.. figure:: wancal_array.png
+
+   The drawn ``wancal_array`` cell, 226.72 by 95.04 um. ``make doc/wancal_array.png``.
