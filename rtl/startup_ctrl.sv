@@ -12,29 +12,28 @@ module startup_ctrl (
   localparam int WarmUp = 2;
   localparam int Steps = 6;
 
-  logic [3:0] count;
-  logic [5:0] probe;
+  // one stage a decision, the warm-up ones first, then the trim bits from the msb
+  logic [WarmUp + Steps - 1:0] stage;
 
-  // trial bit walks from the msb; a high decision keeps it, because a
-  // comparator that reads high on shorted inputs needs a higher trip point
+  // CMPQ settles only 0.13 to 0.33 ns ahead of STROBE. Every term beside cmp therefore comes
+  // straight from a flop, which leaves cmp a short way to each trim flop. A high decision
+  // keeps the trial bit, because a comparator that reads high on shorted inputs needs a
+  // higher trip point
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
-      count <= '0;
-      probe <= 6'b100000;
+      stage <= 1'b1 << (WarmUp + Steps - 1);
       trim  <= 6'b100000;
       cal   <= 1'b1;
       ready <= 1'b0;
-    end else if (cal) begin
-      if (count < WarmUp) begin
-        count <= count + 1'b1;
-      end else begin
-        count <= count + 1'b1;
-        probe <= probe >> 1;
-        trim  <= (cmp ? trim : trim & ~probe) | (probe >> 1);
-        if (count == WarmUp + Steps - 1) begin
-          cal   <= 1'b0;
-          ready <= 1'b1;
-        end
+    end else begin
+      stage <= stage >> 1;
+      for (int i = 0; i < Steps; i++) begin
+        if (stage[i]) trim[i] <= cmp;
+        else if (stage[i+1]) trim[i] <= 1'b1;
+      end
+      if (stage[0]) begin
+        cal   <= 1'b0;
+        ready <= 1'b1;
       end
     end
   end
