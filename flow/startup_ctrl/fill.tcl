@@ -1,0 +1,1 @@
+filler_placement $::env(FILL_CELLS)
