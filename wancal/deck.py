@@ -1,4 +1,4 @@
-"""Whole-converter decks for command benches, run in ngspice with the sign-off tool's models and cells."""
+"""Whole-converter and block decks for command benches, run in ngspice with the sign-off tool's models and cells."""
 
 import os
 import re
@@ -66,5 +66,32 @@ def run(title, body, name="run", may_fail=()):
     checked = "\n".join(line for line in text.splitlines() if not expected_failure(line, may_fail))
     if done.returncode or ERRORS.search(checked):
         found = ERRORS.search(checked)
+        raise SimulationError(f"ngspice failed ({found[0].strip() if found else f'exit {done.returncode}'}); see {log}")
+    return text
+
+
+def run_block(title, body, name, netlist=None):
+    """Run a block deck in SIGNOFF_DIR on the sign-off tool's header and cells and return the log's text.
+
+    netlist replaces SIGNOFF_NETLIST with a copy derived from it, written in the run folder.
+    """
+    settings = environment()
+    folder = Path(settings["dir"])
+    deck = folder / f"{name}.sp"
+    deck.write_text("\n".join([
+        f"* {title}",
+        f".include {settings['header']}",
+        f".include {netlist or settings['netlist']}",
+        body,
+        ".end",
+        "",
+    ]))
+    log = folder / f"{name}.log"
+    with open(log, "w") as stream:
+        done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=stream, stderr=subprocess.STDOUT,
+                              stdin=subprocess.DEVNULL)
+    text = log.read_text(errors="replace")
+    found = ERRORS.search(text)
+    if done.returncode or found:
         raise SimulationError(f"ngspice failed ({found[0].strip() if found else f'exit {done.returncode}'}); see {log}")
     return text
