@@ -743,3 +743,54 @@ after every row's run has ended and took the last 4 minutes.
 
 The CI run of 49fcb9d (clean clone, empty HOME, started 2026-12-25 03:26 UTC), which adds the
 overrun bench's fix and its test, took 52.7 minutes with exit 0 and the same figure for every row.
+
+Block simulations for the model
+-------------------------------
+
+``python3 -m wancal.blocks`` runs three block decks through ``$SIGNOFF_HEADER`` and
+``$SIGNOFF_NETLIST`` and prints the figures that the converter's model takes at the same corner
+and mismatch sample. The array deck builds the top plates as ``wancal_core`` connects them, with
+the extracted arrays, both sampling switches holding and the comparator precharged at TRIM 32,
+and an .ac at 1 MHz on VREFP gives each group's share of the top-plate capacitance. Every unit of
+the array carries ``mm_ok=0`` in that deck, because the model draws the units' mismatch itself,
+while the transistors keep the sample's mismatch. The comparator deck runs the controller's search
+on the circuit of the comparator bench, with both inputs at VCM, and then finds the trip points at
+the final code and at code 32 to 50 uV. The bootstrap deck samples nine DC levels from 0 to 1 V
+at once, each through the bench source onto the top-plate load of the bootstrap bench.
+
+Three things were met while the decks were built:
+
+- At ss_cold a plain Newton start failed on every operating point of the array deck, and its
+  100 iterations cost more CPU than the gmin stepping that followed, 37 s for the deck. The deck
+  now starts with gmin stepping (``.option noopiter``) and takes about 16 s.
+- The delay chains of the sampling switch defeat a plain Newton start at tt and ss_cold. Nodesets
+  of the hold state cut the bootstrap deck from 10.2 s to 5.4 s of CPU at ss_cold.
+- VREFP also reaches the top plates through the switches that are off, across bit lines that the
+  VCM switches hold. That path is in quadrature at 1 MHz (2.7e-5 of VREFP at ss_cold, rising with
+  frequency), so the ratios take the part of the top-plate voltage in phase with VREFP.
+
+The figures below come from ``signoff sim`` of a command bench ``blocks`` that lists the cells of
+the convert bench. That bench is not in ``signoff/wancal.toml`` yet. ``signoff sim`` takes
+``--samples`` 0 or 2 and more, so the tt runs are the two samples of ``--samples 2``.
+
+======================================= ================= ================= =================
+figure                                  ss_cold           tt sample 1       tt sample 2
+======================================= ================= ================= =================
+sum of the nine ratios                  0.94962           0.94570           0.94574
+gain 511 / (512 x sum)                  1.0510            1.0554            1.0553
+top-plate capacitance c_top (fF)        1397.0            1295.9            1295.8
+one unit alone (fF)                     2.366             2.168             2.168
+parasitic cp (fF)                       67.8              68.0              67.9
+final trim code                         31                39                32
+trip at code 32, HALF low (mV)          +1.025            -13.175           -0.625
+trip at the final code, HALF low (mV)   -1.025            -0.975            -0.625
+trip at the final code, HALF high (mV)  -0.025            -0.125            +0.575
+noise estimate from .noise (uV rms)     267               249               330
+sampling error at 0, 0.5 and 1.0 V (mV) -2.70 -4.17 -5.51 -3.29 -4.71 -6.08 -3.35 -4.75 -6.09
+CPU of the bench (s)                    37.7              38                38
+======================================= ================= ================= =================
+
+The gain at tt agrees with the 1.055 of the whole converter with the extracted arrays. The units
+of the array weigh about 2.40 fF each on the top plate at tt against 2.17 fF for a unit alone,
+because the extraction couples the bit lines to the top plate. The sampling error is taken on the
+bootstrap bench's load of 1.155 pF, while the extracted top plate holds 1.296 pF at tt.
