@@ -336,25 +336,19 @@ def comparator_deck():
         "let final_code = code",
         "print final_code",
         "",
-        "* final code with the half step and without",
+        "* final code with the half step, at each common mode",
         *set_trim("final_code"),
         "alter vhalf dc = $&supply",
         *search("trimmed", *TRIMMED_WINDOW),
-        "alter vhalf dc = 0",
-        *search("final", *TRIMMED_WINDOW),
+        "let trip_trimmed = (trimmed_low + trimmed_high)/2",
         "",
-        "* start code",
-        *set_trim(TRIM_START),
-        *search("untrimmed", *UNTRIMMED_WINDOW),
-        "let trip_start = (untrimmed_low + untrimmed_high)/2",
-        "",
-        "* integration time at the start code, 1 mV above the trip point at each common mode",
+        "* integration time of the trimmed comparator, 1 mV above its trip point at each common mode",
         "let t_int_ns = 0",
     ]
     for common in COMMON_MODES:
         lines += [
             f"alter vcommon dc = {common}",
-            *search(f"common{round(common * 1000)}", *COMMON_WINDOW, centre="trip_start"),
+            *search(f"common{round(common * 1000)}", *COMMON_WINDOW, centre="trip_trimmed"),
             "let middle = (low + high)/2 + 0.001",
             "let plus = middle/2",
             "let minus = -middle/2",
@@ -368,6 +362,17 @@ def comparator_deck():
             "  let t_int_ns = $integrate_value*1e9",
             "end",
         ]
+    lines += [
+        "alter vcommon dc = $&common_mode",
+        "",
+        "* final code without the half step",
+        "alter vhalf dc = 0",
+        *search("final", *TRIMMED_WINDOW),
+        "",
+        "* start code",
+        *set_trim(TRIM_START),
+        *search("untrimmed", *UNTRIMMED_WINDOW),
+    ]
     lines += [
         "print t_int_ns",
         "",
@@ -493,9 +498,14 @@ def bootstrap():
     return sampling_errors(measure.measures(text))
 
 
+def measure_all():
+    """Every parameter of the model, simulated at this run's corner and sample."""
+    return array() | comparator() | bootstrap()
+
+
 def main():
     try:
-        found = array() | comparator() | bootstrap()
+        found = measure_all()
     except (deck.SimulationError, measure.MeasureError) as error:
         sys.exit(f"blocks: {error}")
     for name, value in found.items():

@@ -3,7 +3,8 @@
 import os
 import sys
 
-from wancal import deck, measure
+from wancal import deck, measure, model
+from wancal.benches import model as model_bench
 
 # bin centres over 0.9 of full scale, at the three allowed common modes
 INPUTS = [(-460.5, 0.500), (-158.5, 0.475), (148.5, 0.525), (450.5, 0.500)]
@@ -98,13 +99,25 @@ def figures(found, vdd, period, track, starts):
     return result
 
 
+def model_codes(adc, inputs=INPUTS):
+    """The model's codes for the pin voltages of the transistor run."""
+    vin_p = [common + bin_centre * measure.LSB / 2 for bin_centre, common in inputs]
+    vin_n = [common - bin_centre * measure.LSB / 2 for bin_centre, common in inputs]
+    return adc.convert(vin_p, vin_n)
+
+
 def main():
     period, track, starts = timing()
     try:
         vdd = float(os.environ["SIGNOFF_VDD"])
+        # the corners of this bench draw no mismatch, so neither does the model
+        adc, _ = model_bench.converter()
         text = deck.run("wancal convert", stimulus(period, track, starts, vdd))
         found = figures(measure.measures(text), vdd, period, track, starts)
-    except (deck.SimulationError, measure.MeasureError) as error:
+        predicted = model_codes(adc)
+        found |= {f"model_code{index}": int(code) for index, code in enumerate(predicted)}
+        found["model_err_lsb"] = model.agreement(predicted, [found[f"code{index}"] for index in range(len(INPUTS))])
+    except (deck.SimulationError, measure.MeasureError, model.ParameterError, KeyError, ValueError) as error:
         sys.exit(f"convert: {error}")
     for name, value in found.items():
         print(f"{name} = {value:.6g}")
