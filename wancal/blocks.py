@@ -91,7 +91,7 @@ def array_deck():
         "vvss vss 0 0",
         "vvrefp vrefp 0 dc {vref} ac 0",
         "vvcm vcm 0 {vcm}",
-        "vvrefn vrefn 0 0",
+        "vvrefn vrefn 0 dc 0 ac 0 180",
         "vrun run 0 {vdd}",
         "vcalsh calsh 0 0",
         "vcks cks 0 0",
@@ -134,29 +134,30 @@ def array_deck():
         "save topp topn vholdp#branch vholdn#branch vunit#branch",
         f"let omega = 2*pi*{FREQUENCY:g}",
         "",
-        "* each group to VREFP in turn, p side then n side",
-        "* the part in phase with VREFP is the capacitive division. VREFP also reaches the plates through",
-        "* the switches that are off and the bit lines that the VCM switches hold, in quadrature.",
-        "alter vvrefp ac = 1",
+        "* each group in turn from VCM to VREFP on the p side and to VREFN on the n side, with VREFP",
+        "* and VREFN in antiphase, so the plates move apart as they do in a conversion and the",
+        "* comparator's tail holds still. A single plate driven alone moves the tail with it and sees",
+        "* less of the input pair's gate capacitance, which read 0.19% more step than a transient",
+        "* step of group 8 at tt. The part in phase with VREFP is the capacitive division. VREFP also",
+        "* reaches the plates through the switches that are off and the bit lines that the VCM",
+        "* switches hold, in quadrature.",
+        "alter vvrefp acmag = 1",
+        "alter vvrefn acmag = 1",
         f"foreach group {' '.join(str(group) for group in GROUPS)}",
         "  alter vgcm$group dc = 0",
         "  alter vgup$group dc = $&supply",
         f"  {sweep}",
         "  let ratio$group = real(v(topp))",
-        "  print ratio$group",
+        "  let ratio_n$group = -real(v(topn))",
+        "  print ratio$group ratio_n$group",
         "  destroy all",
         "  alter vgup$group dc = 0",
-        "  alter vgdn$group dc = $&supply",
-        f"  {sweep}",
-        "  let ratio_n$group = real(v(topn))",
-        "  print ratio_n$group",
-        "  destroy all",
-        "  alter vgdn$group dc = 0",
         "  alter vgcm$group dc = $&supply",
         "end",
         "",
         "* capacitance of each top plate and of one unit",
-        "alter vvrefp ac = 0",
+        "alter vvrefp acmag = 0",
+        "alter vvrefn acmag = 0",
         "alter rholdp = 1e-3",
         "alter vholdp ac = 1",
         sweep,
@@ -430,7 +431,7 @@ def comparator():
     return comparator_figures(measure.measures(text))
 
 
-def bootstrap_deck(levels=LEVELS):
+def bootstrap_deck(levels=LEVELS, array_ff=1110.0, parasitic_ff=45.0):
     fall = TRACK_START + TRACK
     lines = [
         "* ideal supplies and VCM",
@@ -451,8 +452,8 @@ def bootstrap_deck(levels=LEVELS):
             f"cpad{index} pad{index} 0 1p",
             f"xswitch{index} pad{index} top{index} cks{index} pd vdd vss wancal_bootstrap",
             hold_nodesets(f"xswitch{index}"),
-            f"carray{index} top{index} vcm 1.11p",
-            f"cpar{index} top{index} 0 45f",
+            f"carray{index} top{index} vcm {array_ff:.6g}f",
+            f"cpar{index} top{index} 0 {parasitic_ff:.6g}f",
             f".ic v(top{index})={{vcm}}",
         ]
     lines += [
@@ -492,15 +493,19 @@ def sampling_errors(found, levels=LEVELS):
     return result
 
 
-def bootstrap():
+def bootstrap(array_ff=1110.0, parasitic_ff=45.0):
     """The voltage that each sampling switch holds 20 ns after CKS falls, less its DC input."""
-    text = deck.run_block("wancal blocks: sampling error of the bootstrapped switch", bootstrap_deck(), "bootstrap")
+    body = bootstrap_deck(LEVELS, array_ff, parasitic_ff)
+    text = deck.run_block("wancal blocks: sampling error of the bootstrapped switch", body, "bootstrap")
     return sampling_errors(measure.measures(text))
 
 
 def measure_all():
     """Every parameter of the model, simulated at this run's corner and sample."""
-    return array() | comparator() | bootstrap()
+    found = array()
+    # the switch samples onto the top plate that the array deck measured
+    found |= bootstrap(found["c_top_ff"] - found["cp_ff"], found["cp_ff"])
+    return found | comparator()
 
 
 def main():

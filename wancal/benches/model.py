@@ -32,7 +32,8 @@ def converter(rng=None):
 def main():
     try:
         settings = deck.environment()
-        seed = int(os.environ["SIGNOFF_SEED"])
+        # a run without mismatch may come with no seed; its tone still draws noise from a fixed one
+        seed = int(os.environ.get("SIGNOFF_SEED") or 1)
         draw = np.random.default_rng([seed, 0]) if sampled(settings["header"]) else None
         adc, figures = converter(draw)
         found = model.linearity(adc.transitions())
@@ -57,11 +58,9 @@ def main():
         "inl_min_lsb": inl_min,
         "sndr_db": sndr,
         "gain": found.gain,
-        "offset_trimmed_mv": figures["trip_trimmed_mv"],
-        "noise_est_uv": figures["noise_est_uv"],
         "ktc_uv": adc.ktc() * 1e6,
     }
-    for name, value in results.items():
+    for name, value in (figures | results).items():
         print(f"{name} = {value:.6g}")
 
 
