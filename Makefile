@@ -6,7 +6,7 @@ CORNER ?= tt
 
 RTL = rtl/startup_ctrl.sv rtl/startup_ctrl_cosim.sv
 
-.PHONY: all build netlists layout deps test convert wake wake-worst overrun supply crossings plots datasheet-table signoff clean
+.PHONY: all build netlists layout deps test convert wake wake-worst overrun supply crossings plots datasheet-table signoff clean model flow
 
 all: build
 
@@ -63,6 +63,14 @@ test: deps build
 
 convert: build
 	$(SIGNOFF) sim signoff/wancal.toml convert --corner $(CORNER)
+
+# the model's linearity and tone at CORNER over five mismatch samples
+model: build
+	$(SIGNOFF) sim signoff/wancal.toml model --corner $(CORNER) --samples 5
+
+# the controller through the stock OpenROAD flow, with its slack and route figures
+flow: build
+	$(SIGNOFF) sim signoff/wancal.toml flow
 
 wake: build
 	$(SIGNOFF) sim signoff/wancal.toml wake --corner $(CORNER) --samples 0

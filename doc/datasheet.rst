@@ -334,12 +334,79 @@ Only the arrays are drawn. The other parts are estimated and are marked so.
 The estimate exceeds the plan's core budget of 0.05 mm2, mainly because each drawn array is about
 five times the 65 by 65 um that the plan assumed for it.
 
-Figures not in this draft
--------------------------
+Model of the converter
+----------------------
 
-The model's figures (DNL, INL, missing codes, SNDR and the agreement of model and transistors)
-and the controller's flow figures (setup and hold slack, route violations) are not in this draft.
-They will be filled in once those benches exist.
+The rows dnl_high, dnl_low and missing_codes, and the stretch row sndr, are judged on the
+converter's model (``wancal/model.py``), because a full code-transition record and a long tone are
+beyond a transistor run. The command bench ``model`` first simulates three blocks at the corner and
+mismatch sample of its run (``wancal/blocks.py``) and then runs the model on what they gave:
+
+- the array: an .ac on VREFP of the top plate as ``wancal_core`` connects it, with the extracted
+  arrays, both sampling switches and the comparator, gives each group's share C_k / C_top of the
+  top-plate capacitance, the parasitic included, and C_top itself;
+- the comparator: the controller's six-step search with both inputs at VCM, then the trip point
+  of the trimmed comparator (final code, HALF high) at the common modes of 0.475, 0.5 and 0.525 V,
+  and its noise, an estimate from .noise as in the comparator bench;
+- the sampling switch: the held voltage less the input at nine DC levels from 0 to 1 V, onto the
+  top plate that the array deck measured.
+
+The model then draws every unit of both arrays with the kit's mismatch of cap_cmim, 1% over the
+square root of the unit's area in um2 (0.87% for the 1.15 um unit), from the run's seed. The array
+deck simulates the units without their own mismatch (``mm_ok=0``), so the mismatch is counted
+once. Each top plate holds its input plus the switch's error and, on the tone, a draw of kT/C.
+After decision i the group of weight 2^(8-i) of each array leaves VCM, P towards VREFN and N towards
+VREFP for a high decision, and moves its top plate by (VREF - VCM) C_k / C_top. Each decision
+compares the top-plate difference with the comparator's trip point, which follows the top plates'
+common mode, plus on the tone a draw of the comparator's noise. The runs with no mismatch (the
+convert bench) draw nothing.
+
+DNL and INL come from the transition levels of all 1023 code boundaries, found by bisection
+without noise. INL is given against the line through the first and last transitions. SNDR comes
+from 4096 samples of a coherent tone at -1 dBFS (127 cycles), with kT/C and the comparator's
+noise estimate, so it is itself an estimate. The convert bench runs the same model at its own
+corner on its four DC inputs and prints the largest difference between the model's codes and the
+transistors' (row model_agreement).
+
+The model bench at ss_cold over two mismatch samples (``signoff sim signoff/wancal.toml model
+--corner ss_cold --samples 2``, extracted arrays for the array deck, schematic comparator and
+switch) gave the following.
+
+=============================================== =========== ===========
+figure                                          sample 1    sample 2
+=============================================== =========== ===========
+largest DNL (LSB)                               +0.086      +0.056
+smallest DNL (LSB)                              -0.142      -0.019
+missing codes                                   0           0
+INL, highest and lowest (LSB)                   +0.23 -0.23 +0.13 -0.13
+SNDR, tone at -1 dBFS (dB, estimate)            60.15       60.17
+code width against the nominal LSB (gain)       1.048       1.049
+trimmed comparator's trip point (mV)            -0.53       +0.23
+comparator noise, estimate from .noise (uV rms) 263         274
+kT/C of one top plate (uV rms)                  48          48
+=============================================== =========== ===========
+
+The model's figures over all five samples at both slow corners are in the table of electrical
+characteristics.
+
+Start-up controller
+-------------------
+
+``startup_ctrl`` is synthesised, placed and routed by the kit's stock OpenROAD flow
+(``flow/startup_ctrl/``, run by ``scripts/flow_ctrl.sh``) on a fixed die of 100.32 by 102.06 um,
+with STROBE constrained at 8 ns. The flow bench judges the routed design with one Liberty corner
+loaded at a time and a 5% derate (``signoff sim signoff/wancal.toml flow``):
+
+========================================= ========== ==========
+figure                                    value      limit
+========================================= ========== ==========
+setup slack, slow Liberty (1.08 V, 125 C) 0.149 ns   at least 0
+hold slack, fast Liberty (1.32 V, -40 C)  0.134 ns   at least 0
+detailed-route violations                 0          0
+========================================= ========== ==========
+
+Its routed netlist of 50 kit cells, without fillers, is the controller's subcircuit in the
+power-down bench. The whole-converter benches run the RTL in d_cosim.
 
 Plots
 -----
@@ -360,10 +427,11 @@ command is given with the plot. ``make plots PLOTS=trim`` makes one of them.
    544.1 ns after EN. ``signoff sim signoff/wancal.toml wake --corner tt --samples 0``, which took
    about 6 minutes of CPU.
 
-The model's DNL and INL at ss_cold (``doc/model_linearity.png``) will come from ``signoff sim
-signoff/wancal.toml model --corner ss_cold --samples 2``, drawing both mismatch samples, because
-``signoff sim`` takes no single sample. The model bench does not exist yet, so ``make plots``
-fails for this plot and the plot is not in this draft.
+.. figure:: model_linearity.png
+
+   DNL and INL of the model at ss_cold, two mismatch samples (model, with the extracted arrays'
+   weights). ``signoff sim signoff/wancal.toml model --corner ss_cold --samples 2``; ``signoff sim``
+   takes no single sample.
 
 .. figure:: wancal_array.png
 

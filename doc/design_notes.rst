@@ -769,9 +769,14 @@ Three things were met while the decks were built:
   VCM switches hold. That path is in quadrature at 1 MHz (2.7e-5 of VREFP at ss_cold, rising with
   frequency), so the ratios take the part of the top-plate voltage in phase with VREFP.
 
-The figures below come from ``signoff sim`` of a command bench ``blocks`` that lists the cells of
-the convert bench. That bench is not in ``signoff/wancal.toml`` yet. ``signoff sim`` takes
-``--samples`` 0 or 2 and more, so the tt runs are the two samples of ``--samples 2``.
+The figures below come from ``signoff sim`` of a command bench ``blocks`` that listed the cells of
+the convert bench, before the decks joined the bench ``model``. ``signoff sim`` takes
+``--samples`` 0 or 2 and more, so the tt runs are the two samples of ``--samples 2``. Since then
+the bootstrap deck samples onto the top plate that the array deck measures in the same run
+(c_top less cp to VCM, and cp to ground), and the trip points at the common modes of 0.475 and
+0.525 V are found on the trimmed comparator (final code, HALF high) instead of at code 32. At code
+32 they fell outside their search window at ss_cold sample 1, where the untrimmed offset is about
+-25 mV.
 
 ======================================= ================= ================= =================
 figure                                  ss_cold           tt sample 1       tt sample 2
@@ -794,3 +799,18 @@ The gain at tt agrees with the 1.055 of the whole converter with the extracted a
 of the array weigh about 2.40 fF each on the top plate at tt against 2.17 fF for a unit alone,
 because the extraction couples the bit lines to the top plate. The sampling error is taken on the
 bootstrap bench's load of 1.155 pF, while the extracted top plate holds 1.296 pF at tt.
+
+Controller setup at the slow Liberty
+------------------------------------
+
+The kit's stock OpenROAD flow on ``startup_ctrl`` first missed setup at the slow Liberty by 93 ps
+with the 5% derate, on the paths from ``cmp`` to the trim flip-flops. CMPQ settles only 0.33 ns
+ahead of STROBE at the slow Liberty (0.13 ns at the fast one), and ``cmp`` passed the flow's input
+buffer, a nor4 and an o21ai. The controller now steps through a one-hot stage register, so ``cmp``
+reaches each trim flip-flop through one select, and the flow buffers only the outputs. The flow
+bench then read 0.149 ns of setup slack at the slow Liberty, 0.134 ns of hold slack at the fast
+one and no route violations (``signoff sim signoff/wancal.toml flow``). The new RTL gave the same
+outputs as the old over 200,000 random cycles with random resets. A die sized from utilisation
+also stopped the stock power grid with PDN-0185 once the cell count fell, so the floorplan is
+fixed at 100.32 by 102.06 um.
+

@@ -68,7 +68,7 @@ that does not exist yet is marked as open, and its row stands in ``signoff/pendi
        ff.
      - minor
      - STROBE is constrained at 8 ns in the flow, and TRIM must settle before the next CLKC.
-     - Row ctrl_setup_slack (open), row offset_trimmed at ff.
+     - ``flow`` bench, row ctrl_setup_slack (0.149 ns at the slow Liberty); row offset_trimmed at ff.
    * - (finding 7) The sampling switches take an active-high PD that no block made.
      - minor
      - ``wancal_bias`` makes PD from EN.
@@ -83,9 +83,10 @@ that does not exist yet is marked as open, and its row stands in ``signoff/pendi
      - Rows power and powerdown_current.
    * - (finding 10) The controller runs as RTL in d_cosim, so its leakage never reaches the power-down figure.
      - minor
-     - The gate-level netlist joins the power-down bench once the flow exists. The leakage of one
-       flip-flop at ff and 85 C is recorded in the design notes.
-     - Row powerdown_current. The gate-level netlist is open.
+     - The routed netlist of the stock OpenROAD flow (``make netlists``) is the controller's
+       subcircuit in the power-down bench. The leakage of one flip-flop at ff and 85 C is recorded
+       in the design notes.
+     - Row powerdown_current (0.712 uA with the routed netlist, ``signoff sim`` at ff and 85 C).
    * - (finding 11) The SAR logic and the controller stay powered in power-down. The controller's 18
        flip-flops leak about 0.45 uA at ff and 85 C, which the RTL in d_cosim never shows, and the
        bench read 1.95 uA with the SAR logic alone.
@@ -150,3 +151,20 @@ that does not exist yet is marked as open, and its row stands in ``signoff/pendi
      - minor
      - ``make test`` installs ``requirements.txt`` first.
      - ``make test`` in a clean clone with an empty HOME.
+   * - (project finding) The stock flow missed setup by 93 ps at the slow Liberty with the 5% derate,
+       because CMPQ settles 0.33 ns before STROBE and ``cmp`` passed a buffer and two gates to the
+       trim flip-flops.
+     - serious
+     - The controller steps through a one-hot stage register, so ``cmp`` reaches each trim
+       flip-flop through one select, and the flow buffers only the outputs (design note
+       "Controller setup at the slow Liberty").
+     - ``flow`` bench, rows ctrl_setup_slack, ctrl_hold_slack and ctrl_route; ``ctrl`` bench and the
+       planted fault ``kept_bit_inverted``.
+   * - (project finding) The model's comparator deck searched the trip point at the common modes of
+       0.475 and 0.525 V around the untrimmed offset, and at ss_cold sample 1 (about -25 mV at
+       code 32) the trip moved out of its window.
+     - minor
+     - The trip points at both common modes are found on the trimmed comparator, which is also
+       the state in which it converts.
+     - ``model`` bench at ss_hot and ss_cold with five samples, rows dnl_high, dnl_low and
+       missing_codes.

@@ -121,6 +121,8 @@ reasons, and `signoff run` then ends with `SIGNOFF OPEN`.
 | `make deps` | installs the Python packages of `requirements.txt` (`make test` runs it first) |
 | `make test` | the tests of the measurement code, the placement scorer, the rule measurements, the controller and the SAR logic |
 | `make convert` | the whole converter wakes, trims and converts four DC inputs at `CORNER` (tt by default), and prints the codes |
+| `make model` | the model bench at `CORNER` over five mismatch samples: block simulations, then DNL, INL, missing codes and SNDR |
+| `make flow` | the controller through the kit's stock OpenROAD flow: setup and hold slack and route violations |
 | `make wake` | the wake bench at `CORNER`, no mismatch |
 | `make wake-worst` | wake at `CORNER` with READY placed just after a rising edge of CLK |
 | `make supply` | the SAR logic behind its supply switch at tt, ss_cold and ff: inrush, VDDL at reset release and droop |
@@ -128,6 +130,8 @@ reasons, and `signoff run` then ends with `SIGNOFF OPEN`.
 | `make crossings` | each block's shortest bench at the crossings of the ranges, outside CI (results in `doc/crossings.rst`) |
 | `make signoff` | every row of `signoff/wancal.toml` at every corner |
 | `make layout` | the drawn array's GDS, `build/gds/wancal_array.gds` |
+| `make plots` | the datasheet's plots in `doc/`, each from its own `signoff sim` run (`PLOTS=trim` makes one) |
+| `make datasheet-table RUN=... SIGNOFF_OUT=...` | the datasheet's table of electrical characteristics from a run's `values.csv` files |
 
 `.ci/run` installs the Python packages of `requirements.txt`, builds the controller model, the
 generated netlists and the array's layout, runs the tests and then `signoff run` on both
@@ -141,9 +145,10 @@ took 52 to 53 minutes on 8 cores in the CI runs of d740999 and 49fcb9d.
 |---|---|
 | `spice/` | one subcircuit a block, and the levels `wancal_core` and `wancal` |
 | `rtl/` | the start-up controller in SystemVerilog, its d_cosim wrapper and the SAR logic's cells |
+| `flow/` | the controller's configuration and constraints for the kit's stock OpenROAD flow |
 | `benches/` | ngspice decks, one a bench, and the configurations of the crossings and the overrun sweep |
-| `wancal/` | measurement code, the placement scorer, the layout rule measurements and the command benches |
+| `wancal/` | the converter's model, its block simulations, measurement code, the placement scorer, the layout rule measurements and the command benches |
 | `scripts/` | generators of the regular netlists, the array's layout script and the sweep drivers |
 | `signoff/` | the two sign-off configurations, the locked limits and the pending list |
 | `tests/` | tests of the Python code, the controller's and the SAR logic's benches, and the planted faults |
-| `doc/` | design review, design notes, crossings and the layout plot |
+| `doc/` | datasheet, design review, design notes, crossings and the plots |
