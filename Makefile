@@ -17,13 +17,17 @@ build/rtl/startup_ctrl.vvp: $(RTL)
 	iverilog -g2012 -s startup_ctrl_cosim -o $@ $(RTL)
 
 # the generators type out the committed netlists again, and sign-off compares the two.
-# The controller's comes from its routed netlist, so the OpenROAD flow runs here afresh
-netlists:
+# The controller's comes from its routed netlist, so the OpenROAD flow runs here, once for
+# each change of its sources
+netlists: build/netlists/spice/startup_ctrl.spice
 	mkdir -p build/netlists/spice
 	$(PYTHON) scripts/gen_array.py build/netlists/spice/wancal_array.spice
 	$(PYTHON) scripts/gen_sar.py --quiet --out build/netlists --sdf build/sar/wancal_sar_cells.sdf
+
+build/netlists/spice/startup_ctrl.spice: rtl/startup_ctrl.sv $(wildcard flow/startup_ctrl/*) scripts/flow_ctrl.sh scripts/gen_ctrl.py
+	mkdir -p build/netlists/spice
 	scripts/flow_ctrl.sh build/netlists/flow > build/netlists/flow.log 2>&1 || { tail -20 build/netlists/flow.log; exit 1; }
-	$(PYTHON) scripts/gen_ctrl.py build/netlists/flow build/netlists/spice/startup_ctrl.spice
+	$(PYTHON) scripts/gen_ctrl.py build/netlists/flow $@
 
 layout: build/gds/wancal_array.gds
 

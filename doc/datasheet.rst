@@ -375,12 +375,14 @@ switch) gave the following.
 =============================================== =========== ===========
 figure                                          sample 1    sample 2
 =============================================== =========== ===========
-largest DNL (LSB)                               +0.086      +0.056
-smallest DNL (LSB)                              -0.142      -0.019
+largest DNL (LSB)                               +0.086      +0.080
+smallest DNL (LSB)                              -0.140      -0.016
 missing codes                                   0           0
-INL, highest and lowest (LSB)                   +0.23 -0.23 +0.13 -0.13
-SNDR, tone at -1 dBFS (dB, estimate)            60.15       60.17
-code width against the nominal LSB (gain)       1.048       1.049
+INL, highest and lowest (LSB)                   +0.23 -0.23 +0.14 -0.14
+SNDR, tone at -1 dBFS (dB, estimate)            60.09       60.19
+code width against the nominal LSB (gain)       1.050       1.050
+comparator's offset before trim, code 32 (mV)   -25.2       +1.6
+final trim code                                 45          31
 trimmed comparator's trip point (mV)            -0.53       +0.23
 comparator noise, estimate from .noise (uV rms) 263         274
 kT/C of one top plate (uV rms)                  48          48

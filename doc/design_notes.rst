@@ -772,7 +772,8 @@ Three things were met while the decks were built:
 The figures below come from ``signoff sim`` of a command bench ``blocks`` that listed the cells of
 the convert bench, before the decks joined the bench ``model``. ``signoff sim`` takes
 ``--samples`` 0 or 2 and more, so the tt runs are the two samples of ``--samples 2``. Since then
-the bootstrap deck samples onto the top plate that the array deck measures in the same run
+the ratios come from VREFP and VREFN driven in antiphase, which reads about 0.19% lower than the
+table (note "Model one LSB off at the ends of the range"), the bootstrap deck samples onto the top plate that the array deck measures in the same run
 (c_top less cp to VCM, and cp to ground), and the trip points at the common modes of 0.475 and
 0.525 V are found on the trimmed comparator (final code, HALF high) instead of at code 32. At code
 32 they fell outside their search window at ss_cold sample 1, where the untrimmed offset is about
@@ -813,4 +814,20 @@ one and no route violations (``signoff sim signoff/wancal.toml flow``). The new 
 outputs as the old over 200,000 random cycles with random resets. A die sized from utilisation
 also stopped the stock power grid with PDN-0185 once the cell count fell, so the floorplan is
 fixed at 100.32 by 102.06 um.
+
+Model one LSB off at the ends of the range
+------------------------------------------
+
+The first convert run with the model at tt (``signoff sim signoff/wancal.toml convert --corner
+tt``) gave model codes of 27, 345, 668 and 986 against the transistors' 26, 344, 668 and 987, so
+the model's gain was 0.2% low and model_err_lsb read 1 LSB. The top plates of the wake run at tt
+showed every DAC step 0.19% smaller than the array deck's ratios (473.8 mV predicted against
+472.9 mV for group 8). A transient step of group 8 in the array deck itself, with ideal references,
+gave 472.94 mV, so the difference lay in the deck's .ac. It drove one top plate at a time, and a
+single plate moves the comparator's tail node with it and sees less of the input pair's gate
+capacitance than two plates that move apart. The deck now drives VREFP and VREFN in antiphase, so
+each group steps as in a conversion, and ratio8 reads 0.472938. The sampling switch now also holds
+onto the top plate that the array deck measures (1.30 pF at tt instead of the bootstrap bench's
+1.155 pF). With both changes the model gave 26, 344, 668 and 987 at tt from the model bench's
+block simulations (``signoff sim signoff/wancal.toml model --corner tt --samples 0``).
 
