@@ -829,5 +829,8 @@ capacitance than two plates that move apart. The deck now drives VREFP and VREFN
 each group steps as in a conversion, and ratio8 reads 0.472938. The sampling switch now also holds
 onto the top plate that the array deck measures (1.30 pF at tt instead of the bootstrap bench's
 1.155 pF). With both changes the model gave 26, 344, 668 and 987 at tt from the model bench's
-block simulations (``signoff sim signoff/wancal.toml model --corner tt --samples 0``).
+block simulations (``signoff sim signoff/wancal.toml model --corner tt --samples 0``). The convert
+bench at ss_hot and ff with the changed decks (``signoff sim signoff/wancal.toml convert --corner
+ss_hot,ff``) then read model_err_lsb = 0 at both, with codes 28, 345, 667, 985 at ss_hot and 23,
+343, 669, 989 at ff from the model and the transistors alike.
 
