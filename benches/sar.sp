@@ -2,7 +2,10 @@ sar logic: wake of the logic supply and one conversion, with comparator and dela
 .include ../spice/wancal_power.spice
 
 * supplies, the sar on its own bond wires
-vvdd vdd_source 0 {vdd}
+* VDD and the stimulus supply ramp up in the first nanosecond, so the operating point is the
+* unpowered circuit. From VDD at full value the operating point failed, and the transient
+* fallback left a state at slow_cold (ss, 1.08 V, -40 c, typical passives) whose run did not end
+vvdd vdd_source 0 pwl(0 0 1n {vdd})
 rvdd vdd_source vdd_wire 0.5
 lvdd vdd_wire vdd 1n
 * the supply decoupling of the core, 10 pF behind 11 ohm
@@ -11,7 +14,7 @@ rvdd_decap vdd_decap 0 11
 vvss vss_source 0 0
 rvss vss_source vss_wire 0.5
 lvss vss_wire vss 1n
-vstim vstim 0 {vdd}
+vstim vstim 0 pwl(0 0 1n {vdd})
 
 * clock and enable pins
 * the first clock comes after RUN has risen at every corner

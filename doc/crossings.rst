@@ -112,23 +112,23 @@ Results
      - met
    * - sar
      - slow_cold
-     - no result: ngspice had not finished the 265 ns transient after 30 minutes. Run again on the
-       logic on VDDL (2026-12-25): no end within the tool's 30 minutes, and no end after 62 minutes
-       of CPU when the same deck was run alone outside the tool, where it was stopped
-     - missed: the bench does not complete
+     - code 612 (expected 612), conversion 142.4 ns with the stand-ins, 14.2 uA, inrush 0.83 mA,
+       VDDL 100.2% of VDD at RSTN, droop 30.1 mV
+     - met
    * - sar
      - fast_hot_low
-     - code 612 (expected 612), conversion 115 ns with the stand-ins, 20.2 uA
+     - code 612 (expected 612), conversion 123.1 ns with the stand-ins, 16.1 uA, inrush 1.00 mA,
+       VDDL 100.4% of VDD at RSTN, droop 36.0 mV
      - met
    * - sar
      - ss_bcs
-     - first run: timestep too small at 211 ns on the bench's supply wire (vdd_wire). Run again on
-       the logic on VDDL (2026-12-25): code 612 (expected 612), conversion 131.2 ns with the
-       stand-ins, 15.9 uA, inrush 1.02 mA, VDDL 100.2% of VDD at RSTN, droop 37.8 mV
+     - code 612 (expected 612), conversion 131.1 ns with the stand-ins, 15.9 uA, inrush 1.01 mA,
+       VDDL 100.3% of VDD at RSTN, droop 37.1 mV
      - met
    * - sar
      - ff_wcs
-     - code 612 (expected 612), conversion 108 ns with the stand-ins, 21.6 uA
+     - code 612 (expected 612), conversion 115.9 ns with the stand-ins, 17.3 uA, inrush 1.51 mA,
+       VDDL 100.4% of VDD at RSTN, droop 38.3 mV
      - met
 
 Misses
@@ -139,9 +139,9 @@ and at ff_wcs (0.37 mV rms). The estimate integrates the noise up to 1/(2 t_int)
 time from CLKC to a tenth of the supply on the latch node, was 0.62 ns and 0.99 ns there against
 1.30 ns at the locked ff corner. One decision 1 mV beyond the trip point at trim code 32, run by
 hand from the bench's run folder, showed why: at fast_hot_low the latch's ratioed level reached
-that tenth after the integration nodes had fallen 55 mV, against 165 mV at ss_cold. The latch input devices were widened from 0.6 to 0.8 um, which
-holds the latch nodes lower until the first stage has integrated, and the figures above are from the
-comparator with that change. At the locked corners (``signoff sim signoff/wancal.toml comparator
+that tenth after the integration nodes had fallen 55 mV, against 165 mV at ss_cold. The latch
+input devices were widened from 0.6 to 0.8 um, which holds the latch nodes lower until the first
+stage has integrated, and the figures above are from the comparator with that change. At the locked corners (``signoff sim signoff/wancal.toml comparator
 --corner tt,ss_hot,ss_cold,ff --samples 0``) it gives the trim range -52.7/+51.3 mV at ff, the
 largest step 2.35 mV at ss_hot, a monotonic trim everywhere, and a decision time at ss_cold of
 2.52 ns against 2.21 ns before (14% longer).
@@ -151,12 +151,16 @@ over the nominal supply. This is the open item of the note "Gate overstress at t
 tracking" in ``doc/design_notes.rst``, which reads 0.04 to 0.11 V at the locked corners. The
 crossings add no new case to it.
 
-The SAR logic bench did not complete at two crossings in the first run. At slow_cold the
-transient had not ended after 30 minutes, and at ss_bcs it stopped with a timestep too small on the
-supply wire, 211 ns into the run. Both runs used the SAR logic before its move to the switched
-supply VDDL. Run again on the logic on VDDL (``signoff sim benches/crossings.toml sar --corner
-slow_cold,ss_bcs --samples 0 -j 2``, 2026-12-25), ss_bcs completed and met every figure. slow_cold
-again had no end within the tool's 30 minutes, nor after 62 minutes of CPU run alone. The locked
-corner ss_cold, which differs from slow_cold only in its wcs resistors and capacitors, completes in
-12.6 minutes in CI (755 s of CPU). Why the typical passives slow the run this much was not found;
-the case stays listed in ``signoff/pending``.
+The SAR logic bench did not complete at two crossings in the first run, which used the SAR logic
+before its move to the switched supply VDDL. At slow_cold the transient had not ended after
+30 minutes, and at ss_bcs it stopped with a timestep too small on the supply wire, 211 ns into the
+run. On the logic on VDDL, ss_bcs completed, and slow_cold again had no end within the tool's
+30 minutes. Run by hand from the tool's run folder with a breakpoint every 5 ns, the slow_cold deck
+spent 731 s of CPU in the operating point, whose gmin and source stepping failed, and ended after
+3,937 s in all. Its time step was normal (3,258 accepted and 823 rejected points), but every
+factorization was about eleven times as costly, because Sparse kept the pivot order chosen during
+the failed stepping, with 242,740 fill-in non-zeroes against 43,908 from a clean start. The bench
+now ramps VDD and the stimulus supply from zero in the first nanosecond, so its operating point is
+the unpowered circuit, and EN still rises at 2 ns. The sar rows above come from the bench with that
+start (``signoff sim benches/crossings.toml sar --corner slow_cold`` and ``--corner
+fast_hot_low,ss_bcs,ff_wcs -j 2``), and slow_cold ended in about 6.5 minutes.
