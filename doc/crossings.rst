@@ -134,17 +134,17 @@ Results
 Misses
 ------
 
-The comparator's noise estimate first exceeded its 0.35 mV budget at fast_hot_low (0.44 mV rms)
-and at ff_wcs (0.37 mV rms). The estimate integrates the noise up to 1/(2 t_int), and t_int, the
-time from CLKC to a tenth of the supply on the latch node, was 0.62 ns and 0.99 ns there against
-1.30 ns at the locked ff corner. One decision 1 mV beyond the trip point at trim code 32, run by
-hand from the bench's run folder, showed why: at fast_hot_low the latch's ratioed level reached
-that tenth after the integration nodes had fallen 55 mV, against 165 mV at ss_cold. The latch
-input devices were widened from 0.6 to 0.8 um, which holds the latch nodes lower until the first
-stage has integrated, and the figures above are from the comparator with that change. At the locked corners (``signoff sim signoff/wancal.toml comparator
---corner tt,ss_hot,ss_cold,ff --samples 0``) it gives the trim range -52.7/+51.3 mV at ff, the
-largest step 2.35 mV at ss_hot, a monotonic trim everywhere, and a decision time at ss_cold of
-2.52 ns against 2.21 ns before (14% longer).
+The comparator's noise estimate first exceeded its 0.35 mV budget at fast_hot_low (0.44 mV rms) and
+at ff_wcs (0.37 mV rms). The estimate integrates the noise up to 1/(2 t_int), and t_int, the time
+from CLKC to a tenth of the supply on the latch node, was 0.62 ns and 0.99 ns there against 1.30 ns
+at the locked ff corner. One decision 1 mV beyond the trip point at trim code 32, run by hand from
+the bench's run folder, showed why: at fast_hot_low the latch's ratioed level reached that tenth
+after the integration nodes had fallen 55 mV, against 165 mV at ss_cold. The latch input devices
+were widened from 0.6 to 0.8 um, which holds the latch nodes lower until the first stage has
+integrated, and the figures above are from the comparator with that change. At the locked corners
+(``signoff sim signoff/wancal.toml comparator --corner tt,ss_hot,ss_cold,ff --samples 0``) it gives
+the trim range -52.7/+51.3 mV at ff, the largest step 2.35 mV at ss_hot, a monotonic trim
+everywhere, and a decision time at ss_cold of 2.52 ns against 2.21 ns before (14% longer).
 
 Every bootstrap run puts more than VDD across a device at the start of tracking, 0.06 to 0.13 V
 over the nominal supply. This is the open item of the note "Gate overstress at the start of
