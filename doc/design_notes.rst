@@ -397,8 +397,19 @@ passives; ``signoff sim benches/crossings.toml sar``, 2026-12-25) and had no end
 30 minutes. The same deck, run alone outside the tool, had no end after 62 minutes of CPU and was
 stopped. The locked corner ss_cold, which differs only in its wcs resistors and capacitors, ends in
 755 s of CPU in CI. Both decks start from ngspice's transient fallback for the operating point,
-after gmin and source stepping failed. The cause was not found and nothing was changed; the case
-stands in ``signoff/pending`` and in ``doc/crossings.rst``.
+after gmin and source stepping failed.
+
+The slow_cold deck was then run by hand from signoff's run folder with a breakpoint every 5 ns.
+Its operating point took 731 s of CPU in failed gmin and source stepping, and its transient then
+ended at 340 ns after 3,937 s in all. The time step was normal (3,258 accepted and 823 rejected
+points, 56 Newton iterations per idle 5 ns), but Sparse kept the pivot order from the failed
+stepping, with 242,740 fill-in non-zeroes against 43,908 from a clean start, so each factorization
+cost about eleven times as much. The bench now ramps VDD and the stimulus supply from zero in the
+first nanosecond, so the operating point is that of the unpowered circuit, and EN still rises at
+2 ns. ``signoff sim benches/crossings.toml sar --corner slow_cold --samples 0`` then ended in
+about 6.5 minutes with code 612, a conversion of 142.4 ns, 14.2 uA and VDDL at 100.2% of VDD at
+RSTN. The figures at ss_cold, tt and ff moved by at most 0.2 ns and 0.02 mA, and the droop at ff
+by 1.7 mV.
 
 Switched logic supply
 ---------------------
@@ -833,4 +844,22 @@ block simulations (``signoff sim signoff/wancal.toml model --corner tt --samples
 bench at ss_hot and ff with the changed decks (``signoff sim signoff/wancal.toml convert --corner
 ss_hot,ff``) then read model_err_lsb = 0 at both, with codes 28, 345, 667, 985 at ss_hot and 23,
 343, 669, 989 at ff from the model and the transistors alike.
+
+Comparator noise at the fast crossings
+--------------------------------------
+
+The comparator's noise estimate read 0.44 mV rms at fast_hot_low and 0.37 mV at ff_wcs against
+the 0.35 mV of the SNDR budget, because the estimate integrates up to 1/(2 t_int) and the
+integration time was only 0.62 ns and 0.99 ns there. At fast_hot_low the latch's ratioed level
+reached a tenth of the supply after the integration nodes had fallen only 55 mV (165 mV at
+ss_cold). The latch input devices were widened from 0.6 to 0.8 um, which holds the latch nodes
+low for longer (0.7 um left the latch node at its threshold at fast_hot_low, 1.0 um slowed the
+decision at ss_cold by 22%). ``signoff sim benches/crossings.toml comparator --corner
+fast_hot_low,ff_wcs,slow_cold,ss_bcs --samples 0`` then gave 0.27 mV rms at fast_hot_low
+(integration 1.54 ns), 0.25 mV at ff_wcs (2.06 ns), 0.20 mV at slow_cold and 0.19 mV at ss_bcs.
+At the locked corners (``signoff sim signoff/wancal.toml comparator --corner tt,ss_hot,ss_cold,ff
+--samples 0``) the trim range at ff reads -52.7/+51.3 mV, the largest step 2.35 mV at ss_hot and
+the trim is monotonic. The decision time at ss_cold rose from 2.21 to 2.52 ns and at ff from 3.24
+to 3.84 ns. Over three mismatch samples at ss_hot the largest trim step read up to 3.05 mV, near
+the figures of the note "Trim step at ss_hot".
 
