@@ -32,20 +32,20 @@ Results
      - Against the budget
    * - comparator
      - slow_cold
-     - range -56.9/+55.1 mV, largest step 1.84 mV, monotonic, decision 2.52 ns, noise 0.20 mV rms, half step 0.89 mV
+     - range -56.3/+54.4 mV, largest step 1.84 mV, monotonic, decision 2.21 ns, noise 0.24 mV rms, half step 0.89 mV
      - met
    * - comparator
      - fast_hot_low
-     - range -65.1/+63.2 mV, largest step 2.16 mV, monotonic, decision 2.80 ns, noise 0.27 mV rms (integration 1.54 ns)
-     - met
+     - range -64.3/+62.4 mV, largest step 2.12 mV, monotonic, decision 2.40 ns, noise 0.44 mV rms (integration 0.62 ns)
+     - missed: noise over 0.35 mV
    * - comparator
      - ss_bcs
-     - range -54.4/+52.8 mV, largest step 1.79 mV, monotonic, decision 2.97 ns, noise 0.19 mV rms
+     - range -54.1/+52.5 mV, largest step 1.79 mV, monotonic, decision 2.60 ns, noise 0.21 mV rms
      - met
    * - comparator
      - ff_wcs
-     - range -70.1/+68.2 mV, largest step 2.30 mV, monotonic, decision 3.31 ns, noise 0.25 mV rms (integration 2.06 ns)
-     - met
+     - range -69.3/+67.4 mV, largest step 2.30 mV, monotonic, decision 2.82 ns, noise 0.37 mV rms (integration 0.99 ns)
+     - missed: noise over 0.35 mV
    * - bootstrap
      - slow_cold
      - Ron 185 to 200 Ohm, settles in 19.6 ns, largest device voltage 1.21 V on a 1.08 V supply
@@ -134,17 +134,15 @@ Results
 Misses
 ------
 
-The comparator's noise estimate first exceeded its 0.35 mV budget at fast_hot_low (0.44 mV rms) and
-at ff_wcs (0.37 mV rms). The estimate integrates the noise up to 1/(2 t_int), and t_int, the time
-from CLKC to a tenth of the supply on the latch node, was 0.62 ns and 0.99 ns there against 1.30 ns
-at the locked ff corner. One decision 1 mV beyond the trip point at trim code 32, run by hand from
-the bench's run folder, showed why: at fast_hot_low the latch's ratioed level reached that tenth
-after the integration nodes had fallen 55 mV, against 165 mV at ss_cold. The latch input devices
-were widened from 0.6 to 0.8 um, which holds the latch nodes lower until the first stage has
-integrated, and the figures above are from the comparator with that change. At the locked corners
-(``signoff sim signoff/wancal.toml comparator --corner tt,ss_hot,ss_cold,ff --samples 0``) it gives
-the trim range -52.7/+51.3 mV at ff, the largest step 2.35 mV at ss_hot, a monotonic trim
-everywhere, and a decision time at ss_cold of 2.52 ns against 2.21 ns before (14% longer).
+The comparator's noise estimate exceeds its 0.35 mV budget at fast_hot_low (0.44 mV rms) and at
+ff_wcs (0.37 mV rms). The estimate integrates the noise up to 1/(2 t_int), and t_int, the time
+from CLKC to a tenth of the supply on the latch node, is 0.62 ns and 0.99 ns there against 1.30 ns
+at the locked ff corner. At fast_hot_low the latch's ratioed level reaches that tenth after the
+integration nodes have fallen 55 mV, against 165 mV at ss_cold. Latch input devices widened from
+0.6 to 0.8 um met the budget at every crossing (0.27 mV at fast_hot_low), but in CI they slowed a
+decision at ff past the bench's 8 ns and the over-range run at ff stopped, so the change was
+reverted (design notes, "Comparator noise at the fast crossings"). The miss stays in
+``signoff/pending``.
 
 Every bootstrap run puts more than VDD across a device at the start of tracking, 0.06 to 0.13 V
 over the nominal supply. This is the open item of the note "Gate overstress at the start of

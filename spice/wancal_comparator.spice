@@ -42,16 +42,13 @@ cw_integ_p integ_p VSS 2f
 cw_integ_n integ_n VSS 2f
 
 * latch
-* the input devices hold the latch nodes low until the first stage has integrated. At 0.6u
-* the latch's ratioed level reached a tenth of the supply at ff, 1.08 V and 85 c after only
-* 55 mV of integration (165 mV at ss_cold), so the noise bandwidth there doubled
 xlatch_tail latch_top evaluate_b VDD VDD sg13_lv_pmos w=1.5u l=0.13u
 xlatch_pp latch_p latch_n latch_top VDD sg13_lv_pmos w=0.8u l=0.13u
 xlatch_pn latch_n latch_p latch_top VDD sg13_lv_pmos w=0.8u l=0.13u
 xlatch_np latch_p latch_n VSS VSS sg13_lv_nmos w=0.4u l=0.13u
 xlatch_nn latch_n latch_p VSS VSS sg13_lv_nmos w=0.4u l=0.13u
-xlatch_ip latch_p integ_p VSS VSS sg13_lv_nmos w=0.8u l=0.13u
-xlatch_in latch_n integ_n VSS VSS sg13_lv_nmos w=0.8u l=0.13u
+xlatch_ip latch_p integ_p VSS VSS sg13_lv_nmos w=0.6u l=0.13u
+xlatch_in latch_n integ_n VSS VSS sg13_lv_nmos w=0.6u l=0.13u
 cw_latch_p latch_p VSS 1f
 cw_latch_n latch_n VSS 1f
 
