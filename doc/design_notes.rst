@@ -848,18 +848,23 @@ ss_hot,ff``) then read model_err_lsb = 0 at both, with codes 28, 345, 667, 985 a
 Comparator noise at the fast crossings
 --------------------------------------
 
-The comparator's noise estimate read 0.44 mV rms at fast_hot_low and 0.37 mV at ff_wcs against
+The comparator's noise estimate reads 0.44 mV rms at fast_hot_low and 0.37 mV at ff_wcs against
 the 0.35 mV of the SNDR budget, because the estimate integrates up to 1/(2 t_int) and the
-integration time was only 0.62 ns and 0.99 ns there. At fast_hot_low the latch's ratioed level
-reached a tenth of the supply after the integration nodes had fallen only 55 mV (165 mV at
-ss_cold). The latch input devices were widened from 0.6 to 0.8 um, which holds the latch nodes
-low for longer (0.7 um left the latch node at its threshold at fast_hot_low, 1.0 um slowed the
-decision at ss_cold by 22%). ``signoff sim benches/crossings.toml comparator --corner
-fast_hot_low,ff_wcs,slow_cold,ss_bcs --samples 0`` then gave 0.27 mV rms at fast_hot_low
-(integration 1.54 ns), 0.25 mV at ff_wcs (2.06 ns), 0.20 mV at slow_cold and 0.19 mV at ss_bcs.
-At the locked corners (``signoff sim signoff/wancal.toml comparator --corner tt,ss_hot,ss_cold,ff
---samples 0``) the trim range at ff reads -52.7/+51.3 mV, the largest step 2.35 mV at ss_hot and
-the trim is monotonic. The decision time at ss_cold rose from 2.21 to 2.52 ns and at ff from 3.24
-to 3.84 ns. Over three mismatch samples at ss_hot the largest trim step read up to 3.05 mV, near
-the figures of the note "Trim step at ss_hot".
+integration time is only 0.62 ns and 0.99 ns there. At fast_hot_low the latch's ratioed level
+reaches a tenth of the supply after the integration nodes have fallen only 55 mV (165 mV at
+ss_cold).
 
+Attempt 1 widened the latch input devices from 0.6 to 0.8 um, which holds the latch nodes low for
+longer (in hand runs 0.7 um left the latch node at its threshold at fast_hot_low, and 1.0 um slowed
+the decision at ss_cold by 22%). ``signoff sim benches/crossings.toml comparator --corner
+fast_hot_low,ff_wcs,slow_cold,ss_bcs --samples 0`` then gave 0.27 mV rms at fast_hot_low
+(integration 1.54 ns), 0.25 mV at ff_wcs, 0.20 mV at slow_cold and 0.19 mV at ss_bcs, and the
+comparator bench at the four locked corners kept its trim range, its largest step of 2.35 mV at
+ss_hot and a monotonic trim, while the decision at ss_cold rose from 2.21 to 2.52 ns and at ff
+from 3.24 to 3.84 ns. The CI run of 8661323 (``.ci/run`` on a clean clone, 2026-12-25 08:49 UTC)
+then failed twice at ff. At ff mismatch sample 1 the comparator's output did not rise within the
+bench's 8 ns for an input 1 mV beyond its trip point, so the decision-time measure failed and the
+run was void. The over-range run at ff stopped with "timestep too small" at 2.003 us in the
+isolated p-well diode of the P-side sampling switch, the stop of the note "Over-range input
+stopped the transient". The change was reverted, and the row stays in ``signoff/pending`` with one
+recorded attempt.
