@@ -8,9 +8,9 @@ decides each bit, and a current-starved delay cell times the bit loop. The compa
 nulled by a 6-bit capacitive trim, which a start-up controller searches each time EN rises. No
 trim code is kept between bursts, and the first valid code follows within 2 us of enable.
 
-This is a draft. Every figure in it comes from simulation. Unless a section names another run,
-the figures are those of the CI run of commit 210936e (``.ci/run`` on a clean clone, both
-sign-off configurations), whose figures equal those of the README's results.
+Every figure in it comes from simulation. Unless a section names another run, the figures are
+those of the CI run of commit f2c3cfe (``.ci/run`` on a clean clone, both sign-off configurations),
+which are also the README's results.
 
 Ports
 -----
@@ -193,7 +193,7 @@ Electrical characteristics
 --------------------------
 
 The table is typed by ``scripts/datasheet_table.py`` from the values that signoff wrote in the CI
-run of commit 210936e (``make datasheet-table``). It gives one line for each row and corner, the
+run of commit f2c3cfe (``make datasheet-table``). It gives one line for each row and corner, the
 rows of the specification first and the project's own after them, for the converter and then for
 the drawn array. Where a row runs over mismatch samples, the minimum, median (as typical) and
 maximum over the samples are given. Where it runs without mismatch, its one value is given as
@@ -215,7 +215,6 @@ ff      ff      1.32    -40    bcs
 The rows powerdown_current and sampling_gate_off are taken at ff and 85 C. The row
 trim_step_mismatch is not met. It reads 3.15 mV at ss_hot, mismatch sample 2, against 2.4 mV and
 stands in ``signoff/pending`` after three recorded attempts (design notes, "Trim step at ss_hot").
-Rows marked not measured have no bench yet.
 
 .. include:: datasheet_table.rst
 
@@ -224,7 +223,7 @@ Offset before trim
 
 The comparator bench finds the trip point of the comparator at TRIM 32 with the half-step unit
 off (``offset_mv``, schematic). Its offset at each corner and mismatch sample, in mV, is given
-below (``run.log`` of each comparator run of the CI run of commit 210936e).
+below (``run.log`` of each comparator run of the CI run of commit f2c3cfe).
 
 ======== ============ ======== ======== ========
 corner   no mismatch  sample 1 sample 2 sample 3
@@ -368,9 +367,9 @@ noise estimate, so it is itself an estimate. The convert bench runs the same mod
 corner on its four DC inputs and prints the largest difference between the model's codes and the
 transistors' (row model_agreement).
 
-The model bench at ss_cold over two mismatch samples (``signoff sim signoff/wancal.toml model
---corner ss_cold --samples 2``, extracted arrays for the array deck, schematic comparator and
-switch) gave the following.
+The model bench at ss_cold gave the following for mismatch samples 1 and 2 of the CI run
+(extracted arrays for the array deck, schematic comparator and switch). ``signoff sim
+signoff/wancal.toml model --corner ss_cold --samples 2`` gives the same figures.
 
 =============================================== =========== ===========
 figure                                          sample 1    sample 2

@@ -20,17 +20,19 @@ INN -[boot N]+-TOPN-[CDAC N: 512 units, bottom-plate switches]   CKS, CALSH, PD
 
 ## Results
 
-Unless a row names another run, every figure comes from the CI run of commit d740999 (`.ci/run`
-on a clean clone with an empty HOME, started 2026-12-25 00:43 UTC, 8 cores), called "CI run"
+Unless a row names another run, every figure comes from the CI run of commit f2c3cfe (`.ci/run`
+on a clean clone with an empty HOME, started 2026-12-25 09:38 UTC, 8 cores), called "CI run"
 below. Its source is one of:
 
 - **extracted array**: the whole converter, with both arrays simulated from the drawn layout's
   capacitance-only extraction (`signoff/wancal.toml` lists the layout of `wancal_array`) and the
   other blocks from their schematics;
-- **schematic**: a block bench on the block's schematic.
+- **schematic**: a block bench on the block's schematic;
+- **model**: the converter's Python model (`wancal/model.py`), whose parameters the bench `model`
+  simulates at the same corner and mismatch sample (the array's weights on the extracted arrays,
+  the comparator and the sampling switch on their schematics).
 
-No figure here comes from the model, which is not built yet. Rows not met stand in
-`signoff/pending`.
+Rows not met stand in `signoff/pending`. `doc/datasheet.rst` gives every row at every corner.
 
 | row | limit | result | margin | where | source |
 |---|---|---|---|---|---|
@@ -55,8 +57,12 @@ No figure here comes from the model, which is not built yet. Rows not met stand 
 | DRC, LVS of `wancal_array` | no violation | no violation; 792 devices and 34 ports match | | | drawn array |
 | latchup_tie_distance, wide_metal_space (array, `wancal.rules`) | 0 | 0 areas, 0 pairs | | | drawn array |
 | ctrl_bench, ctrl_reset | 0 failures, 0 unknown outputs | 0, 0 | | RTL in Icarus | |
-| dnl_high, dnl_low, missing_codes, model_agreement | model rows | not built, listed | | | |
-| ctrl_setup_slack, ctrl_hold_slack, ctrl_route | flow rows | not built, listed | | | |
+| dnl_high / dnl_low | within +-0.7 LSB | +0.17 / -0.22 LSB | 0.48 LSB | ss_hot, ss_cold x 5 mismatch samples | model |
+| missing_codes | 0 | 0 in all ten runs | | ss_hot, ss_cold x 5 samples | model |
+| sndr (stretch row) | at least 58 dB | 59.30 dB (ss_hot sample 4) to 60.19 dB, tone at -1 dBFS, comparator noise an estimate from .noise | 1.3 dB | ss_hot, ss_cold x 5 samples | model |
+| model_agreement | at most 1 LSB | 0 at tt, ss_hot and ff; 1 at ss_cold (code 667 against 668) | 0 LSB | four corners | model against extracted array |
+| ctrl_setup_slack / ctrl_hold_slack | at least 0 | 0.149 ns (slow Liberty) / 0.134 ns (fast Liberty), 5% derate | | kit's stock OpenROAD flow | routed controller |
+| ctrl_route | 0 | 0 detailed-route violations | | | routed controller |
 
 The drawn array measures 21,547 um2 (LVS), and its extraction adds 3,217 fF of wiring
 capacitance to each array. With the extracted arrays the converter's gain is about 1.055 (codes
@@ -66,9 +72,9 @@ schematic arrays). The top-plate parasitic scales every DAC step by C / (C + Cp)
 sampled input is not scaled, so the input range that reaches code 0 or 1023 is about 5% smaller
 than 2 VREF; the function rows judge the distance from the best-fit line.
 
-The trim now ends on both sides of the null: over the twelve wake runs the offset read -1, 0 and
-+1 LSB, with the trimmed comparator's residue between -1.05 and +2.93 mV (CI run, extracted
-array). Wake with READY placed just after a rising edge of CLK (`make wake-worst`, tt, schematic
+The trim now ends on both sides of the null: over the twelve wake runs the offset read -1 (3
+runs), 0 (8 runs) and +1 LSB (1 run), with the trimmed comparator's residue between -1.05 and
++2.93 mV (CI run, extracted array). Wake with READY placed just after a rising edge of CLK (`make wake-worst`, tt, schematic
 arrays, first landing): READY came 4.9 ns after a rising edge of CLK and the first valid code
 870.6 ns after EN, within the worst-phase bound of 878.5 ns that the plain run printed.
 
@@ -76,8 +82,9 @@ Outside CI, `make overrun` (2026-12-25, schematic blocks with the extracted arra
 rising edge of CLK by 0.1 ns from 0.5 ns before to 0.5 ns after the tenth decision's grant at tt
 and ss_cold: each of the 11 steps at each corner gave either a DONE with the right code or no DONE
 with D unchanged (design notes, "Overrun sweep"). `make crossings` records each block at the
-crossings of the ranges in `doc/crossings.rst`; the comparator's noise estimate at fast_hot_low and
-ff_wcs and the SAR logic bench at slow_cold stand in `signoff/pending`.
+crossings of the ranges in `doc/crossings.rst`. The SAR logic bench now completes at slow_cold
+from unpowered supplies; the comparator's noise estimate at fast_hot_low and ff_wcs stands in
+`signoff/pending`.
 
 ### Cost of CI
 
@@ -88,25 +95,26 @@ over-range run makes the same 8 and then 10 for each of four inputs.
 
 | bench | runs in CI | decisions a run | simulated time a run | minutes of CPU a run |
 |---|---|---|---|---|
-| wake | 12 (4 corners x 3 samples) | 18 | 0.61 to 0.70 us (ends 3.5 ns after DONE) | 7.3 to 8.3 |
-| convert | 4 corners | 48 | 2.14 to 2.17 us | 24.5 to 25.5 |
-| convert at 4 MS/s | 1 | 48 | 1.35 us | 20.6 |
-| overrange | 2 (tt, ff) | 48 | 2.15 us | 25.7 to 25.9 |
-| powerdown | 1 | 0 | 1.0 us | 1.5 |
-| sar (logic with stand-ins for the analog blocks) | 2 (tt, ss_cold) | 10 | 0.34 us | 2.5, 12.6 |
-| comparator | 4 corners + 12 mismatch samples + 4 in the planted fault | | 4 to 8 ns a transient, many transients | 3.6 to 4.5 |
-| array (configuration `wancal_array`) | 3 (tt, ss_cold, ff) | | 0.77 us | 3.9 to 4.3 |
+| wake | 12 (4 corners x 3 samples) | 18 | 0.61 to 0.70 us (ends 3.5 ns after DONE) | 6.4 to 7.2 |
+| convert, with the model's block decks | 4 corners | 48 | 2.14 to 2.17 us | 21.9 to 25.4 |
+| convert at 4 MS/s | 1 | 48 | 1.35 us | 21.4 |
+| overrange | 2 (tt, ff) | 48 | 2.15 us | 26.2 |
+| powerdown | 1 | 0 | 1.0 us | 1.1 |
+| sar (logic with stand-ins for the analog blocks) | 2 (tt, ss_cold) | 10 | 0.34 us | 2.5, 8.4 |
+| comparator | 4 corners + 12 mismatch samples + 4 in the planted fault | | 4 to 8 ns a transient, many transients | 3.3 to 4.5 |
+| model (three block decks, then the model) | 2 slow corners x 5 samples + 10 in the planted fault | | | about 0.6 (37 s at ss_cold run alone) |
+| flow (OpenROAD, not ngspice) | 1, and once in `make build` | | | about 0.8 each |
+| array (configuration `wancal_array`) | 3 (tt, ss_cold, ff) | | 0.77 us | 3.7 to 3.9 |
 
-That is 22,360 s of CPU, 46.6 minutes on 8 cores with no core idle. The CI run took 52.2 minutes
-from the clone to its last line (make, the tests, both configurations side by side), under the
-60-minute limit by 7.8 minutes and 22.2 minutes over the 30-minute aim. The CI run of commit
-49fcb9d (clean clone, empty HOME, started 2026-12-25 03:26 UTC) took 52.7 minutes and printed the
-same figures for every row. Its end is set by the
-two over-range runs, which start at 22 minutes after the locked rows' runs, and by the planted
-fault's four comparator runs, which start after every row's run has ended (48 to 52 minutes).
-The whole-converter runs carry 80% of the CPU; reaching the aim needs the cost of a decision, now
-about 30 s of CPU in a loaded machine, to fall by about half (design notes, "CI over its time
-with the drawn array").
+That is about 21,200 s of ngspice CPU, 44 minutes on 8 cores with no core idle (the sampling
+every 20 s misses part of the short model decks). The CI run took 56.5 minutes from the clone to
+its last line (make with the OpenROAD flow, the tests, both configurations side by side), under
+the 60-minute limit by 3.5 minutes and 26.5 minutes over the 30-minute aim. Its spec group took
+47.5 minutes, and the planted faults 7.9 minutes after it, because the four comparator runs of
+the trim fault ran two at a time. The CI run of commit 8661323, with a comparator that was then
+reverted, took 46 minutes to its failure. The whole-converter runs carry most of the CPU; reaching
+the aim needs the cost of a decision, about 30 s of CPU in a loaded machine, to fall by about half
+(design notes, "CI over its time with the drawn array").
 
 
 ## Use
@@ -133,11 +141,11 @@ reasons, and `signoff run` then ends with `SIGNOFF OPEN`.
 | `make plots` | the datasheet's plots in `doc/`, each from its own `signoff sim` run (`PLOTS=trim` makes one) |
 | `make datasheet-table RUN=... SIGNOFF_OUT=...` | the datasheet's table of electrical characteristics from a run's `values.csv` files |
 
-`.ci/run` installs the Python packages of `requirements.txt`, builds the controller model, the
+`.ci/run` installs the Python packages of `requirements.txt`, builds the controller model, the controller's routed netlist (the kit's stock OpenROAD flow), the
 generated netlists and the array's layout, runs the tests and then `signoff run` on both
 configurations in `signoff/` side by side: `wancal.toml` (the converter) and `wancal_array.toml`
 (the drawn array: DRC, LVS, extraction, weight error and the project's rule measurements). It
-took 52 to 53 minutes on 8 cores in the CI runs of d740999 and 49fcb9d.
+took 56.5 minutes on 8 cores in the CI run of f2c3cfe.
 
 ## Files
 
