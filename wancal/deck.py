@@ -43,21 +43,14 @@ def expected_failure(line, names):
     return bool(match) and (match[1] or match[2]).lower() in {name.lower() for name in names}
 
 
-def run(title, body, name="run", may_fail=()):
-    """Run the deck in SIGNOFF_DIR and return the log's text; measures named in may_fail may fail."""
-    settings = environment()
-    folder = Path(settings["dir"])
+def simulate(title, parts, name, may_fail=()):
+    """Write the deck of title and parts in SIGNOFF_DIR, run it and return the log's text.
+
+    Measures named in may_fail may fail; any other error of ngspice raises SimulationError.
+    """
+    folder = Path(environment()["dir"])
     deck = folder / f"{name}.sp"
-    deck.write_text("\n".join([
-        f"* {title}",
-        f".include {settings['header']}",
-        f".include {settings['netlist']}",
-        top_level(folder),
-        (ROOT / "benches/board.spice").read_text(),
-        body,
-        ".end",
-        "",
-    ]))
+    deck.write_text("\n".join([f"* {title}", *parts, ".end", ""]))
     log = folder / f"{name}.log"
     with open(log, "w") as stream:
         done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=stream, stderr=subprocess.STDOUT,
@@ -70,28 +63,23 @@ def run(title, body, name="run", may_fail=()):
     return text
 
 
+def run(title, body, name="run", may_fail=()):
+    """Run the whole-converter deck in SIGNOFF_DIR and return the log's text; measures named in may_fail may fail."""
+    settings = environment()
+    parts = [
+        f".include {settings['header']}",
+        f".include {settings['netlist']}",
+        top_level(Path(settings["dir"])),
+        (ROOT / "benches/board.spice").read_text(),
+        body,
+    ]
+    return simulate(title, parts, name, may_fail)
+
+
 def run_block(title, body, name, netlist=None):
     """Run a block deck in SIGNOFF_DIR on the sign-off tool's header and cells and return the log's text.
 
     netlist replaces SIGNOFF_NETLIST with a copy derived from it, written in the run folder.
     """
     settings = environment()
-    folder = Path(settings["dir"])
-    deck = folder / f"{name}.sp"
-    deck.write_text("\n".join([
-        f"* {title}",
-        f".include {settings['header']}",
-        f".include {netlist or settings['netlist']}",
-        body,
-        ".end",
-        "",
-    ]))
-    log = folder / f"{name}.log"
-    with open(log, "w") as stream:
-        done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=stream, stderr=subprocess.STDOUT,
-                              stdin=subprocess.DEVNULL)
-    text = log.read_text(errors="replace")
-    found = ERRORS.search(text)
-    if done.returncode or found:
-        raise SimulationError(f"ngspice failed ({found[0].strip() if found else f'exit {done.returncode}'}); see {log}")
-    return text
+    return simulate(title, [f".include {settings['header']}", f".include {netlist or settings['netlist']}", body], name)
