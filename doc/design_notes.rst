@@ -868,3 +868,14 @@ run was void. The over-range run at ff stopped with "timestep too small" at 2.00
 isolated p-well diode of the P-side sampling switch, the stop of the note "Over-range input
 stopped the transient". The change was reverted, and the row stays in ``signoff/pending`` with one
 recorded attempt.
+
+Model bench set-up
+------------------
+
+The first runs of the bench ``model`` (``signoff sim signoff/wancal.toml model --corner ss_cold
+--samples 2``) failed at once with "unknown subckt" for ``sg13g2_buf_4``, because the bench's
+``cell`` list named only the four analog blocks and signoff then left out the kit cells that the
+block decks instantiate. The list now also names ``sg13g2_buf_4``, ``sg13g2_buf_2`` and
+``sg13g2_inv_1``. A run without mismatch (``--samples 0``) then stopped on an empty
+``SIGNOFF_SEED``; such a run draws no mismatch, and its tone now takes its noise from the fixed
+seed 1.
