@@ -74,8 +74,24 @@ lhold_n hold xdut.integ_n 1
 
 .control
 save outp outn clkc nbias xdut.latch_p xdut.latch_n
+
+* run cost
+* each of the some 500 transients of a run starts from an operating point, whose direct
+* Newton attempt always failed here before gmin stepping found it; noopiter goes to gmin
+* stepping at once, with the same trip points. The searches step at most 30 ps: against
+* 10 ps the trip points at codes 0 and 63 read 0.11% wide, against 0.06% at 20 ps. A search
+* reads the latch at 6 ns at the latest, after its slowest decision: at ff mismatch sample 1
+* a decision 1 mV beyond the trip takes 4.5 ns, and read at 4 ns the latch had not resolved
+* and the search found a trip point more than 1 mV off. A search transient stops once either
+* latch node passes 0.8 of the supply, where its sign is settled, so a fast decision does
+* not run on to 6 ns (design notes, "Comparator bench cost"). The decision-time runs keep
+* 20 ps and their whole 8 ns.
+option noopiter
 let half = supply/2
 let tenth = supply/10
+let settled = 0.8*supply
+stop when v(xdut.latch_p) > $&settled
+stop when v(xdut.latch_n) > $&settled
 
 * trip point search
 * a run decides once, and OUTP above OUTN at the end means INP won
@@ -110,7 +126,7 @@ while step < steps
   let minus = -middle/2
   alter vdiff_p dc = $&plus
   alter vdiff_n dc = $&minus
-  tran 20p 4n
+  tran 30p 6n
   let result = v(xdut.latch_p)[length(time)-1] - v(xdut.latch_n)[length(time)-1]
   set outcome = $&result
   destroy all
@@ -122,8 +138,10 @@ while step < steps
   let step = step + 1
 end
 let center = (low + high)/2
-tran 20p 4n
-let bias_level = v(nbias)[length(time)-1]
+* NBIAS at the operating point, before the clock edge: after a decision it moves by up to
+* 11 mV at ss_cold, so a reading at the end would depend on where the transient stopped
+tran 30p 6n
+let bias_level = v(nbias)[0]
 set nbias_value = $&bias_level
 destroy all
 let nbias_mv = $nbias_value*1000
@@ -164,7 +182,7 @@ while code < 64
     let minus = -middle/2
     alter vdiff_p dc = $&plus
     alter vdiff_n dc = $&minus
-    tran 20p 4n
+    tran 30p 6n
     let result = v(xdut.latch_p)[length(time)-1] - v(xdut.latch_n)[length(time)-1]
     set outcome = $&result
     destroy all
@@ -219,7 +237,7 @@ while index < 3
     let minus = -middle/2
     alter vdiff_p dc = $&plus
     alter vdiff_n dc = $&minus
-    tran 20p 4n
+    tran 30p 6n
     let result = v(xdut.latch_p)[length(time)-1] - v(xdut.latch_n)[length(time)-1]
     set outcome = $&result
     destroy all
@@ -279,6 +297,11 @@ alter vtrim0 dc = 0
 let t_dec_ns = 0
 let t_int_ns = 0
 foreach level_cm 0.475 0.525
+  * delete all clears the save list with the stops, so both are set again
+  delete all
+  save outp outn clkc nbias xdut.latch_p xdut.latch_n
+  stop when v(xdut.latch_p) > $&settled
+  stop when v(xdut.latch_n) > $&settled
   alter vcommon dc = $level_cm
   let low = trips[32] - 0.02
   let high = trips[32] + 0.02
@@ -289,7 +312,7 @@ foreach level_cm 0.475 0.525
     let minus = -middle/2
     alter vdiff_p dc = $&plus
     alter vdiff_n dc = $&minus
-    tran 20p 4n
+    tran 30p 6n
     let result = v(xdut.latch_p)[length(time)-1] - v(xdut.latch_n)[length(time)-1]
     set outcome = $&result
     destroy all
@@ -306,8 +329,10 @@ foreach level_cm 0.475 0.525
   let minus = -plus
   alter vdiff_p dc = $&plus
   alter vdiff_n dc = $&minus
-  * 8 ns, so a slow decision is measured; a measure that fails leaves 1 s in its place,
-  * because ngspice keeps the last value of a variable whose new measure failed
+  * 8 ns with no stop, so a slow decision is measured; a measure that fails leaves 1 s in
+  * its place, because ngspice keeps the last value of a variable whose new measure failed
+  delete all
+  save outp outn clkc nbias xdut.latch_p xdut.latch_n
   tran 20p 8n
   meas tran delay_p trig v(clkc) val=$&half rise=1 targ v(outp) val=$&half rise=1
   meas tran integrate_p trig v(clkc) val=$&half rise=1 targ v(xdut.latch_p) val=$&tenth rise=1

@@ -32,20 +32,20 @@ Results
      - Against the budget
    * - comparator
      - slow_cold
-     - range -56.3/+54.4 mV, largest step 1.84 mV, monotonic, decision 2.21 ns, noise 0.24 mV rms, half step 0.89 mV
+     - range -56.6/+54.8 mV, largest step 1.84 mV, monotonic, decision 2.32 ns, noise 0.23 mV rms (integration 1.54 ns), half step 0.90 mV
      - met
    * - comparator
      - fast_hot_low
-     - range -64.3/+62.4 mV, largest step 2.12 mV, monotonic, decision 2.40 ns, noise 0.44 mV rms (integration 0.62 ns)
-     - missed: noise over 0.35 mV
+     - range -65.1/+63.1 mV, largest step 2.16 mV, monotonic, decision 2.66 ns, noise 0.29 mV rms (integration 1.35 ns), half step 1.03 mV
+     - met
    * - comparator
      - ss_bcs
-     - range -54.1/+52.5 mV, largest step 1.79 mV, monotonic, decision 2.60 ns, noise 0.21 mV rms
+     - range -54.4/+52.7 mV, largest step 1.79 mV, monotonic, decision 2.76 ns, noise 0.20 mV rms (integration 1.92 ns), half step 0.85 mV
      - met
    * - comparator
      - ff_wcs
-     - range -69.3/+67.4 mV, largest step 2.30 mV, monotonic, decision 2.82 ns, noise 0.37 mV rms (integration 0.99 ns)
-     - missed: noise over 0.35 mV
+     - range -70.0/+68.0 mV, largest step 2.30 mV, monotonic, decision 3.11 ns, noise 0.26 mV rms (integration 1.83 ns), half step 1.09 mV
+     - met
    * - bootstrap
      - slow_cold
      - Ron 185 to 200 Ohm, settles in 19.6 ns, largest device voltage 1.21 V on a 1.08 V supply
@@ -134,15 +134,15 @@ Results
 Misses
 ------
 
-The comparator's noise estimate exceeds its 0.35 mV budget at fast_hot_low (0.44 mV rms) and at
-ff_wcs (0.37 mV rms). The estimate integrates the noise up to 1/(2 t_int), and t_int, the time
-from CLKC to a tenth of the supply on the latch node, is 0.62 ns and 0.99 ns there against 1.30 ns
-at the locked ff corner. At fast_hot_low the latch's ratioed level reaches that tenth after the
-integration nodes have fallen 55 mV, against 165 mV at ss_cold. Latch input devices widened from
-0.6 to 0.8 um met the budget at every crossing (0.27 mV at fast_hot_low), but in CI they slowed a
-decision at ff past the bench's 8 ns and the over-range run at ff stopped, so the change was
-reverted (design notes, "Comparator noise at the fast crossings"). The miss stays in
-``signoff/pending``.
+The comparator's noise estimate exceeded its 0.35 mV budget at fast_hot_low (0.44 mV rms) and at
+ff_wcs (0.37 mV rms) with the latch's PMOS tail at 0.13 um, because the latch took over after the
+integration nodes had fallen only 55 mV at fast_hot_low, which cut the integration to 0.62 ns.
+With the tail at 0.18 um the comparator rows above are met at every crossing; the comparator rows
+were run again with that tail and with the bench whose searches read the latch at up to 6 ns
+(2026-12-25, design notes, "Comparator noise at the fast crossings" and "Comparator bench cost").
+The bias bench, which loads NBIAS with an idle comparator, was run again too and gave the same
+figures; the other blocks' benches do not hold the comparator, and their rows are from the runs
+before the change.
 
 Every bootstrap run puts more than VDD across a device at the start of tracking, 0.06 to 0.13 V
 over the nominal supply. This is the open item of the note "Gate overstress at the start of

@@ -869,6 +869,49 @@ isolated p-well diode of the P-side sampling switch, the stop of the note "Over-
 stopped the transient". The change was reverted, and the row stays in ``signoff/pending`` with one
 recorded attempt.
 
+Attempt 2 leaves the latch input devices at 0.6 um and lengthens the latch's PMOS tail from 0.13
+to 0.18 um. The tail then pulls the latch nodes up more slowly, so the integration nodes fall
+further before the latch takes over. Before the full bench, a trial deck of the comparator alone
+compared these variants: the noise estimate and the integration time at fast_hot_low, the
+decision 1 mV beyond the trip at ff, and the trim gain at ss_hot, the span from code 0 to 63 over
+63 (schematic, one run each, no mismatch; an empty cell was not run):
+
+================================  ==========  ===========  ===========  =========
+variant                           noise (mV)  integ. (ns)  ff dec (ns)  trim gain
+================================  ==========  ===========  ===========  =========
+as drawn (latch tail 0.13 um)     0.44        0.59         3.12         2.22
+integration caps x 1.75           0.405       0.78         4.72         2.37
+caps x 1.75 and load x 2.2        0.378       0.81         5.01
+preamp tail mirror 7.5 um         0.334       1.07         5.81         1.49
+latch tail 0.15 um                0.346       0.94
+latch tail 0.16 um                0.325       1.08         3.33
+latch tail 0.18 um                0.288       1.30         3.43         2.23
+================================  ==========  ===========  ===========  =========
+
+Larger integration capacitors slow the decision more than they lower the noise, and a longer
+preamp tail lowers the trim gain until the trim range at ff would fall short of 50 mV. The latch
+tail of 0.18 um keeps the trim gain and gave 0.276 mV at ff_wcs; 0.2 um gave 0.261 mV there and
+was not taken. ``signoff sim benches/crossings.toml comparator --corner
+slow_cold,fast_hot_low,ss_bcs,ff_wcs --samples 0 -j 2`` then met every crossing row: noise 0.229,
+0.288, 0.201 and 0.261 mV, decision 2.32, 2.66, 2.76 and 3.11 ns, largest trim step 1.84, 2.16,
+1.79 and 2.30 mV, trim range from -54.3/+52.7 mV (ss_bcs) to -69.9/+68.0 mV (ff_wcs). The
+comparator bench at the four locked corners without mismatch gave trim ranges of -62.97/+61.13
+(tt), -71.50/+69.15 (ss_hot), -60.91/+58.84 (ss_cold) and -52.66/+51.24 mV (ff), largest steps of
+2.07, 2.35, 2.02 and 1.74 mV, a monotonic trim, and decisions of 2.91, 2.47, 2.33 and 3.57 ns.
+
+With three mismatch samples a corner (``signoff sim signoff/wancal.toml comparator --corner
+tt,ss_hot,ss_cold,ff --samples 3 -j 4``) the run at ff sample 1 failed again: the output did not
+rise within 8 ns for an input 1 mV beyond the trip point at a common mode of 0.475 V. This time the
+fault was the bench's. Printed at the end of that run, OUTP stood at 0 V and OUTN had risen, so the
+input lay on the other side of the true trip point. Every search of the bench read the latch at 4
+ns, while at ff sample 1 a decision takes about 4.5 ns, and read before it had resolved, the latch
+gave a trip point more than 1 mV off. With the searches reading the latch at up to 6 ns (note
+"Comparator bench cost") the same sample decides in 4.53 ns at most, below the 5 ns of the crossing
+row, and the bench at ff with three samples completes (largest trim step 2.16 mV, decisions 2.85 to
+4.53 ns); the figures at ff without mismatch did not change. Attempt 2 stands. The over-range run
+at ff below full scale, which stopped in the sampling switch's isolated p-well with this
+comparator, is in the note "Over-range run per side".
+
 Model bench set-up
 ------------------
 
@@ -879,3 +922,77 @@ block decks instantiate. The list now also names ``sg13g2_buf_4``, ``sg13g2_buf_
 ``sg13g2_inv_1``. A run without mismatch (``--samples 0``) then stopped on an empty
 ``SIGNOFF_SEED``; such a run draws no mismatch, and its tone now takes its noise from the fixed
 seed 1.
+
+Comparator bench cost
+---------------------
+
+The comparator bench runs at the four corners, at three mismatch samples of each and in the
+planted trim fault: 20 runs a CI run, of 197 to 253 s of CPU each. Every one of its some 500
+transients starts from an operating point, and ngspice's direct Newton attempt at it failed every
+time before gmin stepping found it. A trial deck that searches the trip points at trim codes 0
+and 63 at tt (schematic, one run each, no mismatch, with the latch tail of attempt 2 of
+"Comparator noise at the fast crossings", each search transient read at 4 ns) gave:
+
+==================  ==================  ===========================  ===========
+largest step (ps)   code 0 (mV)         trim gain against 10 ps      CPU (s)
+==================  ==================  ===========================  ===========
+10                  -62.897             0                            90
+20                  -62.933             +0.06%                       61
+30                  -62.970             +0.11%                       38
+50                  -63.08              +0.35%                       33
+30, noopiter        -62.970             +0.11%                       35.6
+==================  ==================  ===========================  ===========
+
+With ``option noopiter`` ngspice goes to gmin stepping at once (81 iterations for the operating
+point against 182), with the same trip points. The searches now step at most 30 ps, and the
+decision-time runs keep 20 ps.
+
+Reading the latch at 6 ns in place of 4 ns (note "Comparator noise at the fast crossings") costs
+more: the twelve transients of the search at code 32 at ff mismatch sample 1 took 8,936 Newton
+iterations read at 6 ns and 6,426 read at 4 ns (ngspice's ``rusage``), and found the trip at
+-7.84 mV and -8.91 mV. Most of that time follows the decision, while the resolved latch waits for
+the end of the transient. Each search transient now stops once either latch node passes 0.8 of the
+supply (``stop when``), where the sign it reads is settled; the decision-time runs clear the
+stops and run their whole 8 ns. On the same twelve transients the stop took 6,073 iterations
+against 9,240 at tt, 7,232 against 9,251 at ff and 8,209 against 8,936 at ff sample 1, with the
+same trip point each time. The whole bench at the four corners without mismatch then gave the same
+figures as without the stop, but for NBIAS, which moves by up to 11 mV after a decision and is
+now read at the operating point; the four runs side by side took 450 s of CPU against 648 s
+without the stop (``signoff sim signoff/wancal.toml comparator --corner tt,ss_hot,ss_cold,ff
+--samples 0 -j 4`` in two copies of the project, side by side).
+
+The model's comparator deck (``wancal/blocks.py``) read the latch at 4 ns in its searches too. It
+now reads it in the same way, at 0.8 of the supply or at 6 ns at the latest, and its 8 ns runs for
+the integration time clear the stops. ``signoff sim signoff/wancal.toml model --corner ss_cold
+--samples 2`` (schematic arrays) then gave final trim codes 44 and 31, trimmed trip points of
+-0.43 and +0.18 mV, noise estimates of 248 and 258 uV rms, DNL from -0.140 to +0.086 LSB, no
+missing code and SNDR 60.20 and 60.22 dB.
+
+Over-range run per side
+-----------------------
+
+The CI run of f2c3cfe, timed from outside from the clone to the exit, took 62.9 minutes, over the
+60 allowed (56.5 minutes by the README's own measure). The two over-range runs were its tail: they
+started only after the runs of the locked rows, about 21 minutes in, took about 26 minutes each,
+and from 41 to 47 minutes nothing else ran. Each run converted a normal input, +1.05 V, -1.05 V
+and the normal input again, so the conversion right after the input below full scale followed
+another over-range input, not a normal one, and was never judged.
+
+The bench ``overrange`` now converts a normal input, one over-range input and the normal input
+again. SIGNOFF_SIDE, from the rows' ``at``, picks +1.05 V or -1.05 V, and each side is its own run.
+overrange_high reads the over-range code at +1, overrange_low at -1, and overrange_recovery, at
+each side, the difference of the codes before and after. Finding 18 of the design review asks
+that the next conversion after an over-range input be right, and each side is now judged on its
+own. Four shorter runs replace two, and run side by side.
+
+The first four runs (``signoff sim signoff/wancal.toml overrange --corner ff,tt --at side=1,-1 -j
+4``, schematic blocks with the extracted arrays, with the comparator of attempt 2 of "Comparator
+noise at the fast crossings") gave 1023 and 0 with 668 before and after at tt, and 1023 with 669
+before and after at ff. At ff below full scale the run stopped with "timestep too small" at 1.504
+us, at the sampling edge of the last conversion, in the deep-well diode of the P-side sampling
+switch's isolated p-well: the stop of the notes "Over-range input stopped the transient" and
+"Overrun pilot stopped in the isolated p-well", at xtrtol 7. As in those notes, the same deck ran
+through with xtrtol 4, which the bench now sets for its own runs: 669, 0 and 669
+(``signoff sim signoff/wancal.toml overrange --corner ff --at side=-1``). The circuit is
+unchanged, and the stop stays the open part of finding 18. Each run at xtrtol 7 took about 990 s
+of CPU with eight runs on the 8 cores, and the run at xtrtol 4 took 1,123 s with four to seven.

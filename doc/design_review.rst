@@ -126,7 +126,9 @@ that does not exist yet is marked as open, and its row stands in ``signoff/pendi
        (design notes "Time step of the whole-converter runs", "CI over its time with the drawn
        array", "Runs ended at DONE, and the transient tolerance"). The project's rows list their
        longest runs first and the two configurations run side by side (design note "CI past 60
-       minutes: runs started in the order of the rows").
+       minutes: runs started in the order of the rows"). The over-range runs, the tail of CI, are
+       one a side (design note "Over-range run per side"), and the comparator bench's search
+       transients stop once the latch has decided (design note "Comparator bench cost").
      - ``.ci/run`` on a clean clone; README records each bench's runs, decisions, simulated time
        and minutes, and CI's time.
    * - (finding 17) EN 20 ns after the start leaves the bias diode 40 mV low at ss_cold through the first trim
@@ -143,9 +145,14 @@ that does not exist yet is marked as open, and its row stands in ``signoff/pendi
        transient"). With xtrtol 7, which CI now uses, the overrun pilot at tt (normal inputs) stopped
        the same way at a latch decision and ran through with 4; the overrun configuration uses 4,
        and the CI decks, which ran through at 7, stay at 7 (design note "Overrun pilot stopped in
-       the isolated p-well"). A deck at 7 may still stop; this stays open.
-     - ``overrange`` bench at tt and ff: 1023 and 0 for both directions, and the normal input
-       before and after.
+       the isolated p-well"). A deck at 7 may still stop; this stays open. The over-range run at
+       ff below full scale stopped again at 7 with the comparator's longer latch tail, and the
+       ``overrange`` bench now sets xtrtol 4 for its own runs, with which it ran through (design
+       note "Over-range run per side"). The cause in the circuit or in the use of the kit's
+       devices is not found.
+     - ``overrange`` bench at tt and ff, one run a side: a normal input, +1.05 V or -1.05 V, and
+       the normal input again; rows overrange_high, overrange_low and overrange_recovery at each
+       side.
    * - (project finding) ``make test`` in a clean clone stopped with "No module named pytest", because only CI
        installed the Python packages.
      - minor
@@ -168,3 +175,21 @@ that does not exist yet is marked as open, and its row stands in ``signoff/pendi
        the state in which it converts.
      - ``model`` bench at ss_hot and ss_cold with five samples, rows dnl_high, dnl_low and
        missing_codes.
+   * - (project finding) The comparator's noise estimate read 0.44 mV rms at fast_hot_low and 0.37 mV at
+       ff_wcs against the 0.35 mV of the SNDR budget, because the latch took over after the
+       integration nodes had fallen only 55 mV, and the integration time was 0.6 ns.
+     - serious
+     - The latch's PMOS tail is 0.18 um long in place of 0.13 um, which lengthens the
+       integration to 1.35 ns at fast_hot_low and keeps the trim gain (design note "Comparator
+       noise at the fast crossings", attempt 2). Wider latch input devices met the noise too but
+       were reverted after CI failed at ff (attempt 1).
+     - ``make crossings``: comparator_noise, comparator_decision and the trim rows at the four
+       crossings; the comparator bench at the four corners with three mismatch samples.
+   * - (project finding) The comparator bench read the latch at 4 ns in every trip-point search, while a
+       decision at ff mismatch sample 1 takes 4.5 ns with the longer latch tail, so the search
+       found a trip point more than 1 mV off and the decision 1 mV beyond it never came.
+     - serious
+     - The searches read the latch at 6 ns at the latest, and each stops once a latch node passes
+       0.8 of the supply (design note "Comparator bench cost").
+     - Comparator bench at ff with three mismatch samples: decisions of 2.85 to 4.53 ns; the
+       figures without mismatch at the four corners are unchanged.

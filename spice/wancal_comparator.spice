@@ -42,7 +42,10 @@ cw_integ_p integ_p VSS 2f
 cw_integ_n integ_n VSS 2f
 
 * latch
-xlatch_tail latch_top evaluate_b VDD VDD sg13_lv_pmos w=1.5u l=0.13u
+* the tail's length sets how far the integration nodes fall before the latch nodes rise. At
+* 0.13u the latch released after 55 mV at ff, 1.08 V and 85 C, which cut the integration to
+* 0.6 ns and lifted the noise estimate to 0.44 mV; at 0.18u it integrates 1.3 ns there
+xlatch_tail latch_top evaluate_b VDD VDD sg13_lv_pmos w=1.5u l=0.18u
 xlatch_pp latch_p latch_n latch_top VDD sg13_lv_pmos w=0.8u l=0.13u
 xlatch_pn latch_n latch_p latch_top VDD sg13_lv_pmos w=0.8u l=0.13u
 xlatch_np latch_p latch_n VSS VSS sg13_lv_nmos w=0.4u l=0.13u

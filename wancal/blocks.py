@@ -238,6 +238,14 @@ def set_trim(code):
     return lines
 
 
+# the latch is read when either of its nodes passes 0.8 of the supply, where the sign is settled,
+# or at 6 ns at the latest: a decision at ff takes up to 4.5 ns, and a latch read at 4 ns before
+# it had resolved gave a trip point more than 1 mV off in the comparator bench (design notes,
+# "Comparator noise at the fast crossings" and "Comparator bench cost")
+SAVED = "save outp outn clkc xdut.latch_p xdut.latch_n"
+STOPS = ["stop when v(xdut.latch_p) > $&settled", "stop when v(xdut.latch_n) > $&settled"]
+
+
 def decide():
     """One decision at the input difference in the vector middle; outcome is positive when INP won."""
     return [
@@ -245,7 +253,7 @@ def decide():
         "let minus = -middle/2",
         "alter vdiff_p dc = $&plus",
         "alter vdiff_n dc = $&minus",
-        f"tran {DECISION_STEP} 4n",
+        f"tran {DECISION_STEP} 6n",
         "let result = v(xdut.latch_p)[length(time)-1] - v(xdut.latch_n)[length(time)-1]",
         "set outcome = $&result",
         "destroy all",
@@ -310,9 +318,11 @@ def comparator_deck():
         comparator_circuit(),
         "",
         ".control",
-        "save outp outn clkc xdut.latch_p xdut.latch_n",
+        SAVED,
         "let half = supply/2",
         "let tenth = supply/10",
+        "let settled = 0.8*supply",
+        *STOPS,
         "",
         "* start-up search with both inputs at VCM",
         f"let code = {TRIM_START}",
@@ -355,10 +365,14 @@ def comparator_deck():
             "let minus = -middle/2",
             "alter vdiff_p dc = $&plus",
             "alter vdiff_n dc = $&minus",
+            "* the whole 8 ns with no stop; delete all also clears the save list",
+            "delete all",
+            SAVED,
             "tran 20p 8n",
             "meas tran integrate_p trig v(clkc) val=$&half rise=1 targ v(xdut.latch_p) val=$&tenth rise=1",
             "set integrate_value = $&integrate_p",
             "destroy all",
+            *STOPS,
             "if $integrate_value*1e9 > t_int_ns",
             "  let t_int_ns = $integrate_value*1e9",
             "end",
@@ -376,6 +390,7 @@ def comparator_deck():
     ]
     lines += [
         "print t_int_ns",
+        "delete all",
         "",
         "* noise estimate from .noise, made as in the comparator bench",
         "* the first stage is held in evaluation with both integration nodes 0.25 V below the",

@@ -21,8 +21,10 @@ def timing(inputs=INPUTS):
     return period, track, [FIRST_RISE + index * period for index in range(len(inputs))]
 
 
-def stimulus(period, track, starts, vdd, inputs=INPUTS, step="100p"):
+def stimulus(period, track, starts, vdd, inputs=INPUTS, step="100p", xtrtol=None):
     """The sources and the control section of a run that ends about 3.5 ns after the last DONE.
+
+    xtrtol, when given, replaces the time-step tolerance of the configuration for this run.
 
     A copy of DONE behind 5 kOhm and 1 pF stops the transient once it passes half the supply after
     the last sampling phase. A last conversion that never ends runs on to the 400 ns limit and
@@ -53,6 +55,7 @@ def stimulus(period, track, starts, vdd, inputs=INPUTS, step="100p"):
         ".ic v(ibias)=0.35",
         ".option klu",
         ".control",
+        *([f"set xtrtol={xtrtol}"] if xtrtol is not None else []),
         "save done done_late ready " + " ".join(f"d{bit}" for bit in range(10)) + " i(vvdd) i(vvrefp)",
         f"stop when time > {last_track_end:.4e} when v(done_late) > {half:.6g}",
         f"tran {step} {stop:.4e} uic",

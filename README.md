@@ -83,8 +83,9 @@ rising edge of CLK by 0.1 ns from 0.5 ns before to 0.5 ns after the tenth decisi
 and ss_cold: each of the 11 steps at each corner gave either a DONE with the right code or no DONE
 with D unchanged (design notes, "Overrun sweep"). `make crossings` records each block at the
 crossings of the ranges in `doc/crossings.rst`. The SAR logic bench now completes at slow_cold
-from unpowered supplies; the comparator's noise estimate at fast_hot_low and ff_wcs stands in
-`signoff/pending`.
+from unpowered supplies. With its latch tail at 0.18 um the comparator meets its noise budget at
+every crossing: 0.29 mV rms at fast_hot_low against 0.35 mV (schematic, design notes, "Comparator
+noise at the fast crossings").
 
 ### Cost of CI
 
