@@ -9,7 +9,7 @@ nulled by a 6-bit capacitive trim, which a start-up controller searches each tim
 trim code is kept between bursts, and the first valid code follows within 2 us of enable.
 
 Every figure in it comes from simulation. Unless a section names another run, the figures are
-those of the CI run of commit f2c3cfe (``.ci/run`` on a clean clone, both sign-off configurations),
+those of the CI run of commit f451c6f (``.ci/run`` on a clean clone, both sign-off configurations),
 which are also the README's results.
 
 Ports
@@ -142,7 +142,8 @@ abandoned, DONE stays low for that period and D keeps the previous code. The hos
 take D at the rising edge of DONE and treat a period without DONE as a lost sample. Outside CI,
 ``make overrun`` stepped the rising edge of CLK by 0.1 ns through the tenth decision at tt and
 ss_cold, and every step gave either DONE with the right code or no DONE with D unchanged
-(design notes, "Overrun sweep").
+(design notes, "Overrun sweep"). That sweep ran with the comparator's latch tail at 0.13 um, before
+it was lengthened, and was not run again.
 
 Power-down
 ~~~~~~~~~~
@@ -169,17 +170,17 @@ Timing
      - 100 ns
      - 50 ns at 4 MS/s
    * - conversion time, falling edge of CLK to DONE
-     - 145.4 to 167.9 ns
+     - 148.2 to 169.1 ns
      - bench ``convert``, the longest of four conversions at each corner, no mismatch, extracted
        arrays. Limit 400 ns at the slow corners.
    * - conversion time with mismatch
-     - 104.9 to 195.4 ns
+     - 107.4 to 196.5 ns
      - bench ``wake``, one conversion in each of 12 runs (4 corners, 3 mismatch samples)
    * - EN to READY
-     - 120.5 to 237.0 ns
+     - 122.5 to 238.3 ns
      - bench ``wake``, the same 12 runs
    * - EN to first valid code, worst phase
-     - 825.4 to 1032.4 ns
+     - 829.9 to 1034.9 ns
      - row wake_time, the same 12 runs. Limit 2000 ns.
    * - D setup before DONE
      - not measured
@@ -193,7 +194,7 @@ Electrical characteristics
 --------------------------
 
 The table is typed by ``scripts/datasheet_table.py`` from the values that signoff wrote in the CI
-run of commit f2c3cfe (``make datasheet-table``). It gives one line for each row and corner, the
+run of commit f451c6f (``make datasheet-table``). It gives one line for each row and corner, the
 rows of the specification first and the project's own after them, for the converter and then for
 the drawn array. Where a row runs over mismatch samples, the minimum, median (as typical) and
 maximum over the samples are given. Where it runs without mismatch, its one value is given as
@@ -213,7 +214,7 @@ ff      ff      1.32    -40    bcs
 ======= ======= ======= ====== ===============================
 
 The rows powerdown_current and sampling_gate_off are taken at ff and 85 C. The row
-trim_step_mismatch is not met. It reads 3.15 mV at ss_hot, mismatch sample 2, against 2.4 mV and
+trim_step_mismatch is not met. It reads 3.10 mV at ss_hot, mismatch sample 2, against 2.4 mV and
 stands in ``signoff/pending`` after three recorded attempts (design notes, "Trim step at ss_hot").
 
 .. include:: datasheet_table.rst
@@ -223,19 +224,19 @@ Offset before trim
 
 The comparator bench finds the trip point of the comparator at TRIM 32 with the half-step unit
 off (``offset_mv``, schematic). Its offset at each corner and mismatch sample, in mV, is given
-below (``run.log`` of each comparator run of the CI run of commit f2c3cfe).
+below (``run.log`` of each comparator run of the CI run of commit f451c6f).
 
 ======== ============ ======== ======== ========
 corner   no mismatch  sample 1 sample 2 sample 3
 ======== ============ ======== ======== ========
-tt       +0.92        -13.19   -0.60    -6.83
-ss_hot   +1.19        -21.65   +1.32    -11.01
-ss_cold  +1.03        -25.16   +1.61    -13.12
-ff       +0.69        -8.85    -2.56    -4.69
+tt       +0.92        -12.12   -0.21    -6.41
+ss_hot   +1.17        -19.73   +1.50    -10.20
+ss_cold  +1.02        -23.33   +1.51    -12.06
+ff       +0.69        -7.83    -1.87    -4.38
 ======== ============ ======== ======== ========
 
-The largest offset, -25.2 mV at ss_cold in sample 1, lies well inside the trim range at that
-corner (-60.5 to +58.4 mV). Sample 1 reads the most negative offset and sample 2 the highest at
+The largest offset, -23.3 mV at ss_cold in sample 1, lies well inside the trim range at that
+corner (-60.9 to +58.8 mV). Sample 1 reads the most negative offset and sample 2 the highest at
 every corner, so the twelve runs look like three mismatch draws seen at four corners. Three draws
 give no estimate of the offset's sigma.
 
@@ -273,11 +274,11 @@ are not in it.
 ==================== =========== =======================
 corner               power (uW)  limit
 ==================== =========== =======================
-tt                   41.08       60 uW
-ss_hot               30.79       none at this corner
-ss_cold              29.82       none at this corner
-ff                   59.21       none at this corner
-tt at 4 MS/s         82.08       none (stretch row only)
+tt                   40.73       60 uW
+ss_hot               30.74       none at this corner
+ss_cold              29.80       none at this corner
+ff                   58.17       none at this corner
+tt at 4 MS/s         81.36       none (stretch row only)
 ==================== =========== =======================
 
 The SAR logic is the largest part. Its own bench at tt, which runs the logic and its supply
@@ -295,13 +296,13 @@ its gate-level netlist on VDDL).
 ========= ============= ==================================================
 pin       current       note
 ========= ============= ==================================================
-VDD       0.712 uA      limit 2 uA
+VDD       0.709 uA      limit 2 uA
 VREFP     0.16 nA
 VCM       3.7 nA
 VREFN     -13.6 nA      negative, so the current leaves the macro at VREFN
 ========= ============= ==================================================
 
-The gate of each sampling switch is held off. The n-side gate sits 0.59 mV from its input, and
+The gate of each sampling switch is held off. The n-side gate sits 0.58 mV from its input, and
 the p-side gate 999 mV below its input (row sampling_gate_off).
 
 Area
@@ -378,12 +379,12 @@ largest DNL (LSB)                               +0.086      +0.080
 smallest DNL (LSB)                              -0.140      -0.016
 missing codes                                   0           0
 INL, highest and lowest (LSB)                   +0.23 -0.23 +0.14 -0.14
-SNDR, tone at -1 dBFS (dB, estimate)            60.09       60.19
+SNDR, tone at -1 dBFS (dB, estimate)            60.20       60.22
 code width against the nominal LSB (gain)       1.050       1.050
-comparator's offset before trim, code 32 (mV)   -25.2       +1.6
-final trim code                                 45          31
-trimmed comparator's trip point (mV)            -0.53       +0.23
-comparator noise, estimate from .noise (uV rms) 263         274
+comparator's offset before trim, code 32 (mV)   -23.4       +1.5
+final trim code                                 44          31
+trimmed comparator's trip point (mV)            -0.43       +0.18
+comparator noise, estimate from .noise (uV rms) 248         258
 kT/C of one top plate (uV rms)                  48          48
 =============================================== =========== ===========
 
@@ -419,13 +420,14 @@ command is given with the plot. ``make plots PLOTS=trim`` makes one of them.
 
    Trip point of the comparator against the trim code, and the step from each code to the one
    below, at four corners (schematic comparator, no mismatch). ``signoff sim signoff/wancal.toml
-   comparator --corner tt,ss_hot,ss_cold,ff --samples 0 -j 2``, which took about 13 minutes of CPU.
+   comparator --corner tt,ss_hot,ss_cold,ff --samples 0 -j 2``; the same four runs took 504 s of CPU in
+   the CI run, sharing the cores with its other runs.
 
 .. figure:: wake.png
 
    One wake at tt, from EN to the first code, with an input of +0.5 LSB (extracted arrays, no
-   mismatch). READY rose 161.3 ns after EN with TRIM 31, and the input converted to 512 with DONE
-   544.1 ns after EN. ``signoff sim signoff/wancal.toml wake --corner tt --samples 0``, which took
+   mismatch). READY rose 163.0 ns after EN with TRIM 31, and the input converted to 512 with DONE
+   545.8 ns after EN. ``signoff sim signoff/wancal.toml wake --corner tt --samples 0``, which took
    about 6 minutes of CPU.
 
 .. figure:: model_linearity.png

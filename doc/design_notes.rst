@@ -194,6 +194,11 @@ and 2.49 mV at tt sample 2 also over, and nine of the twelve runs within 2.4 mV 
 half-step unit of the centred trim; whether that unit or another change moved the figure from
 2.77 mV was not separated. The nominal row still reads 2.35 mV.
 
+With the comparator's latch tail at 0.18 um (note "Comparator noise at the fast crossings") the CI
+runs of bf3fa78 and f451c6f read the row at 3.10 mV (ss_hot, sample 2), with 2.63 mV at ss_hot sample 3 and
+2.54 mV at tt sample 2 also over, and nine of the twelve runs within 2.4 mV; the nominal row reads
+2.35 mV as before. The latch tail is not an attempt on this row.
+
 Power-down current over the limit
 ---------------------------------
 
@@ -996,3 +1001,29 @@ through with xtrtol 4, which the bench now sets for its own runs: 669, 0 and 669
 (``signoff sim signoff/wancal.toml overrange --corner ff --at side=-1``). The circuit is
 unchanged, and the stop stays the open part of finding 18. Each run at xtrtol 7 took about 990 s
 of CPU with eight runs on the 8 cores, and the run at xtrtol 4 took 1,123 s with four to seven.
+The four runs at xtrtol 4 then gave the same codes at tt and ff (``signoff sim
+signoff/wancal.toml overrange --corner ff,tt -j 4``), and in the CI runs of bf3fa78 and f451c6f they
+took 1,197 to 1,336 s of CPU each.
+
+CI with three runs a core
+-------------------------
+
+The CI run of bf3fa78 (``.ci/run`` on a clean clone, empty HOME, started 2026-12-25 13:37 UTC), the
+first with the over-range runs one a side and the comparator bench's stops, took 55.2 minutes with
+exit 0: its spec group 48.1 minutes and its faults 6.2. The over-range runs still started only 21
+to 26 minutes in, after every locked row's run, and the last of them ended at 49 minutes; the four
+comparator runs of the trim fault went two at a time. CPU of its ngspice runs, read from ``/proc``
+every 20 s: wake 405 to 449 s, convert 1,127 to 1,419 s, over-range 1,287 to 1,336 s, comparator
+87 to 147 s, about 20,300 s in all. A model of the schedule, with each run's CPU from that record
+and the cores shared evenly among the runs, put the spec group within two minutes of the CPU's
+floor whatever the number of runs signoff starts; the faults, which share the cores that signoff
+is given, gain most.
+
+``.ci/run`` now gives signoff three times the machine's cores. Each run is one single-threaded
+ngspice, so some 24 runs share the 8 cores at the start, the over-range runs start 6 to 11 minutes
+in, and the trim fault's four runs go at once. The SAR and flow benches, whose runs may now take up
+to three times their CPU in wall time, have time-outs of 60 and 30 minutes. The CI run of f451c6f
+(clean clone, empty HOME, started 14:33 UTC) took 50.8 minutes with exit 0 and the same value for
+every row as the run before: spec group 47.5 minutes, faults 2.2 minutes. Sharing the cores three
+ways cost little CPU: the whole-converter runs took 1,066 to 1,391 s, as before, and the short
+comparator runs 117 to 168 s against 87 to 147 s.

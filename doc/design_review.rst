@@ -127,8 +127,10 @@ that does not exist yet is marked as open, and its row stands in ``signoff/pendi
        array", "Runs ended at DONE, and the transient tolerance"). The project's rows list their
        longest runs first and the two configurations run side by side (design note "CI past 60
        minutes: runs started in the order of the rows"). The over-range runs, the tail of CI, are
-       one a side (design note "Over-range run per side"), and the comparator bench's search
-       transients stop once the latch has decided (design note "Comparator bench cost").
+       one a side (design note "Over-range run per side"), the comparator bench's search
+       transients stop once the latch has decided (design note "Comparator bench cost"), and
+       signoff is given three runs a core (design note "CI with three runs a core"): 50.8
+       minutes in the CI run of f451c6f.
      - ``.ci/run`` on a clean clone; README records each bench's runs, decisions, simulated time
        and minutes, and CI's time.
    * - (finding 17) EN 20 ns after the start leaves the bias diode 40 mV low at ss_cold through the first trim

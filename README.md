@@ -20,8 +20,8 @@ INN -[boot N]+-TOPN-[CDAC N: 512 units, bottom-plate switches]   CKS, CALSH, PD
 
 ## Results
 
-Unless a row names another run, every figure comes from the CI run of commit f2c3cfe (`.ci/run`
-on a clean clone with an empty HOME, started 2026-12-25 09:38 UTC, 8 cores), called "CI run"
+Unless a row names another run, every figure comes from the CI run of commit f451c6f (`.ci/run`
+on a clean clone with an empty HOME, started 2026-12-25 14:33 UTC, 8 cores), called "CI run"
 below. Its source is one of:
 
 - **extracted array**: the whole converter, with both arrays simulated from the drawn layout's
@@ -38,18 +38,18 @@ Rows not met stand in `signoff/pending`. `doc/datasheet.rst` gives every row at 
 |---|---|---|---|---|---|
 | function_typical: code error from the best-fit line | at most 1 LSB | 0.32 LSB (codes 26, 344, 668, 987) | 0.68 LSB | tt | extracted array |
 | function_corners | at most 2 LSB | 0.48 (ss_hot), 0.22 (ss_cold), 0.21 (ff), 0.32 (tt) LSB | 1.52 LSB | four corners | extracted array |
-| conversion_time | at most 400 ns | 164.3 ns (ss_hot), 167.9 ns (ss_cold) | 232 ns | slow corners | extracted array |
-| power, VDD pin at 2 MS/s | at most 60 uW | 41.1 uW; 59.2 uW at ff, 30.8 uW at ss_hot and 29.8 uW at ss_cold, where no limit applies | 18.9 uW | tt | extracted array |
-| powerdown_current | at most 2 uA | 0.712 uA, with the controller's gate-level netlist on VDDL; VREFP 0.16 nA, VCM 3.7 nA, VREFN -13.6 nA | 1.29 uA (64%) | ff, 85 C | extracted array |
-| sampling_gate_off (project row) | at most 100 mV | 0.59 mV gate to input, n side; the p side is held 999 mV below its input | 99 mV | ff, 85 C | extracted array |
-| offset_trimmed, wake bench | within +-2 LSB | -1 LSB (3 runs), 0 (8 runs), +1 (1 run); codes 511 to 513 for an input of +0.5 LSB | 1 LSB | 4 corners x 3 mismatch samples | extracted array |
-| wake_time, worst-phase bound | at most 2000 ns | 1032 ns (ss_cold sample 1); READY 120 to 237 ns after EN | 968 ns | 4 corners x 3 samples | extracted array |
-| overrange_high / overrange_low (project rows) | 1023 / 0 | 1023 / 0 | | tt, ff | extracted array |
-| overrange_recovery (project row) | at most 1 LSB | 0 LSB (668 before and after at tt, 669 at ff) | 1 LSB | tt, ff | extracted array |
+| conversion_time | at most 400 ns | 165.7 ns (ss_hot), 169.1 ns (ss_cold) | 231 ns | slow corners | extracted array |
+| power, VDD pin at 2 MS/s | at most 60 uW | 40.7 uW; 58.2 uW at ff, 30.7 uW at ss_hot and 29.8 uW at ss_cold, where no limit applies | 19.3 uW | tt | extracted array |
+| powerdown_current | at most 2 uA | 0.709 uA, with the controller's gate-level netlist on VDDL; VREFP 0.16 nA, VCM 3.7 nA, VREFN -13.6 nA | 1.29 uA (65%) | ff, 85 C | extracted array |
+| sampling_gate_off (project row) | at most 100 mV | 0.58 mV gate to input, n side; the p side is held 999 mV below its input | 99 mV | ff, 85 C | extracted array |
+| offset_trimmed, wake bench | within +-2 LSB | -1 LSB (1 run), 0 (10 runs), +1 (1 run); codes 511 to 513 for an input of +0.5 LSB | 1 LSB | 4 corners x 3 mismatch samples | extracted array |
+| wake_time, worst-phase bound | at most 2000 ns | 1035 ns (ss_cold sample 1); READY 123 to 238 ns after EN | 965 ns | 4 corners x 3 samples | extracted array |
+| overrange_high / overrange_low (project rows) | 1023 / 0 | 1023 at +1.05 V / 0 at -1.05 V, one run a side | | tt, ff | extracted array |
+| overrange_recovery (project row) | at most 1 LSB | 0 LSB on each side (668 just before and just after at tt, 669 at ff) | 1 LSB | tt, ff | extracted array |
 | speed_4msps (stretch row) | at most 1 LSB | 0.32 LSB at 4 MS/s | 0.68 LSB | tt | extracted array |
-| trim_range_low / trim_range_high | -50 / +50 mV | -52.1 / +50.8 mV | 2.1 / 0.8 mV | ff (narrowest) | schematic |
+| trim_range_low / trim_range_high | -50 / +50 mV | -52.7 / +51.2 mV | 2.7 / 1.2 mV | ff (narrowest) | schematic |
 | trim_step (project row) | at most 2.4 mV | 2.35 mV | 0.05 mV | ss_hot (largest) | schematic |
-| trim_step_mismatch (project row) | at most 2.4 mV | 3.15 mV at ss_hot sample 2, not met; 2.73 mV (ss_hot sample 3) and 2.49 mV (tt sample 2) also over | -0.75 mV | 4 corners x 3 samples | schematic |
+| trim_step_mismatch (project row) | at most 2.4 mV | 3.10 mV at ss_hot sample 2, not met; 2.63 mV (ss_hot sample 3) and 2.54 mV (tt sample 2) also over | -0.70 mV | 4 corners x 3 samples | schematic |
 | trim_monotonic (project row) | monotonic | monotonic at every corner | | 4 corners | schematic |
 | logic_supply_settled (project row) | at least 95% | 100.2% of VDD when RSTN releases | 5.2% | ss_cold | schematic |
 | logic_supply_droop (project row) | at most 60 mV | 37.8 mV in one conversion | 22.2 mV | tt | schematic |
@@ -59,7 +59,7 @@ Rows not met stand in `signoff/pending`. `doc/datasheet.rst` gives every row at 
 | ctrl_bench, ctrl_reset | 0 failures, 0 unknown outputs | 0, 0 | | RTL in Icarus | |
 | dnl_high / dnl_low | within +-0.7 LSB | +0.17 / -0.22 LSB | 0.48 LSB | ss_hot, ss_cold x 5 mismatch samples | model |
 | missing_codes | 0 | 0 in all ten runs | | ss_hot, ss_cold x 5 samples | model |
-| sndr (stretch row) | at least 58 dB | 59.30 dB (ss_hot sample 4) to 60.19 dB, tone at -1 dBFS, comparator noise an estimate from .noise | 1.3 dB | ss_hot, ss_cold x 5 samples | model |
+| sndr (stretch row) | at least 58 dB | 59.51 dB (ss_hot sample 4) to 60.33 dB, tone at -1 dBFS, comparator noise an estimate from .noise | 1.5 dB | ss_hot, ss_cold x 5 samples | model |
 | model_agreement | at most 1 LSB | 0 at tt, ss_hot and ff; 1 at ss_cold (code 667 against 668) | 0 LSB | four corners | model against extracted array |
 | ctrl_setup_slack / ctrl_hold_slack | at least 0 | 0.149 ns (slow Liberty) / 0.134 ns (fast Liberty), 5% derate | | kit's stock OpenROAD flow | routed controller |
 | ctrl_route | 0 | 0 detailed-route violations | | | routed controller |
@@ -72,8 +72,8 @@ schematic arrays). The top-plate parasitic scales every DAC step by C / (C + Cp)
 sampled input is not scaled, so the input range that reaches code 0 or 1023 is about 5% smaller
 than 2 VREF; the function rows judge the distance from the best-fit line.
 
-The trim now ends on both sides of the null: over the twelve wake runs the offset read -1 (3
-runs), 0 (8 runs) and +1 LSB (1 run), with the trimmed comparator's residue between -1.05 and
+The trim now ends on both sides of the null: over the twelve wake runs the offset read -1 (1
+run), 0 (10 runs) and +1 LSB (1 run), with the trimmed comparator's residue between -1.05 and
 +2.93 mV (CI run, extracted array). Wake with READY placed just after a rising edge of CLK (`make wake-worst`, tt, schematic
 arrays, first landing): READY came 4.9 ns after a rising edge of CLK and the first valid code
 870.6 ns after EN, within the worst-phase bound of 878.5 ns that the plain run printed.
@@ -81,7 +81,8 @@ arrays, first landing): READY came 4.9 ns after a rising edge of CLK and the fir
 Outside CI, `make overrun` (2026-12-25, schematic blocks with the extracted arrays) stepped the
 rising edge of CLK by 0.1 ns from 0.5 ns before to 0.5 ns after the tenth decision's grant at tt
 and ss_cold: each of the 11 steps at each corner gave either a DONE with the right code or no DONE
-with D unchanged (design notes, "Overrun sweep"). `make crossings` records each block at the
+with D unchanged (design notes, "Overrun sweep"). That sweep ran with the comparator's latch tail
+at 0.13 um and was not run again after the tail was lengthened. `make crossings` records each block at the
 crossings of the ranges in `doc/crossings.rst`. The SAR logic bench now completes at slow_cold
 from unpowered supplies. With its latch tail at 0.18 um the comparator meets its noise budget at
 every crossing: 0.29 mV rms at fast_hot_low against 0.35 mV (schematic, design notes, "Comparator
@@ -89,33 +90,37 @@ noise at the fast crossings").
 
 ### Cost of CI
 
-CPU seconds of each ngspice run of the CI run, read from `/proc` every 20 s, eight runs or more
-sharing the 8 cores. A decision is one comparison of the comparator in the whole converter: a
-wake run makes 2 warm-up decisions, 6 of the trim search and 10 of one conversion; a convert or
-over-range run makes the same 8 and then 10 for each of four inputs.
+CPU seconds of each ngspice run of the CI run, read from `/proc` every 20 s. signoff is given
+three runs a core, so some 24 runs share the 8 cores at the start. A decision is one comparison of
+the comparator in the whole converter: a wake run makes 2 warm-up decisions, 6 of the trim search
+and 10 of one conversion; a convert run makes the same 8 and then 10 for each of four inputs, an
+over-range run 10 for each of three.
 
 | bench | runs in CI | decisions a run | simulated time a run | minutes of CPU a run |
 |---|---|---|---|---|
-| wake | 12 (4 corners x 3 samples) | 18 | 0.61 to 0.70 us (ends 3.5 ns after DONE) | 6.4 to 7.2 |
-| convert, with the model's block decks | 4 corners | 48 | 2.14 to 2.17 us | 21.9 to 25.4 |
-| convert at 4 MS/s | 1 | 48 | 1.35 us | 21.4 |
-| overrange | 2 (tt, ff) | 48 | 2.15 us | 26.2 |
-| powerdown | 1 | 0 | 1.0 us | 1.1 |
-| sar (logic with stand-ins for the analog blocks) | 2 (tt, ss_cold) | 10 | 0.34 us | 2.5, 8.4 |
-| comparator | 4 corners + 12 mismatch samples + 4 in the planted fault | | 4 to 8 ns a transient, many transients | 3.3 to 4.5 |
-| model (three block decks, then the model) | 2 slow corners x 5 samples + 10 in the planted fault | | | about 0.6 (37 s at ss_cold run alone) |
+| wake | 12 (4 corners x 3 samples) | 18 | 0.61 to 0.70 us (ends 3.5 ns after DONE) | 7.0 to 7.8 |
+| convert, with the model's block decks | 4 corners | 48 | 2.14 to 2.17 us | 22.2 to 23.2 |
+| convert at 4 MS/s | 1 | 48 | 1.35 us | 17.8 |
+| overrange, xtrtol 4 | 4 (tt, ff, one a side) | 38 | 1.65 us | 20.0 to 20.9 |
+| powerdown | 1 | 0 | 1.0 us | 2.0 |
+| sar (logic with stand-ins for the analog blocks) | 2 (tt, ss_cold) | 10 | 0.34 us | 2.5, 9.9 |
+| comparator | 4 corners + 12 mismatch samples + 4 in the planted fault | | up to 6 ns a search transient, many transients | 2.0 to 2.8; 1.5 to 1.9 in the fault |
+| model (three block decks, then the model) | 2 slow corners x 5 samples + 10 in the planted fault | | | about 0.6 (about 25 s each at ss_cold, two run alone) |
 | flow (OpenROAD, not ngspice) | 1, and once in `make build` | | | about 0.8 each |
-| array (configuration `wancal_array`) | 3 (tt, ss_cold, ff) | | 0.77 us | 3.7 to 3.9 |
+| array (configuration `wancal_array`) | 3 (tt, ss_cold, ff) | | 0.77 us | 5.0 to 5.2 |
 
-That is about 21,200 s of ngspice CPU, 44 minutes on 8 cores with no core idle (the sampling
-every 20 s misses part of the short model decks). The CI run took 56.5 minutes from the clone to
+That is about 21,100 s of ngspice CPU, 44 minutes on 8 cores with no core idle (the sampling
+every 20 s misses part of the short model decks). The CI run took 50.8 minutes from the clone to
 its last line (make with the OpenROAD flow, the tests, both configurations side by side), under
-the 60-minute limit by 3.5 minutes and 26.5 minutes over the 30-minute aim. Its spec group took
-47.5 minutes, and the planted faults 7.9 minutes after it, because the four comparator runs of
-the trim fault ran two at a time. The CI run of commit 8661323, with a comparator that was then
-reverted, took 46 minutes to its failure. The whole-converter runs carry most of the CPU; reaching
-the aim needs the cost of a decision, about 30 s of CPU in a loaded machine, to fall by about half
-(design notes, "CI over its time with the drawn array").
+the 60-minute limit by 9.2 minutes and 20.8 minutes over the 30-minute aim. Its spec group took
+47.5 minutes, and the planted faults 2.2 minutes after it. The CI run of bf3fa78, the same
+project with signoff given one run a core, took 55.2 minutes: there the over-range runs started
+only 21 to 26 minutes in, after the locked rows' runs, and the trim fault's four comparator runs
+went two at a time (6.2 minutes of faults). The CI run of f2c3cfe, before that, took 56.5 minutes
+by this measure and 62.9 minutes timed from outside, from the clone to the exit. The
+whole-converter runs carry most of the CPU; reaching the aim needs the cost of a decision, about
+30 s of CPU in a loaded machine, to fall by about half (design notes, "CI over its time with the
+drawn array" and "CI with three runs a core").
 
 
 ## Use
@@ -146,7 +151,7 @@ reasons, and `signoff run` then ends with `SIGNOFF OPEN`.
 generated netlists and the array's layout, runs the tests and then `signoff run` on both
 configurations in `signoff/` side by side: `wancal.toml` (the converter) and `wancal_array.toml`
 (the drawn array: DRC, LVS, extraction, weight error and the project's rule measurements). It
-took 56.5 minutes on 8 cores in the CI run of f2c3cfe.
+took 50.8 minutes on 8 cores in the CI run of f451c6f.
 
 ## Files
 
