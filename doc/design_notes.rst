@@ -1027,3 +1027,10 @@ to three times their CPU in wall time, have time-outs of 60 and 30 minutes. The 
 every row as the run before: spec group 47.5 minutes, faults 2.2 minutes. Sharing the cores three
 ways cost little CPU: the whole-converter runs took 1,066 to 1,391 s, as before, and the short
 comparator runs 117 to 168 s against 87 to 147 s.
+
+The CI run of 58ec342 (started 15:27 UTC), which changed only documents, comments and the reason
+text of ``signoff/pending``, took 55.2 minutes with exit 0 and the same value for every row: spec
+group 51.6 minutes, faults 2.6. Its user CPU was 374 minutes against 368, so the same work got
+fewer core-seconds per minute of wall time; the machine's CPU counters showed 5,389 s of time
+stolen by its host since boot, read after the runs. The CI time therefore varies by some 4 minutes
+between runs of the same project, and the margin to 60 minutes is 4.8 minutes by the slower run.

@@ -113,7 +113,10 @@ That is about 21,100 s of ngspice CPU, 44 minutes on 8 cores with no core idle (
 every 20 s misses part of the short model decks). The CI run took 50.8 minutes from the clone to
 its last line (make with the OpenROAD flow, the tests, both configurations side by side), under
 the 60-minute limit by 9.2 minutes and 20.8 minutes over the 30-minute aim. Its spec group took
-47.5 minutes, and the planted faults 2.2 minutes after it. The CI run of bf3fa78, the same
+47.5 minutes, and the planted faults 2.2 minutes after it. The CI run of 58ec342, which changed
+only documents, comments and the reason text of `signoff/pending`, took 55.2 minutes (spec group
+51.6, faults 2.6) with the same value for every row and 1.6% more user CPU (374 against 368
+minutes), so the difference lies in the cores the machine gave the run, not in the work. The CI run of bf3fa78, the same
 project with signoff given one run a core, took 55.2 minutes: there the over-range runs started
 only 21 to 26 minutes in, after the locked rows' runs, and the trim fault's four comparator runs
 went two at a time (6.2 minutes of faults). The CI run of f2c3cfe, before that, took 56.5 minutes
@@ -151,7 +154,7 @@ reasons, and `signoff run` then ends with `SIGNOFF OPEN`.
 generated netlists and the array's layout, runs the tests and then `signoff run` on both
 configurations in `signoff/` side by side: `wancal.toml` (the converter) and `wancal_array.toml`
 (the drawn array: DRC, LVS, extraction, weight error and the project's rule measurements). It
-took 50.8 minutes on 8 cores in the CI run of f451c6f.
+took 50.8 minutes on 8 cores in the CI run of f451c6f, and 55.2 minutes in that of 58ec342.
 
 ## Files
 
