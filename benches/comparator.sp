@@ -140,8 +140,8 @@ end
 let center = (low + high)/2
 * NBIAS at the operating point, before the clock edge: after a decision it moves by up to
 * 11 mV at ss_cold, so a reading at the end would depend on where the transient stopped
-tran 30p 6n
-let bias_level = v(nbias)[0]
+op
+let bias_level = v(nbias)
 set nbias_value = $&bias_level
 destroy all
 let nbias_mv = $nbias_value*1000
