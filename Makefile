@@ -31,7 +31,7 @@ build/netlists/spice/startup_ctrl.spice: rtl/startup_ctrl.sv $(wildcard flow/sta
 
 layout: build/gds/wancal_array.gds
 
-build/gds/wancal_array.gds: scripts/layout_array.py wancal/placement.py spice/wancal_array.spice
+build/gds/wancal_array.gds: scripts/layout_array.py wancal/layout.py wancal/placement.py spice/wancal_array.spice
 	mkdir -p $(dir $@)
 	$(KLAYOUT_PYTHON) scripts/layout_array.py $@
 

@@ -3,28 +3,18 @@
 
 import argparse
 import itertools
-import os
 import re
 import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
-KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/klayout/python"
-sys.path += [str(ROOT), str(KIT), str(KIT / "pycell4klayout-api/source/python")]
-
-import klayout.db as db  # noqa: E402
-import sg13g2_pycell_lib  # noqa: E402,F401
+sys.path.append(str(ROOT))
 
 from wancal import placement  # noqa: E402
+from wancal.layout import ACTIV, GATPOLY, METAL, NWELL, TEXT, VIA, VIA_SIZE, Drawing, db, flatten, parse_value, um  # noqa: E402,F401
 
 CELL = "wancal_array"
 SCHEMATIC = ROOT / "spice/wancal_array.spice"
-
-# layers
-ACTIV, GATPOLY, NWELL = (1, 0), (5, 0), (31, 0)
-METAL = {1: (8, 0), 2: (10, 0), 3: (30, 0), 4: (50, 0), 5: (67, 0), 6: (126, 0)}
-VIA = {1: (19, 0), 2: (29, 0), 3: (49, 0), 4: (66, 0), 6: (125, 0)}
-TEXT = {1: (8, 25), 2: (10, 25), 3: (30, 25), 4: (50, 25), 5: (67, 25), 6: (126, 25)}
 
 # unit array, um
 PITCH = 2.6
@@ -39,7 +29,6 @@ RING_OFFSET = PLATE / 2 + SHEET_MARGIN + TM1_SPACE + TM1_WIDTH / 2 + 0.01
 # bit-line tracks under each column, Metal3, kept inside the Metal4 shield's holes
 SLOTS = (-0.84, -0.42, 0.0, 0.42, 0.84)
 TRACK = 0.2
-VIA_SIZE = 0.19
 
 # switch rows
 LINE_PITCH = 0.42
@@ -51,107 +40,25 @@ CLUSTER_GAP = 1.2
 SLICE_GAP = 2.0
 
 
-def um(value):
-    return int(round(value * 1000))
-
-
-class Drawing:
-    def __init__(self):
-        self.layout = db.Layout()
-        self.layout.dbu = 0.001
-        self.top = self.layout.create_cell(CELL)
-        self.pcells = {}
-
-    def layer(self, spec):
-        return self.layout.layer(*spec)
-
-    def box(self, spec, x1, y1, x2, y2):
-        self.top.shapes(self.layer(spec)).insert(
-            db.Box(um(min(x1, x2)), um(min(y1, y2)), um(max(x1, x2)), um(max(y1, y2))))
-
-    def region(self, spec, region):
-        self.top.shapes(self.layer(spec)).insert(region)
-
-    def via(self, level, x, y):
-        half = VIA_SIZE / 2
-        self.box(VIA[level], x - half, y - half, x + half, y + half)
-
-    def text(self, level, name, x, y):
-        self.top.shapes(self.layer(TEXT[level])).insert(db.Text(name, db.Trans(um(x), um(y))))
-
-    def pcell(self, name, **params):
-        key = (name, tuple(sorted(params.items())))
-        if key not in self.pcells:
-            self.pcells[key] = self.layout.create_cell(name, "SG13_dev", params)
-        return self.pcells[key]
-
-    def place(self, cell, x, y, rotate=0):
-        trans = db.Trans(rotate, False, um(x), um(y))
-        self.top.insert(db.CellInstArray(cell.cell_index(), trans))
-
-    def shapes_of(self, cell, spec):
-        return sorted((box for box in db.Region(cell.begin_shapes_rec(self.layer(spec))).merged().each()),
-                      key=lambda polygon: polygon.bbox().left)
-
-
 # schematic
-
-def parse_value(text):
-    scale = {"u": 1.0, "n": 1e-3, "m": 1e3}
-    match = re.fullmatch(r"([0-9.]+)([unm]?)", text)
-    return float(match.group(1)) * scale.get(match.group(2), 1e6)
-
 
 def read_schematic(path=SCHEMATIC):
     """Flatten wancal_array into its MOS devices and capacitors, names as in the netlist."""
-    subcircuits, current = {}, None
-    for line in path.read_text().splitlines():
-        fields = line.split()
-        if not fields or fields[0].startswith("*"):
-            continue
-        if fields[0].lower() == ".subckt":
-            pins = [f for f in fields[2:] if "=" not in f]
-            defaults = dict(f.split("=") for f in fields[2:] if "=" in f)
-            current = subcircuits[fields[1]] = {"pins": pins, "defaults": defaults, "body": []}
-        elif fields[0].lower() == ".ends":
-            current = None
-        elif current is not None:
-            current["body"].append(fields)
-    if CELL not in subcircuits:
-        raise SystemExit(f"{path}: no subcircuit {CELL}")
-
+    pins, elements = flatten(path, CELL)
     devices, capacitors = [], []
-
-    def expand(name, nets, params, prefix, group):
-        for fields in subcircuits[name]["body"]:
-            nodes = [f for f in fields[1:] if "=" not in f]
-            values = dict(f.split("=") for f in fields[1:] if "=" in f)
-            model, nodes = nodes[-1], nodes[:-1]
-            mapped = [nets.get(node, f"{prefix}{node}") for node in nodes]
-            instance = prefix + fields[0]
-            owner = group if group is not None else group_of(fields[0])
-            if model in subcircuits:
-                inner = subcircuits[model]
-                local = dict(inner["defaults"], **values)
-                local = {k: params.get(v.strip("{}"), v) if v.startswith("{") else v for k, v in local.items()}
-                expand(model, dict(zip(inner["pins"], mapped)), local, instance + "_", owner)
-                continue
-            values = {k: params.get(v.strip("{}"), v) if v.startswith("{") else v for k, v in values.items()}
-            if model == "cap_cmim":
-                capacitors.append((instance, mapped[0], mapped[1]))
-            elif model.startswith("sg13_lv_"):
-                devices.append({
-                    "name": instance, "drain": mapped[0], "gate": mapped[1], "source": mapped[2],
-                    "bulk": mapped[3], "kind": model[len("sg13_lv_"):],
-                    "w": parse_value(values["w"]), "l": parse_value(values["l"]),
-                    "ng": int(values.get("ng", 1)), "group": owner,
-                })
-            else:
-                raise SystemExit(f"{path}: {instance}: no layout for {model}")
-
-    top = subcircuits[CELL]
-    expand(CELL, {pin: pin for pin in top["pins"]}, {}, "", None)
-    return top["pins"], devices, capacitors
+    for instance, model, nets, values, owner in elements:
+        if model == "cap_cmim":
+            capacitors.append((instance, nets[0], nets[1]))
+        elif model.startswith("sg13_lv_"):
+            devices.append({
+                "name": instance, "drain": nets[0], "gate": nets[1], "source": nets[2],
+                "bulk": nets[3], "kind": model[len("sg13_lv_"):],
+                "w": parse_value(values["w"]), "l": parse_value(values["l"]),
+                "ng": int(values.get("ng", 1)), "group": group_of(owner),
+            })
+        else:
+            raise SystemExit(f"{path}: {instance}: no layout for {model}")
+    return pins, devices, capacitors
 
 
 def group_of(instance):
@@ -451,7 +358,7 @@ UPPER_GROUPS = (5, 6, 7, 8)
 def build(out):
     grid = placement.best()
     ports, devices, capacitors = read_schematic()
-    drawing = Drawing()
+    drawing = Drawing(CELL)
     upper = {f"bl{group}" for group in UPPER_GROUPS}
     tracks, (left, bottom, right, top), xs, ys = draw_array(drawing, grid, upper)
     groups = sorted({d["group"] for d in devices})
@@ -469,8 +376,7 @@ def build(out):
             drawing.text(2, net, low, channel.local_rows[slot])
     for net in SUPPLIES + ["VCM"]:
         drawing.text(2, net, *ends[net])
-    Path(out).parent.mkdir(parents=True, exist_ok=True)
-    drawing.layout.write(str(out))
+    drawing.write(out)
     box = drawing.top.dbbox()
     print(f"{CELL}: {box.width():.2f} x {box.height():.2f} um, {len(devices)} MOS, {len(capacitors)} units, {out}")
 
