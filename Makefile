@@ -6,7 +6,7 @@ CORNER ?= tt
 
 RTL = rtl/startup_ctrl.sv rtl/startup_ctrl_cosim.sv
 
-.PHONY: all build netlists layout deps test convert wake wake-worst overrun supply crossings plots datasheet-table signoff clean model flow
+.PHONY: all build netlists layout deps test convert wake wake-worst overrun supply crossings plots datasheet-table signoff clean model flow wake-gates
 
 all: build
 
@@ -82,6 +82,10 @@ wake: build
 # enable placed so that READY lands just after a rising edge of CLK
 wake-worst: build
 	$(PYTHON) scripts/wake_worst.py $(CORNER)
+
+# the wake bench with the routed gate-level controller on VDDL in place of d_cosim
+wake-gates: build
+	$(SIGNOFF) sim signoff/wancal.toml wake_gates --corner $(CORNER) --samples 0
 
 # CLK stepped through the end of the tenth decision at tt and ss_cold, outside CI
 overrun: build

@@ -47,6 +47,10 @@ meas tran nbias_cross when v(nbias)=$&level cross=last from=200n to=390n
 let nbias_settle_ns = (nbias_cross - enable_rise)*1e9
 let nbias_mv = nbias_final*1000
 
+* supply current while enabled, settled
+meas tran current_on avg i(vsense_bias) from=300n to=390n
+let i_on_ua = current_on*1e6
+
 * power-down current, long after EN fell
 meas tran current_bias avg i(vsense_bias) from=500n to=595n
 meas tran current_loads avg i(vsense_loads) from=500n to=595n
@@ -57,6 +61,7 @@ let nbias_pd_mv = nbias_pd*1000
 
 echo "nbias_settle_ns = $&nbias_settle_ns"
 echo "nbias_mv = $&nbias_mv"
+echo "i_on_ua = $&i_on_ua"
 echo "i_pd_ua = $&i_pd_ua"
 echo "i_pd_loads_ua = $&i_pd_loads_ua"
 echo "nbias_pd_mv = $&nbias_pd_mv"

@@ -199,6 +199,20 @@ runs of bf3fa78 and f451c6f read the row at 3.10 mV (ss_hot, sample 2), with 2.6
 2.54 mV at tt sample 2 also over, and nine of the twelve runs within 2.4 mV; the nominal row reads
 2.35 mV as before. The latch tail is not an attempt on this row.
 
+The row is out of reach while the tail current is a copy of IBIAS, and the count shows why. The
+high side of the trim spans 31 steps, so a range of 50 mV at ff needs a mean step of
+50 / 31 = 1.61 mV there. The trim gain is 1.36 times higher at ss_hot, which puts the mean step
+there at 2.19 mV, and leaves 2.4 / 2.19 = 1.09 for the bias draw and the carry at code 32
+together. The bias draw alone moved the mean step by +15% (sample 2 of the second attempt), and
+the carry adds 14 to 20% on top of the mean step under mismatch, so the two need about
+1.15 x 1.17 = 1.35. Thermometer units for the upper bits remove most of the carry term but not the
+bias draw (1.15 x 1.02 x 2.19 = 2.57 mV), and a larger bias diode alone removes part of the draw
+but not the carry, and it moved NBIAS and the trim gain with it (third attempt). Both together
+still predict about 2.5 mV. The row therefore carries an ``out_of_reach`` key with the records of
+the three attempts, and it stays printed as unmet with its best figure. A fourth attempt is worth
+its runs only as a tail current that holds the pair's I/gm over temperature and over the bias
+draw, measured on the drawn comparator.
+
 Power-down current over the limit
 ---------------------------------
 
@@ -1034,3 +1048,28 @@ group 51.6 minutes, faults 2.6. Its user CPU was 374 minutes against 368, so the
 fewer core-seconds per minute of wall time; the machine's CPU counters showed 5,389 s of time
 stolen by its host since boot, read after the runs. The CI time therefore varies by some 4 minutes
 between runs of the same project, and the margin to 60 minutes is 4.8 minutes by the slower run.
+
+Gate-level controller in the wake bench
+---------------------------------------
+
+The controller's ``cmp`` reaches its trim flip-flops 0.13 to 0.33 ns ahead of STROBE, and the
+routed netlist closes with 0.149 ns of setup slack at the slow Liberty (1.08 V, 125 C), but every
+whole-converter run simulates the controller as RTL in d_cosim. ``make wake-gates`` runs the wake
+deck with the routed gate-level netlist of the stock flow on VDDL in place of d_cosim (command
+bench ``wake_gates``, the same stimulus, the same post-processing). Both were run outside CI at
+ss_cold and ff without mismatch, with the comparator and the sampling switches on their
+schematics and the first drawing of the array extracted (``signoff sim`` of ``wake_gates`` and
+``wake`` with ``--samples 0``, commit 0c1ef13 with the bench added):
+
+========= ================== ========== ================== ======== ===================
+corner    controller         trim code  READY after EN     code     first valid code
+========= ================== ========== ================== ======== ===================
+ss_cold   RTL in d_cosim     31         211.38 ns          512      565.7 ns
+ss_cold   gate-level netlist 31         211.04 ns          512      565.6 ns
+ff        RTL in d_cosim     31         158.02 ns          512      545.1 ns
+ff        gate-level netlist 31         157.32 ns          512      545.1 ns
+========= ================== ========== ================== ======== ===================
+
+The trim code and the code agree at both corners, and READY differs by less than a nanosecond,
+which is the delay of the kit's cells against the bridges' 100 ps edges. No design failure was
+seen.

@@ -1,0 +1,38 @@
+"""The wake bench with the controller's routed gate-level netlist on VDDL in place of its RTL in d_cosim."""
+
+import sys
+
+from wancal import deck
+from wancal.benches import wake_post
+
+LEVELS = ("wancal_cdac.spice", "wancal_core.spice", "wancal_gate_level.spice")
+
+
+def body(wake_deck):
+    """The stimulus and control of the wake deck, without its title, includes and end."""
+    lines = wake_deck.splitlines()[1:]
+    return "\n".join(line for line in lines
+                     if not line.lower().startswith(".include") and line.strip().lower() != ".end")
+
+
+def parts(settings):
+    wake = (deck.ROOT / "benches/wake.sp").read_text()
+    return [
+        f".include {settings['header']}",
+        f".include {settings['netlist']}",
+        "".join((deck.ROOT / "spice" / name).read_text() for name in LEVELS),
+        (deck.ROOT / "benches/board.spice").read_text(),
+        body(wake),
+    ]
+
+
+def main():
+    try:
+        deck.simulate("wancal wake, gate-level controller", parts(deck.environment()), "run")
+    except deck.SimulationError as error:
+        sys.exit(f"wake_gates: {error}")
+    wake_post.main()
+
+
+if __name__ == "__main__":
+    main()
