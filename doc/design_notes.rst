@@ -1059,7 +1059,7 @@ deck with the routed gate-level netlist of the stock flow on VDDL in place of d_
 bench ``wake_gates``, the same stimulus, the same post-processing). Both were run outside CI at
 ss_cold and ff without mismatch, with the comparator and the sampling switches on their
 schematics and the first drawing of the array extracted (``signoff sim`` of ``wake_gates`` and
-``wake`` with ``--samples 0``, commit 0c1ef13 with the bench added):
+``wake`` with ``--samples 0``, on the tree of commit 2196683):
 
 ========= ================== ========== ================== ======== ===================
 corner    controller         trim code  READY after EN     code     first valid code
