@@ -49,7 +49,9 @@ let nbias_mv = nbias_final*1000
 
 * supply current while enabled, settled
 meas tran current_on avg i(vsense_bias) from=300n to=390n
+meas tran current_loads_on avg i(vsense_loads) from=300n to=390n
 let i_on_ua = current_on*1e6
+let i_on_loads_ua = current_loads_on*1e6
 
 * power-down current, long after EN fell
 meas tran current_bias avg i(vsense_bias) from=500n to=595n
@@ -62,6 +64,7 @@ let nbias_pd_mv = nbias_pd*1000
 echo "nbias_settle_ns = $&nbias_settle_ns"
 echo "nbias_mv = $&nbias_mv"
 echo "i_on_ua = $&i_on_ua"
+echo "i_on_loads_ua = $&i_on_loads_ua"
 echo "i_pd_ua = $&i_pd_ua"
 echo "i_pd_loads_ua = $&i_pd_loads_ua"
 echo "nbias_pd_mv = $&nbias_pd_mv"
