@@ -142,6 +142,7 @@ reasons, and `signoff run` then ends with `SIGNOFF OPEN`.
 | `make flow` | the controller through the kit's stock OpenROAD flow: setup and hold slack and route violations |
 | `make wake` | the wake bench at `CORNER`, no mismatch |
 | `make wake-worst` | wake at `CORNER` with READY placed just after a rising edge of CLK |
+| `make wake-gates` | wake at `CORNER` with the controller's routed gate-level netlist on VDDL in place of d_cosim |
 | `make supply` | the SAR logic behind its supply switch at tt, ss_cold and ff: inrush, VDDL at reset release and droop |
 | `make overrun` | CLK stepped through the end of the tenth decision at tt and ss_cold, outside CI (results in `doc/design_notes.rst`) |
 | `make crossings` | each block's shortest bench at the crossings of the ranges, outside CI (results in `doc/crossings.rst`) |
