@@ -39,10 +39,6 @@ xkick x kick cap_cmim w=6u l=6u
 xrestore x reset VDD ct sg13_lv_pmos w=0.6u l=0.3u
 
 * the nmos devices with bulk cb share one isolated p-well that follows the bottom plate
-xwell cb VDD VSS isolbox w=12u l=12u
+xwell cb VDD VSS isolbox w=7u l=15u  $ the hole holds the row of devices on cb
 
-* estimated wire loads
-cw_gate gate VSS 3f
-cw_ct ct VSS 2f
-cw_cb cb VSS 3f
 .ends wancal_bootstrap
