@@ -1,4 +1,4 @@
-wancal_bootstrap: on-resistance, track settling and terminal stress
+wancal_bootstrap: on-resistance, tracking error and terminal stress
 
 * supplies
 vsupply vddx 0 {vdd}
@@ -42,14 +42,14 @@ xron inr outr cks pd vdd vss wancal_bootstrap
 .ic v(outa)=0 v(outb)=1.0
 .tran 20p 160n
 
-berra erra 0 v='time < 139n ? abs(v(outa)-1.0) : 0'
-berrb errb 0 v='time < 139n ? abs(v(outb)) : 0'
-
 .control
 run
-meas tran t_up when v(erra)=0.49m cross=last
-meas tran t_down when v(errb)=0.49m cross=last
-meas tran t_track when v(clk)=0.5 rise=1
+
+* top plates and their sources at the sampling edge, judged by wancal.benches.bootstrap_post
+set wr_singlescale
+set wr_vecnames
+wrdata tracking.txt v(cks) v(outa) v(ina) v(outb) v(inb)
+
 let iron = abs(i(voffset))
 meas tran i_ron_min min iron from=52n to=130n
 meas tran i_ron_max max iron from=52n to=130n
@@ -103,11 +103,6 @@ end
 let v_stress_max = vmax
 let v_supply_peak = vecmax(v(vdd)-v(vss))
 print v_stress_max v_supply_peak
-let t_settle_ns = 1e9*(t_up-t_track)
-if t_down > t_up
-  let t_settle_ns = 1e9*(t_down-t_track)
-end
-print t_settle_ns
 let ron_max_ohm = 0.01/i_ron_min
 let ron_min_ohm = 0.01/i_ron_max
 print ron_max_ohm ron_min_ohm

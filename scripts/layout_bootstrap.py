@@ -29,6 +29,7 @@ HOLE_MARGIN = 1.0
 WELL_GAP = 2.5
 # TopMetal1 must be 1.64 um wide (TM1.a)
 TM1_WIDTH = 1.64
+TM1_SPACE = 1.64
 TOP_VIA = 0.42
 GRID = 0.005
 
@@ -82,10 +83,13 @@ class Channel:
     """Horizontal Metal2 lines, one for each net. Devices below reach them by Metal1 combs, kit
     cells and capacitors above by Metal3 and Metal4 drops."""
 
-    def __init__(self, drawing, bottom, nets):
+    def __init__(self, drawing, bottom, nets, wide):
         self.drawing = drawing
-        self.rows = {net: bottom + LINE_PITCH * k for k, net in enumerate(nets)}
-        self.top = bottom + LINE_PITCH * (len(nets) - 1)
+        self.rows, y = {}, bottom
+        for net in nets:
+            self.rows[net] = y
+            y += 2 * LINE_PITCH if net in wide else LINE_PITCH
+        self.top = self.rows[nets[-1]]
         self.spans = {}
         self.hop = None
 
@@ -275,12 +279,14 @@ def draw_gates(drawing, channel, gates, supply, ground, y):
 
 def draw_capacitors(drawing, channel, capacitors, x, y):
     """Each cap_cmim with its Metal5 plate and its TopMetal1 reached by Metal4 from the lines."""
-    for capacitor in capacitors:
+    # the smallest first, nearest the devices
+    for capacitor in sorted(capacitors, key=lambda one: one["w"] * one["l"]):
         w, l = capacitor["w"], capacitor["l"]
         # TopMetal1 leaves the plate to the left, onto a Metal5 island outside the bottom plate
         island = x + 1.0
         cx = island + 2.2
-        drawing.place(drawing.pcell("cmim", w=w * 1e-6, l=l * 1e-6), cx, y)
+        cell = drawing.pcell("cmim", w=w * 1e-6, l=l * 1e-6)
+        drawing.place(cell, cx, y)
         drawing.box(METAL[6], island - 0.65, y + 0.5, cx + 1.0, y + 0.5 + TM1_WIDTH)
         via_y = y + 0.5 + TM1_WIDTH / 2
         drawing.box(METAL[5], island - 0.5, via_y - 0.5, island + 0.5, via_y + 0.5)
@@ -288,7 +294,7 @@ def draw_capacitors(drawing, channel, capacitors, x, y):
         channel.up_to_metal5(capacitor["top"], island, via_y)
         channel.up_to_metal5(capacitor["bottom"], cx - 0.3, y + 0.3)
         # the next strip clears this plate's TopMetal1 by TM1.b
-        x = cx + l + 1.0
+        x = cx + cell.dbbox_per_layer(drawing.layer(METAL[6])).right + TM1_SPACE - 0.3
     return x
 
 
@@ -309,9 +315,11 @@ def build(out):
     for capacitor in capacitors:
         nets += [n for n in (capacitor["top"], capacitor["bottom"]) if n not in nets]
 
-    # the isolbox's top edge fixes the channel's height
+    # the lines of the analog nets at twice the pitch, to halve the coupling between the latch's
+    # nodes that the kick capacitor must pull apart
+    analog = {net for device in devices for net in (device["gate"], device["drain"], device["source"])}
     hole_top = -HOLE_MARGIN + well["w"] - 2 * RING
-    channel = Channel(drawing, hole_top + RING + 0.6, nets)
+    channel = Channel(drawing, hole_top + RING + 0.6, nets, analog)
     row_right, _ = draw_row(drawing, channel, devices, well)
     cells_y = channel.top + 1.2
     cells_right = draw_gates(drawing, channel, gates, supply, ground, cells_y)

@@ -196,3 +196,27 @@ def read_named_columns(text, names):
             raise MeasureError(f"the table's header holds {header.count(name)} columns named {name}")
     table = read_columns(text, len(header))
     return [table[header.index(name)] for name in names]
+
+
+def track_error_lsb(time, clock, pairs, supply, lsb=LSB):
+    """Largest |top plate - input| in LSB at the sampling edge, the first fall of the clock after its first rise.
+
+    pairs holds (top plate, input) waveforms on the same time points as the clock.
+    """
+    time, clock = _finite(time, "the time"), _finite(clock, "the clock")
+    if not pairs:
+        raise MeasureError("no top plate to judge")
+    rises = crossings(time, clock, supply / 2, time[0], time[-1], rising=True)
+    if rises.size == 0:
+        raise MeasureError("the clock never starts a tracking phase")
+    falls = crossings(time, clock, supply / 2, rises[0], time[-1], rising=False)
+    if falls.size == 0:
+        raise MeasureError("the clock never ends its tracking phase")
+    edge = falls[0]
+    errors = []
+    for top, source in pairs:
+        top, source = _finite(top, "a top plate"), _finite(source, "an input")
+        if top.size != time.size or source.size != time.size:
+            raise MeasureError("a waveform has not one value a time point")
+        errors.append(abs(np.interp(edge, time, top) - np.interp(edge, time, source)) / lsb)
+    return float(max(errors))
