@@ -1034,3 +1034,25 @@ group 51.6 minutes, faults 2.6. Its user CPU was 374 minutes against 368, so the
 fewer core-seconds per minute of wall time; the machine's CPU counters showed 5,389 s of time
 stolen by its host since boot, read after the runs. The CI time therefore varies by some 4 minutes
 between runs of the same project, and the margin to 60 minutes is 4.8 minutes by the slower run.
+
+Drawn sampling switch
+---------------------
+
+``scripts/layout_bootstrap.py`` draws ``wancal_bootstrap`` from the kit's PCells and standard
+cells. The devices stand in one row below a channel of Metal2 lines, one line a net: the substrate
+NMOS (discharge), the isolbox with the five NMOS whose body is cb, and one NWell on ct with the five
+PMOS. The kit cells sit in one abutted row above the channel, and the kick and boost capacitors to
+their right. The isolbox ring is closed on Metal1, so the combs from the devices inside cross it on
+Metal2. Every net's line carries its label, so the benches reach ct, gate, cb, x, xb, discharge,
+kick, reset, pdb, trkb and restore1 to restore3 by their schematic names.
+
+Magic's extraction rules for the kit hold no isolbox, so ``scripts/extract_bootstrap.py`` writes
+the netlist that is simulated: Magic's devices and wiring capacitance, and an isolbox of the drawn
+marker's size on the nets traced from the inner p-well, the ring and the substrate. The schematic's
+isolbox is 15 by 7 um, the size that holds the row of five devices, against 12 by 12 um before.
+
+The first extraction did not track at all. The drawn wiring put about 20 fF on x, 6.6 fF of it to
+xb, and the 55 fF kick capacitor then pulled x to 0.63 V at tt and the latch did not flip, so the
+switch never conducted (track_error_lsb 512 LSB). With the analog lines at twice the pitch and an
+8 um kick capacitor (97 fF) tt tracked, but ss_hot, ss_cold and ff still did not. The kick
+capacitor is now 10 um (150 fF): x falls to about 0.2 V at every corner.

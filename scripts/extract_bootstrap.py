@@ -1,8 +1,9 @@
 #!/usr/bin/env python3
 """Extract wancal_bootstrap with Magic (devices and capacitance) and put its isolbox back in.
 
-Magic's rules for the kit hold no isolbox device, so the isolated p-well comes back as the
-schematic's isolbox element, with the width and length of the marker drawn in the GDS.
+Magic's rules for the kit hold no isolbox device, so the isolated p-well comes back as an isolbox
+element with the width and length of the marker drawn in the GDS, on the nets traced from the
+inner p-well, the ring and the substrate to their labelled lines.
 """
 
 import argparse
@@ -70,7 +71,44 @@ def drawn_isolbox(layout, top):
                     for text in labels.each())]
     if len(boxes) != 1:
         raise SystemExit(f"{CELL}: {len(boxes)} labelled isolbox markers in the layout, one expected")
-    return boxes[0].height() / 1000, boxes[0].width() / 1000
+    return boxes[0]
+
+
+def well_nets(layout, top, box):
+    """Nets of the isolbox's inner p-well, ring and outer substrate, traced through the taps,
+    contacts, Metal1, Via1 and the labelled Metal2 lines."""
+    tracer = db.LayoutToNetlist(db.RecursiveShapeIterator(layout, top, []))
+
+    def drawn(spec, name):
+        return tracer.make_layer(layout.layer(*spec), name)
+
+    nwell, active, psd, poly = drawn((31, 0), "nwell"), drawn((1, 0), "active"), drawn((14, 0), "psd"), drawn((5, 0), "poly")
+    contact, metal1, via1, metal2 = drawn((6, 0), "contact"), drawn((8, 0), "metal1"), drawn((19, 0), "via1"), drawn((10, 0), "metal2")
+    labels = tracer.make_text_layer(layout.layer(10, 25), "labels")
+    pwell = tracer.make_layer("pwell")
+    pwell.insert(db.Region(top.bbox().enlarged(1000)) - nwell)
+    ntap = (active & nwell) - psd - poly
+    ptap = (active & psd) - nwell - poly
+    for name, region in (("ntap", ntap), ("ptap", ptap)):
+        tracer.register(region, name)
+    for region in (nwell, pwell, ntap, ptap, contact, metal1, via1, metal2):
+        tracer.connect(region)
+    for lower, upper in ((nwell, ntap), (pwell, ptap), (ntap, contact), (ptap, contact), (contact, metal1),
+                         (metal1, via1), (via1, metal2)):
+        tracer.connect(lower, upper)
+    tracer.connect(metal2, labels)
+    tracer.extract_netlist()
+
+    def net_at(region, x, y):
+        net = tracer.probe_net(region, db.DPoint(x, y))
+        if net is None:
+            raise SystemExit(f"{CELL}: nothing at ({x:.2f}, {y:.2f}) um")
+        return net.name or f"unlabelled{net.cluster_id}"
+
+    box = box.to_dtype(layout.dbu)
+    middle = box.center().y
+    return (net_at(pwell, box.center().x, middle), net_at(nwell, box.left + 0.3, middle),
+            net_at(pwell, box.left - 0.5, middle))
 
 
 def magic(folder):
@@ -88,19 +126,21 @@ def magic(folder):
 def build(gds, out):
     folder = Path(out).parent / f"{CELL}.magic"
     folder.mkdir(parents=True, exist_ok=True)
-    width, length = drawn_isolbox(*read(gds))
+    layout, top = read(gds)
+    box = drawn_isolbox(layout, top)
+    width, length = box.height() * layout.dbu, box.width() * layout.dbu
+    inside, ring, bulk = well_nets(layout, top, box)
     flat_copy(gds, folder / "flat.gds")
     text = magic(folder)
 
     ports, elements = flatten(SCHEMATIC, CELL, leaf=lambda model: model.startswith("sg13g2_"))
-    wells = [(instance, nets) for instance, model, nets, values, owner in elements if model == "isolbox"]
+    wells = [instance for instance, model, nets, values, owner in elements if model == "isolbox"]
     if len(wells) != 1:
         raise SystemExit(f"{SCHEMATIC}: {len(wells)} isolbox devices, one expected")
     body = [line.split("$")[0].rstrip() for line in text.splitlines()
             if line and not line.startswith(("*", ".subckt", ".ends", ".end"))]
     nets = {word for line in body if line[0] in "XC" for word in line.split()[1:3]}
-    instance, well_nets = wells[0]
-    missing = [net for net in [*ports, *well_nets] if net not in nets]
+    missing = [net for net in ports if net not in nets]
     if missing:
         raise SystemExit(f"{CELL}: Magic's netlist has no net {', '.join(missing)}; are they labelled?")
     devices = sum(line.startswith("X") for line in body)
@@ -108,11 +148,11 @@ def build(gds, out):
 
     lines = [f"* {CELL}, extracted by Magic from {Path(gds).name}, with its isolbox put back in",
              f".subckt {CELL} {' '.join(ports)}", *body,
-             f"{instance} {' '.join(well_nets)} isolbox w={width:g}u l={length:g}u",
+             f"{wells[0]} {inside} {ring} {bulk} isolbox w={width:g}u l={length:g}u",
              f".ends {CELL}", ""]
     Path(out).write_text("\n".join(lines))
     print(f"{CELL}: {devices} devices and {farads * 1e15:.1f} fF of wiring from Magic, "
-          f"isolbox {width:g} by {length:g} um, {out}")
+          f"isolbox {width:g} by {length:g} um on {inside}, {ring} and {bulk}, {out}")
 
 
 def main():

@@ -206,7 +206,7 @@ def draw_row(drawing, channel, devices, well):
         raise SystemExit(f"placement: the devices need {x - DEVICE_GAP + HOLE_MARGIN - hole_left:.2f} by "
                          f"{tallest + 2 * HOLE_MARGIN:.2f} um inside the isolbox, its hole is "
                          f"{hole_right - hole_left:.2f} by {hole_top - hole_bottom:.2f} um")
-    # ring contacts on the left arm, combed up past the open top of the U
+    # the ring's left arm up to its line
     channel.hop = None
     channel.from_below(well["ring"], hole_left - RING / 2 - 0.015, hole_top)
     box_top = hole_top + RING
