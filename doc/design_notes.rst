@@ -1055,4 +1055,58 @@ The first extraction did not track at all. The drawn wiring put about 20 fF on x
 xb, and the 55 fF kick capacitor then pulled x to 0.63 V at tt and the latch did not flip, so the
 switch never conducted (track_error_lsb 512 LSB). With the analog lines at twice the pitch and an
 8 um kick capacitor (97 fF) tt tracked, but ss_hot, ss_cold and ff still did not. The kick
-capacitor is now 10 um (150 fF): x falls to about 0.2 V at every corner.
+capacitor is now 10 um (150 fF). Its kick pulls x to 0.26 V at ss_hot and 0.34 V at ff, and the
+latch flips at every corner.
+
+The drawn switch loses some of its boost to the wiring on ct (13 fF) and on the gate (8.5 fF), so
+its on-resistance rises by about a quarter. The larger kick capacitor also lifts x further above ct
+at the end of tracking, which sets v_stress_max. The figures below are from ``signoff sim
+signoff/wancal_bootstrap.toml bootstrap``, with and without ``--schematic``, both with the 10 um
+kick capacitor. One extracted run costs 17 s of CPU at tt, the schematic 13 s.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - track_error_lsb, schematic
+     - track_error_lsb, extracted
+     - ron_max_ohm, schematic
+     - ron_max_ohm, extracted
+     - v_stress_max (V), schematic
+     - v_stress_max (V), extracted
+   * - tt
+     - 0.029
+     - 0.020
+     - 146
+     - 180
+     - 1.41
+     - 1.33
+   * - ss_hot
+     - 0.012
+     - 0.010
+     - 212
+     - 279
+     - 1.29
+     - 1.22
+   * - ss_cold
+     - 0.008
+     - 0.011
+     - 183
+     - 258
+     - 1.30
+     - 1.25
+   * - ff
+     - 0.054
+     - 0.029
+     - 114
+     - 134
+     - 1.49
+     - 1.47
+
+Signoff 1.6c cannot judge the layout against the schematic by its lvs check, because its
+schematic reader knows no isolbox. The pex check holds the extracted netlist to the schematic
+instead (ports, nets, device kinds and sizes), and lvs stands in ``signoff/pending`` with that
+reason. The kit's own KLayout deck finds the isolbox (105 um2, 44 um of perimeter), but it joins its
+buried layer to nothing else, so its second terminal is a net of its own there. A wiring slip
+stops the pex check with an error, which signoff counts as no catch, so the planted layout fault
+(``tests/faults/bootstrap_wells_too_close.patch``) is a spacing slip that DRC catches.

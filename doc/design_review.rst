@@ -195,3 +195,20 @@ that does not exist yet is marked as open, and its row stands in ``signoff/pendi
        0.8 of the supply (design note "Comparator bench cost").
      - Comparator bench at ff with three mismatch samples: decisions of 2.85 to 4.53 ns; the
        figures without mismatch at the four corners are unchanged.
+   * - (finding 19) Magic's rules for the kit hold no isolbox, so the drawn sampling switch could
+       not be extracted.
+     - serious
+     - ``make layout`` writes the switch's netlist from Magic's devices and wiring with an isolbox
+       of the drawn size on the nets traced from its wells, named as ``extracted`` in its cell.
+     - ``signoff/wancal_bootstrap.toml``: DRC and pex pass; lvs stands in ``signoff/pending``,
+       because signoff 1.6c reads no isolbox in a schematic.
+   * - (finding 20) The settling row on t_settle_ns could not fail.
+     - serious
+     - The bench prints track_error_lsb, the larger difference between a top plate and its source
+       at the sampling edge, from ``wancal.benches.bootstrap_post``.
+     - Row tracking at four corners on the extracted switch; ``tests/test_bootstrap.py`` with a
+       switch that does not settle (69 LSB) and one that never conducts (512 LSB).
+   * - (finding 23) The switch's schematic held estimated wire loads, which LVS refuses.
+     - minor
+     - The cw\_ capacitors left the schematic when its layout landed.
+     - pex of ``wancal_bootstrap``, which holds the extracted netlist to the schematic.
