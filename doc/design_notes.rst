@@ -1041,8 +1041,9 @@ Drawn sampling switch
 ``scripts/layout_bootstrap.py`` draws ``wancal_bootstrap`` from the kit's PCells and standard
 cells. The devices stand in one row below a channel of Metal2 lines, one line a net: the substrate
 NMOS (discharge), the isolbox with the five NMOS whose body is cb, and one NWell on ct with the five
-PMOS. The kit cells sit in one abutted row above the channel, and the kick and boost capacitors to
-their right. The isolbox ring is closed on Metal1, so the combs from the devices inside cross it on
+PMOS. The boost capacitor sits above the channel over the devices on cb, and the kick capacitor
+over the latch. The kit cells stand in one abutted row below the devices, their pins raised to the
+lines on Metal3. The cell measures 34.4 by 39.7 um. The isolbox ring is closed on Metal1, so the combs from the devices inside cross it on
 Metal2. Every net's line carries its label, so the benches reach ct, gate, cb, x, xb, discharge,
 kick, reset, pdb, trkb and restore1 to restore3 by their schematic names.
 
@@ -1058,11 +1059,13 @@ switch never conducted (track_error_lsb 512 LSB). With the analog lines at twice
 capacitor is now 10 um (150 fF). Its kick pulls x to 0.26 V at ss_hot and 0.34 V at ff, and the
 latch flips at every corner.
 
-The drawn switch loses some of its boost to the wiring on ct (13 fF) and on the gate (8.5 fF), so
+The drawn switch loses some of its boost to the wiring on ct (14 fF) and on the gate (9 fF), so
 its on-resistance rises by about a quarter. The larger kick capacitor also lifts x further above ct
 at the end of tracking, which sets v_stress_max. The figures below are from ``signoff sim
 signoff/wancal_bootstrap.toml bootstrap``, with and without ``--schematic``, both with the 10 um
-kick capacitor. One extracted run costs 17 s of CPU at tt, the schematic 13 s.
+kick capacitor, and the whole configuration passes but for lvs (``signoff run
+signoff/wancal_bootstrap.toml -j 2``, 50 s). One extracted run of the bench costs 17 s of CPU at tt,
+the schematic 13 s.
 
 .. list-table::
    :header-rows: 1
@@ -1076,30 +1079,30 @@ kick capacitor. One extracted run costs 17 s of CPU at tt, the schematic 13 s.
      - v_stress_max (V), extracted
    * - tt
      - 0.029
-     - 0.020
+     - 0.024
      - 146
-     - 180
+     - 182
      - 1.41
      - 1.33
    * - ss_hot
      - 0.012
-     - 0.010
+     - 0.015
      - 212
-     - 279
+     - 282
      - 1.29
      - 1.22
    * - ss_cold
      - 0.008
-     - 0.011
+     - 0.015
      - 183
-     - 258
+     - 259
      - 1.30
-     - 1.25
+     - 1.23
    * - ff
      - 0.054
-     - 0.029
+     - 0.043
      - 114
-     - 134
+     - 135
      - 1.49
      - 1.47
 

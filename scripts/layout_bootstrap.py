@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
 """Draw wancal_bootstrap from the kit's PCells and standard cells: the devices in one row below a
-channel of Metal2 lines, one line a net, the logic and the capacitors above it."""
+channel of Metal2 lines, one line a net, the capacitors above it and the kit cells below the row."""
 
 import argparse
 import os
@@ -32,6 +32,8 @@ TM1_WIDTH = 1.64
 TM1_SPACE = 1.64
 TOP_VIA = 0.42
 GRID = 0.005
+# kit cells, up to the top of their NWell
+CELL_HEIGHT = 4.17
 
 
 # schematic
@@ -92,6 +94,7 @@ class Channel:
         self.top = self.rows[nets[-1]]
         self.spans = {}
         self.hop = None
+        self.risers = []
 
     def reach(self, net, x):
         x = snap(x)
@@ -113,18 +116,27 @@ class Channel:
         self.drawing.box(METAL[1], x - COMB / 2, y_from, x + COMB / 2, y + 0.15)
         self.drawing.via(1, x, y)
 
-    def from_above(self, net, x, y_from):
-        """Metal3 from a Metal1 pin at (x, y_from) down to the line."""
+    def riser(self, net, x, y_from):
+        """Metal3 from a kit cell's Metal1 pin at (x, y_from) up to the line."""
         x, y_from = snap(x), snap(y_from)
         y = self.reach(net, x)
         self.drawing.via(1, x, y_from)
         self.drawing.box(METAL[2], x - 0.1, y_from - 0.4, x + 0.1, y_from + 0.4)
         self.drawing.via(2, x, y_from)
-        self.drawing.box(METAL[3], x - TRACK / 2, y - 0.15, x + TRACK / 2, y_from + 0.15)
+        self.drawing.box(METAL[3], x - TRACK / 2, y_from - 0.15, x + TRACK / 2, y + 0.15)
         self.drawing.via(2, x, y)
+        self.risers.append((x, y))
+
+    def free(self, net, x, step):
+        """The first x from here, in steps, where no riser passes this net's line."""
+        y = self.rows[net]
+        while any(abs(x - other) < 0.5 and top > y - 0.5 for other, top in self.risers):
+            x += step
+        return snap(x)
 
     def up_to_metal5(self, net, x, y_to):
         """Metal4 from the line up to a Metal5 shape at (x, y_to)."""
+        x = snap(x)
         y = self.reach(net, x)
         self.drawing.via(2, x, y)
         self.drawing.box(METAL[3], x - 0.1, y - 0.4, x + 0.1, y + 0.4)
@@ -215,10 +227,9 @@ def draw_row(drawing, channel, devices, well):
     for bulk in sorted({d["bulk"] for d in pmos}):
         members = [d for d in pmos if d["bulk"] == bulk]
         well_left = x - 0.6
-        x += draw_tap(drawing, channel, "ntap1", bulk, x) + DEVICE_GAP
         for device in members:
             x += draw_device(drawing, channel, device, x) + DEVICE_GAP
-        x -= DEVICE_GAP
+        x += draw_tap(drawing, channel, "ntap1", bulk, x)
         height = max(d["w"] / d["ng"] for d in members)
         drawing.box(NWELL, well_left, -0.9, x + 0.5, max(height, 1.0) + 0.5)
         x += 0.5 + WELL_GAP
@@ -251,7 +262,7 @@ def pin_centre(drawing, cell, pin):
 
 
 def draw_gates(drawing, channel, gates, supply, ground, y):
-    """The kit cells abutted in one row, in schematic order; every pin dropped to its line."""
+    """The kit cells abutted in one row, in schematic order; every pin raised to its line."""
     cells = load_kit_cells(drawing, sorted({g["cell"] for g in gates}))
     x = 0.0
     rail = None
@@ -263,15 +274,15 @@ def draw_gates(drawing, channel, gates, supply, ground, y):
             if pin in ("VDD", "VSS"):
                 continue
             px, py = pin_centre(drawing, cell, pin)
-            channel.from_above(net, x + px, y + py)
-        # rails joined to their lines where the widest cell has room between its pins
+            channel.riser(net, x + px, y + py)
+        # rails joined to their lines where the first wide cell has room between its pins
         if rail is None and width > 4:
             rail = x
         x += width
     if rail is None:
         raise SystemExit("placement: no kit cell wide enough to drop the rails")
-    channel.from_above(ground, rail + 1.6, y)
-    channel.from_above(supply, rail + 2.6, y + 3.78)
+    channel.riser(ground, rail + 1.6, y)
+    channel.riser(supply, rail + 2.6, y + 3.78)
     return x
 
 
@@ -279,22 +290,27 @@ def draw_gates(drawing, channel, gates, supply, ground, y):
 
 def draw_capacitors(drawing, channel, capacitors, x, y):
     """Each cap_cmim with its Metal5 plate and its TopMetal1 reached by Metal4 from the lines."""
-    # the smallest first, nearest the devices
-    for capacitor in sorted(capacitors, key=lambda one: one["w"] * one["l"]):
+    # the larger first, over the devices on its bottom plate's net, and the smaller over the latch
+    strip = None
+    for capacitor in sorted(capacitors, key=lambda one: -one["w"] * one["l"]):
         w, l = capacitor["w"], capacitor["l"]
-        # TopMetal1 leaves the plate to the left, onto a Metal5 island outside the bottom plate
-        island = x + 1.0
-        cx = island + 2.2
         cell = drawing.pcell("cmim", w=w * 1e-6, l=l * 1e-6)
+        cx = x + 0.6
+        if strip is not None:
+            # this plate's TopMetal1 clears the last strip by TM1.b
+            cx = max(cx, strip + TM1_SPACE - cell.dbbox_per_layer(drawing.layer(METAL[6])).left)
         drawing.place(cell, cx, y)
-        drawing.box(METAL[6], island - 0.65, y + 0.5, cx + 1.0, y + 0.5 + TM1_WIDTH)
+        # TopMetal1 leaves the plate to the right, onto a Metal5 island clear of the bottom plate
+        island = channel.free(capacitor["top"], cx + l + 1.4, 0.5)
+        drawing.box(METAL[6], cx + l - 1.0, y + 0.5, island + 0.65, y + 0.5 + TM1_WIDTH)
         via_y = y + 0.5 + TM1_WIDTH / 2
         drawing.box(METAL[5], island - 0.5, via_y - 0.5, island + 0.5, via_y + 0.5)
         drawing.box(VIA[6], island - TOP_VIA / 2, via_y - TOP_VIA / 2, island + TOP_VIA / 2, via_y + TOP_VIA / 2)
         channel.up_to_metal5(capacitor["top"], island, via_y)
-        channel.up_to_metal5(capacitor["bottom"], cx - 0.3, y + 0.3)
-        # the next strip clears this plate's TopMetal1 by TM1.b
-        x = cx + cell.dbbox_per_layer(drawing.layer(METAL[6])).right + TM1_SPACE - 0.3
+        # the bottom plate's drop anywhere under the plate where no riser passes
+        channel.up_to_metal5(capacitor["bottom"], channel.free(capacitor["bottom"], cx + 0.3, 0.5), y + 0.3)
+        strip = island + 0.65
+        x = island + 0.5 + 0.3
     return x
 
 
@@ -320,10 +336,11 @@ def build(out):
     analog = {net for device in devices for net in (device["gate"], device["drain"], device["source"])}
     hole_top = -HOLE_MARGIN + well["w"] - 2 * RING
     channel = Channel(drawing, hole_top + RING + 0.6, nets, analog)
-    row_right, _ = draw_row(drawing, channel, devices, well)
-    cells_y = channel.top + 1.2
-    cells_right = draw_gates(drawing, channel, gates, supply, ground, cells_y)
-    draw_capacitors(drawing, channel, capacitors, cells_right + 1.0, cells_y)
+    draw_row(drawing, channel, devices, well)
+    # the kit cells' NWell (VDD) 1.5 um below the isolbox ring, which is on VDD too
+    cells_y = snap(-HOLE_MARGIN - RING - 1.5 - CELL_HEIGHT)
+    draw_gates(drawing, channel, gates, supply, ground, cells_y)
+    draw_capacitors(drawing, channel, capacitors, 0.0, channel.top + 1.2)
     channel.draw()
     missing = [port for port in ports if port not in channel.spans]
     if missing:
