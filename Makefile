@@ -43,7 +43,7 @@ build/gds/wancal_bootstrap.gds: scripts/layout_bootstrap.py wancal/layout.py spi
 	$(KLAYOUT_PYTHON) scripts/layout_bootstrap.py $@
 
 # Magic holds no isolbox, so the switch's netlist is Magic's with the drawn isolbox put back in
-build/extracted/wancal_bootstrap.spice: build/gds/wancal_bootstrap.gds scripts/extract_bootstrap.py
+build/extracted/wancal_bootstrap.spice: build/gds/wancal_bootstrap.gds scripts/extract_bootstrap.py wancal/layout.py spice/wancal_bootstrap.spice
 	mkdir -p $(dir $@)
 	$(KLAYOUT_PYTHON) scripts/extract_bootstrap.py $< $@
 

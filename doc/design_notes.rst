@@ -1043,8 +1043,8 @@ cells. The devices stand in one row below a channel of Metal2 lines, one line a 
 NMOS (discharge), the isolbox with the five NMOS whose body is cb, and one NWell on ct with the five
 PMOS. The boost capacitor sits above the channel over the devices on cb, and the kick capacitor
 over the latch. The kit cells stand in one abutted row below the devices, their pins raised to the
-lines on Metal3. The cell measures 34.4 by 39.7 um. The isolbox ring is closed on Metal1, so the combs from the devices inside cross it on
-Metal2. Every net's line carries its label, so the benches reach ct, gate, cb, x, xb, discharge,
+lines on Metal3. The cell measures 34.4 by 39.7 um. The isolbox ring is closed on Metal1, so the
+combs from the devices inside cross it on Metal2. Every net's line carries its label, so the benches reach ct, gate, cb, x, xb, discharge,
 kick, reset, pdb, trkb and restore1 to restore3 by their schematic names.
 
 Magic's extraction rules for the kit hold no isolbox, so ``scripts/extract_bootstrap.py`` writes
@@ -1052,19 +1052,21 @@ the netlist that is simulated: Magic's devices and wiring capacitance, and an is
 marker's size on the nets traced from the inner p-well, the ring and the substrate. The schematic's
 isolbox is 15 by 7 um, the size that holds the row of five devices, against 12 by 12 um before.
 
-The first extraction did not track at all. The drawn wiring put about 20 fF on x, 6.6 fF of it to
+The first drawing, with the capacitors to the right of the kit cells, did not track at all once
+extracted. Its wiring put about 20 fF on x, 6.6 fF of it to
 xb, and the 55 fF kick capacitor then pulled x to 0.63 V at tt and the latch did not flip, so the
 switch never conducted (track_error_lsb 512 LSB). With the analog lines at twice the pitch and an
-8 um kick capacitor (97 fF) tt tracked, but ss_hot, ss_cold and ff still did not. The kick
-capacitor is now 10 um (150 fF). Its kick pulls x to 0.26 V at ss_hot and 0.34 V at ff, and the
-latch flips at every corner.
+8 um kick capacitor (97 fF) tt tracked, but ss_hot, ss_cold and ff still did not. On the present
+floor plan a 10 um capacitor flipped the latch at every corner and a 9 um one failed at ss_cold, so
+the kick capacitor is now 12 um (216 fF), about a fifth above the smallest that works.
 
 The drawn switch loses some of its boost to the wiring on ct (14 fF) and on the gate (9 fF), so
-its on-resistance rises by about a quarter. The larger kick capacitor also lifts x further above ct
-at the end of tracking, which sets v_stress_max. The figures below are from ``signoff sim
-signoff/wancal_bootstrap.toml bootstrap``, with and without ``--schematic``, both with the 10 um
+its on-resistance rises by about a quarter. The larger kick capacitor also lifts x further at the
+edges of CKS, which sets v_stress_max: 1.48 V at ff on the extracted switch, 0.1 V above the peak of
+the ringing supply (1.38 V). The figures below are from ``signoff sim
+signoff/wancal_bootstrap.toml bootstrap``, with and without ``--schematic``, both with the 12 um
 kick capacitor, and the whole configuration passes but for lvs (``signoff run
-signoff/wancal_bootstrap.toml -j 2``, 50 s). One extracted run of the bench costs 17 s of CPU at tt,
+signoff/wancal_bootstrap.toml -j 2``, 59 s). One extracted run of the bench costs 16 s of CPU at tt,
 the schematic 13 s.
 
 .. list-table::
@@ -1079,32 +1081,32 @@ the schematic 13 s.
      - v_stress_max (V), extracted
    * - tt
      - 0.029
-     - 0.024
-     - 146
-     - 182
-     - 1.41
-     - 1.33
+     - 0.023
+     - 147
+     - 185
+     - 1.47
+     - 1.37
    * - ss_hot
-     - 0.012
+     - 0.013
      - 0.015
-     - 212
-     - 282
-     - 1.29
-     - 1.22
+     - 215
+     - 294
+     - 1.35
+     - 1.27
    * - ss_cold
      - 0.008
-     - 0.015
-     - 183
-     - 259
+     - 0.012
+     - 185
+     - 270
+     - 1.36
      - 1.30
-     - 1.23
    * - ff
-     - 0.054
-     - 0.043
+     - 0.053
+     - 0.042
      - 114
-     - 135
-     - 1.49
-     - 1.47
+     - 136
+     - 1.56
+     - 1.48
 
 Signoff 1.6c cannot judge the layout against the schematic by its lvs check, because its
 schematic reader knows no isolbox. The pex check holds the extracted netlist to the schematic

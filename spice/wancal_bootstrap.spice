@@ -33,7 +33,7 @@ xlatchn xb x cb cb sg13_lv_nmos w=0.3u l=0.13u
 xkeepp x xb ct ct sg13_lv_pmos w=0.6u l=0.13u
 xkeepn x xb cb cb sg13_lv_nmos w=0.15u l=0.5u  $ weaker than the restore device
 xkickdrive kick trkb VDD VSS sg13g2_buf_2
-xkick x kick cap_cmim w=10u l=10u  $ 150 fF against about 25 fF of drawn wiring and gates on x; 8u failed to flip the latch at ss and ff
+xkick x kick cap_cmim w=12u l=12u  $ 216 fF against about 25 fF of drawn wiring and gates on x; 9u left the latch unflipped at ss_cold
 
 * settles the latch in hold and at power-up; its well sits on ct, which is never below x or VDD
 xrestore x reset VDD ct sg13_lv_pmos w=0.6u l=0.3u
