@@ -120,7 +120,13 @@ def magic(folder):
     (folder / "extract.log").write_text(result.stdout + result.stderr)
     if "EXTRACTED" not in result.stdout or not (folder / "magic.spice").exists():
         raise SystemExit(f"Magic extracted nothing; see {folder / 'extract.log'}")
-    return (folder / "magic.spice").read_text()
+    text = (folder / "magic.spice").read_text()
+    # a device with a missing terminal is in the .ext file but not in the netlist
+    found = len(re.findall(r"^device \S+ (?!Ignore|None)", (folder / f"{CELL}.ext").read_text(), re.M))
+    written = len(re.findall(r"^X", text, re.M))
+    if found != written:
+        raise SystemExit(f"Magic found {found} devices and wrote {written}; see {folder / 'extract.log'}")
+    return text
 
 
 def build(gds, out):

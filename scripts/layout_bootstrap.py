@@ -34,6 +34,8 @@ TOP_VIA = 0.42
 GRID = 0.005
 # kit cells, up to the top of their NWell
 CELL_HEIGHT = 4.17
+# the switch's gate, kept short
+BOOSTED = "gate"
 
 
 # schematic
@@ -188,7 +190,7 @@ def draw_tap(drawing, channel, kind, net, x):
 def draw_row(drawing, channel, devices, well):
     """Substrate NMOS, the isolbox with the NMOS on its well, then one NWell for each PMOS bulk.
     Devices on the gate net sit next to the boundary between the isolbox and the PMOS."""
-    gate_last = sorted(devices, key=lambda d: well["inside"] == d["bulk"] and "gate" in (d["gate"], d["drain"]))
+    gate_last = sorted(devices, key=lambda d: well["inside"] == d["bulk"] and BOOSTED in (d["gate"], d["drain"]))
     substrate = [d for d in devices if d["kind"] == "nmos" and d["bulk"] != well["inside"]]
     inside = [d for d in gate_last if d["kind"] == "nmos" and d["bulk"] == well["inside"]]
     pmos = [d for d in reversed(gate_last) if d["kind"] == "pmos"]
@@ -221,7 +223,6 @@ def draw_row(drawing, channel, devices, well):
     # the ring's left arm up to its line
     channel.hop = None
     channel.from_below(well["ring"], hole_left - RING / 2 - 0.015, hole_top)
-    box_top = hole_top + RING
 
     x = hole_right + RING + WELL_GAP
     for bulk in sorted({d["bulk"] for d in pmos}):
@@ -233,7 +234,6 @@ def draw_row(drawing, channel, devices, well):
         height = max(d["w"] / d["ng"] for d in members)
         drawing.box(NWELL, well_left, -0.9, x + 0.5, max(height, 1.0) + 0.5)
         x += 0.5 + WELL_GAP
-    return x, box_top
 
 
 # kit cells
