@@ -1066,7 +1066,7 @@ edges of CKS, which sets v_stress_max: 1.48 V at ff on the extracted switch, 0.1
 the ringing supply (1.38 V). The figures below are from ``signoff sim
 signoff/wancal_bootstrap.toml bootstrap``, with and without ``--schematic``, both with the 12 um
 kick capacitor, and the whole configuration passes but for lvs (``signoff run
-signoff/wancal_bootstrap.toml -j 2``, 59 s). One extracted run of the bench costs 16 s of CPU at tt,
+signoff/wancal_bootstrap.toml -j 2``, 51 s). One extracted run of the bench costs 16 s of CPU at tt,
 the schematic 13 s.
 
 .. list-table::
