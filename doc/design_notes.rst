@@ -1152,5 +1152,9 @@ schematic reader knows no isolbox. The pex check holds the extracted netlist to 
 instead (ports, nets, device kinds and sizes), and lvs stands in ``signoff/pending`` with that
 reason. The kit's own KLayout deck finds the isolbox (105 um2, 44 um of perimeter), but it joins its
 buried layer to nothing else, so its second terminal is a net of its own there. A wiring slip
-stops the pex check with an error, which signoff counts as no catch, so the planted layout fault
-(``tests/faults/bootstrap_wells_too_close.patch``) is a spacing slip that DRC catches.
+stops the pex check with an error, which signoff counts as no catch, and so does a size slip: a
+layout script that drew the kick capacitor at 6 um in place of the schematic's 12 um was refused
+with "xkick is cap_cmim area=144 in the schematic and area=36 in the layout" as an error of pex
+and of every tracking run, not as a failed item. The planted layout fault
+(``tests/faults/bootstrap_wells_too_close.patch``) is therefore a spacing slip that DRC catches,
+and no layout fault of this cell is caught by LVS or by the tracking row while lvs cannot run.

@@ -1,12 +1,21 @@
 """Shared pieces of the layout scripts: the kit's layers, the KLayout drawing and the schematic reader."""
 
+import atexit
 import os
 import re
+import shutil
 import sys
+import tempfile
 from pathlib import Path
 
 KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/klayout/python"
 sys.path += [str(KIT), str(KIT / "pycell4klayout-api/source/python")]
+
+# the kit's PCell library writes and removes fixed file names in the temporary folder while it
+# loads, so two layout scripts started together (the planted faults' builds) broke each other;
+# each script gets a folder of its own
+tempfile.tempdir = tempfile.mkdtemp(prefix="wancal-pcells-")
+atexit.register(shutil.rmtree, tempfile.tempdir, True)
 
 import klayout.db as db  # noqa: E402
 import sg13g2_pycell_lib  # noqa: E402,F401
