@@ -38,8 +38,6 @@ xtail_n mirror_n NBIAS VSS VSS sg13_lv_nmos w=13u l=0.25u ng=4
 * the fixed load and the trim array set the noise bandwidth
 xload_p VSS integ_p VSS VSS sg13_lv_nmos w=7.1u l=0.5u ng=2
 xload_n VSS integ_n VSS VSS sg13_lv_nmos w=7.1u l=0.5u ng=2
-cw_integ_p integ_p VSS 2f
-cw_integ_n integ_n VSS 2f
 
 * latch
 * the tail's length sets how far the integration nodes fall before the latch nodes rise. At
@@ -52,8 +50,6 @@ xlatch_np latch_p latch_n VSS VSS sg13_lv_nmos w=0.4u l=0.13u
 xlatch_nn latch_n latch_p VSS VSS sg13_lv_nmos w=0.4u l=0.13u
 xlatch_ip latch_p integ_p VSS VSS sg13_lv_nmos w=0.6u l=0.13u
 xlatch_in latch_n integ_n VSS VSS sg13_lv_nmos w=0.6u l=0.13u
-cw_latch_p latch_p VSS 1f
-cw_latch_n latch_n VSS 1f
 
 * output buffers
 xbuffer_p1 latch_pb latch_p VDD VSS wancal_comparator_inv
