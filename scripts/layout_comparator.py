@@ -39,26 +39,26 @@ ROWS = [
     # tail mirrors, common centroid on the axis
     ("nmos", ["tap", "dummy:xtail_p", "xtail_p", "xtail_n", "xtail_n", "xtail_p", "dummy:xtail_p", "tap"]),
     ("nmos", ["tap", "xtail_switch_p", "xdegenerate", "xtail_switch_n", "tap"]),
-    # input pair, cross-quad
-    ("nmos", ["tap", "dummy:xinput_p", "xinput_p", "xinput_n", "xinput_n", "xinput_p", "dummy:xinput_p", "tap"]),
-    ("nmos", ["tap", "dummy:xinput_p", "xinput_n", "xinput_p", "xinput_p", "xinput_n", "dummy:xinput_p", "tap"]),
-    # trim groups, each mirrored by its twin
+    # trim groups each mirrored by its twin, beside the first half of the input cross-quad
     ("nmos", ["tap", "xcap_p5", "xcap_p4", "xcap_p3", "xcap_p2", "xcap_p1", "xcap_p0", "xcap_ph", "tap",
-              "xcap_nh", "xcap_n0", "xcap_n1", "xcap_n2", "xcap_n3", "xcap_n4", "xcap_n5", "tap"]),
-    ("nmos", ["tap", "xbuffer_p2_xn", "xbuffer_p1_xn", "xpark_latch_p", "xlatch_ip", "xload_p", "xpark_p",
-              "xlatch_np", "xlatch_nn", "xlatch_nn", "xlatch_np", "xpark_n", "xload_n", "xlatch_in",
-              "xpark_latch_n", "xbuffer_n1_xn", "xbuffer_n2_xn", "tap"]),
+              "dummy:xinput_p", "xinput_p", "xinput_n", "xinput_n", "xinput_p", "dummy:xinput_p",
+              "tap", "xcap_nh", "xcap_n0", "xcap_n1", "xcap_n2", "xcap_n3", "xcap_n4", "xcap_n5", "tap"]),
+    ("nmos", ["tap", "xload_p", "dummy:xinput_p", "xinput_n", "xinput_p", "xinput_p", "xinput_n",
+              "dummy:xinput_p", "xload_n", "tap"]),
+    # latch pairs interdigitated on the axis
+    ("nmos", ["tap", "xbuffer_p2_xn", "xbuffer_p1_xn", "xpark_latch_p", "xpark_p", "xlatch_ip", "xlatch_np", "xlatch_nn",
+              "xlatch_nn", "xlatch_np", "xlatch_in", "xpark_n", "xpark_latch_n", "xbuffer_n1_xn", "xbuffer_n2_xn", "tap"]),
     ("pmos", ["tap", "xbuffer_p2_xp", "xbuffer_p1_xp", "xprecharge_p", "xlatch_pp", "xlatch_pn", "xlatch_tail",
               "xlatch_pn", "xlatch_pp", "xprecharge_n", "xbuffer_n1_xp", "xbuffer_n2_xp", "tap"]),
 ]
 
-# the integration nodes take the lines next to their devices, with a supply line above them as
-# a shield against the latch nets
-FIRST_LINES = [("integ_p", "integ_n"), ("VSS",), ("VDD",)]
+
 PAIRS = [("integ_p", "integ_n"), ("latch_p", "latch_n"), ("latch_pb", "latch_nb"), ("OUTP", "OUTN"),
          ("INP", "INN"), ("source_p", "source_n"), ("mirror_p", "mirror_n")]
-PAIRS += [(f"trim_b{bit}", f"trim_t{bit}") for bit in range(6)]
 PROBED = ["integ_p", "integ_n", "latch_p", "latch_n"]
+SENSITIVE = ["integ_p", "integ_n", "latch_p", "latch_n"]
+EDGE = {"VSS": -1, "VDD": 1, "evaluate": -1, "evaluate_b": 1, "precharge": 1, "PD": -1, "CLKC": 1,
+        "clock_b": 1, "precharge_n": 1}
 
 
 def read_schematic(path=SCHEMATIC):
@@ -117,46 +117,60 @@ class Router:
         self.stubs.append((channel, net, snap(x), snap(y_from)))
 
     def tracks(self, bounds):
+        """One Metal3 track for each net with lines in several channels, as {net: x}.
+
+        Tracks whose channels overlap take different slots. The integration and latch nodes go
+        first, nearest their devices, and keep the slot on either side empty; clock and
+        power-down nets keep to the edges.
+        """
         channels_of, xs_of = {}, {}
         for channel, net, x, _ in self.stubs:
             channels_of.setdefault(net, set()).add(channel)
             xs_of.setdefault(net, []).append(x)
         left, right = bounds
+        used = {}   # slot: list of (first channel, last channel)
         slots = {}
-        taken = set()
 
-        def free_slot(goal, mirrored):
-            candidates = sorted({round(k * TRACK_PITCH / 2, 3) for k in range(-400, 401) if k % 2},
-                                key=lambda s: (abs(s - goal), s))
-            for slot in candidates:
-                if slot in taken or (mirrored and -slot in taken) or (mirrored and slot == 0):
-                    continue
-                return slot
-            raise SystemExit("layout: no free track")
+        def free(slot, reach, spread):
+            return all(not (low <= reach[1] and reach[0] <= high)
+                       for k in range(-spread, spread + 1)
+                       for low, high in used.get(round(slot + k * TRACK_PITCH, 3), []))
 
+        def take(slot, reach, spread):
+            for k in range(-spread, spread + 1):
+                used.setdefault(round(slot + k * TRACK_PITCH, 3), []).append(reach)
+
+        candidates = [round(TRACK_PITCH * (k + 0.5), 3) for k in range(-200, 200)]
         shared = [net for net in channels_of if len(channels_of[net]) > 1]
-        order = sorted(shared, key=lambda net: (net not in ("integ_p", "integ_n"), net))
+        order = sorted(shared, key=lambda net: (net not in SENSITIVE, net))
         partner = {a: b for a, b in PAIRS} | {b: a for a, b in PAIRS}
         for net in order:
             if net in slots:
                 continue
-            if net == "VSS":
-                goal = left - 1.0
-            elif net == "VDD":
-                goal = right + 1.0
+            twin = partner.get(net) if partner.get(net) in shared else None
+            reach = (min(channels_of[net]), max(channels_of[net]))
+            if twin:
+                reach = (min(reach[0], min(channels_of[twin])), max(reach[1], max(channels_of[twin])))
+            spread = 1 if net in SENSITIVE else 0
+            if net in EDGE:
+                goal = left - 1.0 if EDGE[net] < 0 else right + 1.0
             else:
-                goal = sum(xs_of[net]) / len(xs_of[net])
-            twin = partner.get(net)
-            if twin in shared and twin not in slots:
-                slot = free_slot(goal, True)
-                slots[net], slots[twin] = slot, -slot
-                taken.update({slot, -slot})
+                top = [x for channel, name, x, _ in self.stubs if name == net and channel == reach[1]]
+                goal = sum(top) / len(top)
+            for slot in sorted(candidates, key=lambda s: (abs(s - goal), s)):
+                if twin and slot < 0 < goal or twin and slot > 0 > goal:
+                    continue
+                if free(slot, reach, spread) and (not twin or free(-slot, reach, spread)):
+                    break
             else:
-                slot = free_slot(goal, False)
-                slots[net] = slot
-                taken.add(slot)
-        self.slots = {net: slot for net, slot in slots.items()}
-        return self.slots
+                raise SystemExit("layout: no free track")
+            slots[net] = slot
+            take(slot, reach, spread)
+            if twin:
+                slots[twin] = -slot
+                take(-slot, reach, spread)
+        self.slots = slots
+        return slots
 
     def pack(self, channel):
         """This channel's nets on lines from the row upwards, as {net: line}; mirrored pairs share a line."""
@@ -171,17 +185,20 @@ class Router:
                 spans[net] = (min(low, slot), max(high, slot))
         for net, (low, high) in spans.items():
             if high - low < 0.4:
-                middle = (low + high) / 2
+                middle = snap((low + high) / 2)
                 spans[net] = (middle - 0.2, middle + 0.2)
 
+        # the integration nodes first, taking turns at the lowest line from one channel to the
+        # next, then the latch nodes; each keeps the lines beside it free along its length
         partner = {a: b for a, b in PAIRS} | {b: a for a, b in PAIRS}
         groups = []
-        for group in FIRST_LINES:
-            group = tuple(net for net in group if net in spans)
-            if len(group) == 2 and not apart(spans[group[0]], spans[group[1]]):
-                groups += [(net,) for net in group]
-            elif group:
-                groups.append(group)
+        for first, second in (("integ_p", "integ_n"), ("latch_p", "latch_n")):
+            nets = [net for net in ((second, first) if channel % 2 else (first, second)) if net in spans]
+            if len(nets) == 2 and apart(spans[nets[0]], spans[nets[1]]):
+                groups.append(tuple(nets))
+            else:
+                groups += [(net,) for net in nets]
+        groups += [(net,) for net in ("VSS", "VDD") if net in spans]
         grouped = {net for group in groups for net in group}
         for net in sorted(spans, key=lambda n: spans[n][0]):
             if net in grouped:
@@ -193,18 +210,24 @@ class Router:
             groups.append(group)
             grouped.update(group)
 
-        occupied = []
+        occupied = {}
         line_of = {}
         for group in groups:
-            index = 0
+            quiet = group[0] in SENSITIVE
+            wide = [(spans[net][0] - 1, spans[net][1] + 1) for net in group]
+            line = 0
             while True:
-                if index == len(occupied):
-                    occupied.append([])
-                if all(apart(spans[net], span) for net in group for span in occupied[index]):
-                    occupied[index] += [spans[net] for net in group]
-                    line_of.update({net: index for net in group})
+                here = all(apart(spans[net], span) for net in group for span in occupied.get(line, []))
+                beside = not quiet or all(apart(one, span) for one in wide
+                                          for side in (line - 1, line + 1) for span in occupied.get(side, []))
+                if here and beside:
                     break
-                index += 1
+                line += 1
+            occupied.setdefault(line, []).extend(spans[net] for net in group)
+            line_of.update({net: line for net in group})
+            if quiet:
+                for side in (line - 1, line + 1):
+                    occupied.setdefault(side, []).extend(wide)
         return line_of, spans
 
     def draw_channel(self, channel, base):
