@@ -29,13 +29,20 @@ build/netlists/spice/startup_ctrl.spice: rtl/startup_ctrl.sv $(wildcard flow/sta
 	scripts/flow_ctrl.sh build/netlists/flow > build/netlists/flow.log 2>&1 || { tail -20 build/netlists/flow.log; exit 1; }
 	$(PYTHON) scripts/gen_ctrl.py build/netlists/flow $@
 
-layout: build/gds/wancal_array.gds
+layout: build/gds/wancal_array.gds build/gds/wancal_comparator.gds
 
 build/gds/wancal_array.gds: scripts/layout_array.py wancal/layout.py wancal/placement.py spice/wancal_array.spice
 	mkdir -p $(dir $@)
 	$(KLAYOUT_PYTHON) scripts/layout_array.py $@
 
+build/gds/wancal_comparator.gds: scripts/layout_comparator.py wancal/layout.py spice/wancal_comparator.spice
+	mkdir -p $(dir $@)
+	$(KLAYOUT_PYTHON) scripts/layout_comparator.py $@
+
 doc/wancal_array.png: build/gds/wancal_array.gds scripts/layout_png.py
+	klayout -zz -r scripts/layout_png.py -rd gds=$< -rd png=$@
+
+doc/wancal_comparator.png: build/gds/wancal_comparator.gds scripts/layout_png.py
 	klayout -zz -r scripts/layout_png.py -rd gds=$< -rd png=$@
 
 # the datasheet's plots, each from its own signoff sim run (PLOTS=trim for one of them)

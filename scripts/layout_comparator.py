@@ -39,12 +39,13 @@ ROWS = [
     # tail mirrors, common centroid on the axis
     ("nmos", ["tap", "dummy:xtail_p", "xtail_p", "xtail_n", "xtail_n", "xtail_p", "dummy:xtail_p", "tap"]),
     ("nmos", ["tap", "xtail_switch_p", "xdegenerate", "xtail_switch_n", "tap"]),
-    # trim groups each mirrored by its twin, beside the first half of the input cross-quad
+    # trim groups each mirrored by its twin, beside the first half of the input cross-quad. Each
+    # piece of the pair keeps two fingers on one drain, so that the integration nodes carry no
+    # more drain junction than the schematic's four-finger devices.
     ("nmos", ["tap", "xcap_p5", "xcap_p4", "xcap_p3", "xcap_p2", "xcap_p1", "xcap_p0", "xcap_ph", "tap",
-              "dummy:xinput_p", "xinput_p", "xinput_n", "xinput_n", "xinput_p", "dummy:xinput_p",
+              "dummy:xinput_p", "xinput_p", "xinput_n", "dummy:xinput_p",
               "tap", "xcap_nh", "xcap_n0", "xcap_n1", "xcap_n2", "xcap_n3", "xcap_n4", "xcap_n5", "tap"]),
-    ("nmos", ["tap", "xload_p", "dummy:xinput_p", "xinput_n", "xinput_p", "xinput_p", "xinput_n",
-              "dummy:xinput_p", "xload_n", "tap"]),
+    ("nmos", ["tap", "xload_p", "dummy:xinput_p", "xinput_n", "xinput_p", "dummy:xinput_p", "xload_n", "tap"]),
     # latch pairs interdigitated on the axis
     ("nmos", ["tap", "xbuffer_p2_xn", "xbuffer_p1_xn", "xpark_latch_p", "xpark_p", "xlatch_ip", "xlatch_np", "xlatch_nn",
               "xlatch_nn", "xlatch_np", "xlatch_in", "xpark_n", "xpark_latch_n", "xbuffer_n1_xn", "xbuffer_n2_xn", "tap"]),

@@ -136,3 +136,26 @@ def test_netlist_without_units_or_file_fails(tmp_path):
 def test_layout_units_are_counted(tmp_path):
     boxes = [("MIM", 0, 0, 1.15, 1.15), ("MIM", 3, 0, 4.15, 1.15)]
     assert rules.layout_units(write(tmp_path, boxes)) == 2
+
+
+def test_netlist_gates_are_counted(tmp_path):
+    path = tmp_path / "cell.spice"
+    path.write_text(".subckt cell A B\nX0 A B A B sg13_lv_nmos w=1u l=0.13u\nX1 A B A B sg13_lv_pmos w=1u l=0.13u\n"
+                    "X2 A B B rhigh w=0.5u l=1u\nX3 A B cap_cmim l=1.15u w=1.15u\n.ends\n")
+    assert rules.netlist_gates(path) == 2
+
+
+def test_netlist_without_gates_or_file_fails(tmp_path):
+    path = tmp_path / "cell.spice"
+    path.write_text(".subckt cell A B\nX0 A B cap_cmim l=1.15u w=1.15u\n.ends\n")
+    with pytest.raises(RuleError):
+        rules.netlist_gates(path)
+    with pytest.raises(RuleError):
+        rules.netlist_gates(tmp_path / "none.spice")
+
+
+def test_layout_gates_are_counted_finger_by_finger(tmp_path):
+    # one device of two fingers and one of a single finger; poly off the active counts nothing
+    boxes = [("Activ", 0, 0, 2, 1), ("GatPoly", 0.5, -0.2, 0.65, 1.2), ("GatPoly", 1.2, -0.2, 1.35, 1.2),
+             ("Activ", 4, 0, 5, 1), ("GatPoly", 4.4, -0.2, 4.55, 1.2), ("GatPoly", 8, 0, 9, 1)]
+    assert rules.layout_gates(write(tmp_path, boxes)) == 3

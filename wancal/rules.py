@@ -10,7 +10,7 @@ import klayout.db as db
 LAYERS = {
     "Activ": (1, 0), "nSD": (7, 0), "pSD": (14, 0), "NWell": (31, 0),
     "Metal1": (8, 0), "Metal2": (10, 0), "Metal3": (30, 0), "Metal4": (50, 0), "Metal5": (67, 0),
-    "TopMetal2": (134, 0), "MIM": (36, 0),
+    "TopMetal2": (134, 0), "MIM": (36, 0), "GatPoly": (5, 0),
 }
 
 TIE_DISTANCE_UM = 20.0
@@ -123,6 +123,24 @@ def layout_units(path, cell=None):
     return db.Region(top.begin_shapes_rec(layout.find_layer(*LAYERS["MIM"]))).count() if layout.find_layer(*LAYERS["MIM"]) is not None else 0
 
 
+def netlist_gates(path):
+    """MOS instances in an extracted netlist, which must hold at least one."""
+    path = Path(path)
+    if not path.is_file():
+        raise RuleError(f"{path} is missing")
+    count = sum(1 for line in path.read_text(errors="replace").splitlines()
+                if line[:1].lower() == "x" and any(field in ("sg13_lv_nmos", "sg13_lv_pmos") for field in line.split()))
+    if count == 0:
+        raise RuleError(f"{path} holds no MOS device")
+    return count
+
+
+def layout_gates(path, cell=None):
+    """Gate fingers drawn: GatPoly over Activ, one region a finger."""
+    layout, top = load(path, cell)
+    return (region(layout, top, "GatPoly") & region(layout, top, "Activ")).merged().count()
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("gds")
@@ -137,11 +155,18 @@ def main():
     try:
         result = measure(args.gds, args.cell, required)
         # the sign-off run extracts the same GDS; its MIM units must be the ones measured here
+        # the MIM units where the cell has any, else its gate fingers, since Magic writes one
+        # device a finger
         netlist = os.environ.get("SIGNOFF_NETLIST")
-        if netlist:
+        if netlist and layout_units(args.gds, args.cell):
             result["mim_units_layout"] = layout_units(args.gds, args.cell)
             result["mim_units_netlist"] = netlist_units(netlist)
             if result["mim_units_layout"] != result["mim_units_netlist"]:
+                raise RuleError("the extracted netlist is not the layout that was measured")
+        elif netlist:
+            result["gates_layout"] = layout_gates(args.gds, args.cell)
+            result["gates_netlist"] = netlist_gates(netlist)
+            if result["gates_layout"] != result["gates_netlist"]:
                 raise RuleError("the extracted netlist is not the layout that was measured")
     except RuleError as error:
         sys.exit(f"rules: {error}")
