@@ -47,12 +47,12 @@ ROWS = [
               "tap", "xcap_nh", "xcap_n0", "xcap_n1", "xcap_n2", "xcap_n3", "xcap_n4", "xcap_n5", "tap"]),
     ("nmos", ["tap", "xload_p", "dummy:xinput_p", "xinput_n", "xinput_p", "dummy:xinput_p", "xload_n", "tap"]),
     # latch pairs interdigitated on the axis
-    ("nmos", ["tap", "xbuffer_p2_xn", "xbuffer_p1_xn", "xpark_latch_p", "xpark_p", "xlatch_ip", "xlatch_np", "xlatch_nn",
-              "xlatch_nn", "xlatch_np", "xlatch_in", "xpark_n", "xpark_latch_n", "xbuffer_n1_xn", "xbuffer_n2_xn", "tap"]),
-    ("pmos", ["tap", "xbuffer_p2_xp", "xbuffer_p1_xp", "xprecharge_p", "xlatch_pp", "xlatch_pn", "xlatch_tail",
-              "xlatch_pn", "xlatch_pp", "xprecharge_n", "xbuffer_n1_xp", "xbuffer_n2_xp", "tap"]),
+    ("nmos", ["tap", "xbuffer_p2_xn", "xpark_p", "xpark_latch_p", "xbuffer_p1_xn", "xlatch_ip", "xlatch_np",
+              "xlatch_nn", "xlatch_nn", "xlatch_np", "xlatch_in", "xbuffer_n1_xn", "xpark_latch_n", "xpark_n",
+              "xbuffer_n2_xn", "tap"]),
+    ("pmos", ["tap", "xprecharge_p", "xbuffer_p2_xp", "xbuffer_p1_xp", "xlatch_pp", "xlatch_pn", "xlatch_tail",
+              "xlatch_pn", "xlatch_pp", "xbuffer_n1_xp", "xbuffer_n2_xp", "xprecharge_n", "tap"]),
 ]
-
 
 PAIRS = [("integ_p", "integ_n"), ("latch_p", "latch_n"), ("latch_pb", "latch_nb"), ("OUTP", "OUTN"),
          ("INP", "INN"), ("source_p", "source_n"), ("mirror_p", "mirror_n")]

@@ -35,9 +35,11 @@ xtail_p mirror_p NBIAS VSS VSS sg13_lv_nmos w=13u l=0.25u ng=4
 xtail_n mirror_n NBIAS VSS VSS sg13_lv_nmos w=13u l=0.25u ng=4
 
 * integration capacitance
-* the fixed load and the trim array set the noise bandwidth
-xload_p VSS integ_p VSS VSS sg13_lv_nmos w=7.1u l=0.5u ng=2
-xload_n VSS integ_n VSS VSS sg13_lv_nmos w=7.1u l=0.5u ng=2
+* the fixed load and the trim array set the noise bandwidth. The load was 7.1u beside an
+* estimated 2 fF of wiring; the drawn cell puts about 16 fF of wiring and junction on each
+* integration node, so the load gives up 2u and the total, which sets the trim gain, is kept.
+xload_p VSS integ_p VSS VSS sg13_lv_nmos w=5.1u l=0.5u ng=2
+xload_n VSS integ_n VSS VSS sg13_lv_nmos w=5.1u l=0.5u ng=2
 
 * latch
 * the tail's length sets how far the integration nodes fall before the latch nodes rise. At
