@@ -146,7 +146,7 @@ reasons, and `signoff run` then ends with `SIGNOFF OPEN`.
 | `make overrun` | CLK stepped through the end of the tenth decision at tt and ss_cold, outside CI (results in `doc/design_notes.rst`) |
 | `make crossings` | each block's shortest bench at the crossings of the ranges, outside CI (results in `doc/crossings.rst`) |
 | `make signoff` | every row of `signoff/wancal.toml` at every corner |
-| `make layout` | the drawn array's and comparator's GDS, `build/gds/wancal_array.gds` and `build/gds/wancal_comparator.gds` |
+| `make layout` | the drawn array's GDS, `build/gds/wancal_array.gds` |
 | `make plots` | the datasheet's plots in `doc/`, each from its own `signoff sim` run (`PLOTS=trim` makes one) |
 | `make datasheet-table RUN=... SIGNOFF_OUT=...` | the datasheet's table of electrical characteristics from a run's `values.csv` files |
 
