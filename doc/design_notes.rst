@@ -1034,3 +1034,86 @@ group 51.6 minutes, faults 2.6. Its user CPU was 374 minutes against 368, so the
 fewer core-seconds per minute of wall time; the machine's CPU counters showed 5,389 s of time
 stolen by its host since boot, read after the runs. The CI time therefore varies by some 4 minutes
 between runs of the same project, and the margin to 60 minutes is 4.8 minutes by the slower run.
+
+Drawn comparator: wiring on the integration nodes took the trim range
+---------------------------------------------------------------------
+
+The comparator is drawn by ``scripts/layout_comparator.py`` in nine rows of the kit's PCells, each
+row with a channel of Metal2 lines above it and Metal3 tracks joining the channels. The first
+drawing stacked the rows in the order of the signal (trim drivers, tail, input pair in two rows,
+trim groups, loads, latch), so the integration nodes ran on 60 um Metal3 tracks from the input
+rows to the latch, beside the tracks of the trim bits. Magic put about 28 fF on each integration
+node, 7.9 fF of it to ``trim_b4`` alone, and 16 fF on each latch node, against the schematic's
+wire loads of 2 fF and 1 fF. The comparator bench on that extraction (``signoff sim
+signoff/wancal_comparator.toml comparator --corner tt``) read a trim range of -52.6/+51.0 mV
+against -63.7/+61.8 mV on the schematic without wire loads, and a decision of 3.97 ns against
+2.85 ns.
+
+The trim groups and the first half of the input cross-quad now share one row and one channel, the
+second half sits with the loads, and the latch rows follow. The integration lines take the lowest
+lines of each channel, in turns from one channel to the next, and the lines and track slots beside
+them and beside the latch lines stay empty along their length. Each trim bit's track rises under
+its group. That left 16 to 21 fF on the integration nodes. Each half of the input pair was first
+drawn as four single-finger pieces, which gives every piece its own drain and about twice the
+drain junction of the schematic's four-finger device on the integration node; two-finger pieces in
+a 2 by 2 cross-quad share the drain as the schematic does, and brought the nodes to 15 to 16 fF.
+The trim range at tt was then -58.7/+57.0 mV, still 8.5% short of the schematic.
+
+Drawn comparator: load narrowed to hold the trim gain
+-----------------------------------------------------
+
+The trim gain follows the total capacitance of the integration nodes, and the trim range at ff
+(+51.24 mV against 50 mV) and the largest step at ss_hot (2.35 mV against 2.4 mV) leave about 2% of
+it either way. The load (``xload_p``, ``xload_n``) is therefore narrowed so that load and wiring
+together hold the total that the schematic had with its 2 fF estimate. On the schematic at tt, a
+load of 5.1 um in place of 7.1 um raised the trim range by 8.2% (+61.84 to +66.90 mV), and the
+drawn wiring cost 8.5% to 8.9%, so the load is now 5.1 um. The drawn cell measures 3,628 um2 and
+carries 16.7 and 15.8 fF on its integration nodes and 9.0 and 9.8 fF on its latch nodes. The table
+compares it with the schematic as it stood before it was drawn (load 7.1 um and the wire loads),
+from ``signoff run signoff/wancal_comparator.toml`` and the same bench on that schematic at the
+four corners, no mismatch (schematic / drawn):
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - trim range (mV)
+     - largest step (mV)
+     - monotonic
+     - decision (ns)
+     - integration (ns)
+     - noise estimate (uV rms)
+   * - tt
+     - -62.97/+61.13 / -62.92/+61.37
+     - 2.07 / 2.07
+     - yes / yes
+     - 2.91 / 3.63
+     - 1.94 / 2.29
+     - 232 / 207
+   * - ss_hot
+     - -71.50/+69.15 / -71.31/+69.43
+     - 2.35 / 2.35
+     - yes / yes
+     - 2.47 / 3.86
+     - 1.54 / 2.40
+     - 295 / 235
+   * - ss_cold
+     - -60.91/+58.84 / -60.58/+58.98
+     - 2.02 / 1.98
+     - yes / yes
+     - 2.33 / 3.77
+     - 1.54 / 2.46
+     - 252 / 201
+   * - ff
+     - -52.66/+51.24 / -53.03/+51.99
+     - 1.74 / 1.79
+     - yes / yes
+     - 3.57 / 3.87
+     - 2.24 / 2.33
+     - 172 / 172
+
+The latch nodes still carry about nine times their old estimate, so the latch takes over later:
+the integration time and the decision are longer, most at the slow corners, and the noise
+estimate, which integrates up to 1/(2 t_int), is lower. With the drawn comparator in a copy of the
+models configuration, its bench at ff with three mismatch samples gave a largest step of 1.65 to
+2.07 mV, a monotonic trim and decisions of 3.26 to 4.63 ns, inside the searches' 6 ns.
