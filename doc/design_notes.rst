@@ -1117,3 +1117,8 @@ the integration time and the decision are longer, most at the slow corners, and 
 estimate, which integrates up to 1/(2 t_int), is lower. With the drawn comparator in a copy of the
 models configuration, its bench at ff with three mismatch samples gave a largest step of 1.65 to
 2.07 mV, a monotonic trim and decisions of 3.26 to 4.63 ns, inside the searches' 6 ns.
+
+The schematic alone now has about 14 fF less on each integration node than the drawn cell. On it
+the bench at ss_hot reads a trim range of -78.34/+75.76 mV and a largest step of 2.59 mV, above the
+2.4 mV of the row trim_step, so the trim rows hold only where the extracted comparator is simulated
+(its ``layout`` key in the models configuration).
