@@ -124,10 +124,9 @@ class Router:
         first, nearest their devices, and keep the slot on either side empty; clock and
         power-down nets keep to the edges.
         """
-        channels_of, xs_of = {}, {}
-        for channel, net, x, _ in self.stubs:
+        channels_of = {}
+        for channel, net, _, _ in self.stubs:
             channels_of.setdefault(net, set()).add(channel)
-            xs_of.setdefault(net, []).append(x)
         left, right = bounds
         used = {}   # slot: list of (first channel, last channel)
         slots = {}
