@@ -4,7 +4,7 @@ Design review
 The plan of the converter was reviewed before any circuit was drawn, and again later from the
 specification and the plan alone. Each finding below was worked through a concrete case, and the
 plan or the circuit was changed. A finding numbered here is the one of that number in the plan's
-review (findings 1 to 10 of the plan, 11 to 18 of the changed plan); a project finding was met
+review (findings 1 to 10 of the plan, 11 to 18 of the changed plan, 19 to 23 of the drawn core); a project finding was met
 while building. The last column names the bench or run that shows the fix. A run
 that does not exist yet is marked as open, and its row stands in ``signoff/pending``.
 
@@ -208,7 +208,26 @@ that does not exist yet is marked as open, and its row stands in ``signoff/pendi
        at the sampling edge, from ``wancal.benches.bootstrap_post``.
      - Row tracking at four corners on the extracted switch; ``tests/test_bootstrap.py`` with a
        switch that does not settle (69 LSB) and one that never conducts (512 LSB).
-   * - (finding 23) The switch's schematic held estimated wire loads, which LVS refuses.
+   * - (finding 21) The planted trim fault patched only the comparator's schematic, so with the
+       comparator simulated extracted the unpatched layout would run and the fault go silent.
+     - serious
+     - ``scripts/layout_comparator.py`` reads every size from the schematic, and the fault
+       rebuilds the layout (``build = "make -B layout"``).
+     - Fault ``trim_bits_exchanged`` in ``signoff/wancal.toml``, caught by trim_monotonic on the
+       extracted comparator.
+   * - (finding 22) The high side of the trim spans 31 steps, so 50 mV at ff needs 1.61 mV a step
+       there and 2.19 mV at ss_hot, which leaves 9% for the bias draw (+15%) and the carry at
+       code 32 (+14 to 20%).
      - minor
-     - The cw\_ capacitors left the schematic when its layout landed.
-     - pex of ``wancal_bootstrap``, which holds the extracted netlist to the schematic.
+     - None in this design: the row on the trim step under mismatch is out of reach while the tail
+       is a copy of IBIAS, and carries its three attempts as ``out_of_reach`` (design note "Trim
+       step at ss_hot").
+     - Row trim_step_mismatch, printed as unmet with its best figure.
+   * - (finding 23) The comparator's and the switch's schematics held estimated wire loads, which LVS
+       refuses.
+     - minor
+     - The cw\_ capacitors left both schematics when their layouts landed, and
+       ``benches/crossings.toml`` and ``benches/overrun.toml`` simulate the three drawn cells
+       extracted.
+     - LVS of ``wancal_comparator``; pex of ``wancal_bootstrap``, which holds the extracted
+       netlist to the schematic.
