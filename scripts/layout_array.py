@@ -1,8 +1,7 @@
 #!/usr/bin/env python3
-"""Draw wancal_array from the kit's PCells: the unit array with its ring, and its switches above and below."""
+"""Draw wancal_array from the kit's PCells: the unit array with its ring, over rows of switch slices."""
 
 import argparse
-import itertools
 import re
 import sys
 from pathlib import Path
@@ -26,9 +25,12 @@ TM1_SPACE = 1.64
 # clear the top-plate sheet by TM1.b
 SHEET_MARGIN = 0.5
 RING_OFFSET = PLATE / 2 + SHEET_MARGIN + TM1_SPACE + TM1_WIDTH / 2 + 0.01
-# bit-line tracks under each column, Metal3, kept inside the Metal4 shield's holes
-SLOTS = (-0.84, -0.42, 0.0, 0.42, 0.84)
+# bit-line tracks under each column, Metal3 at its minimum pitch; every slot lies under the
+# column's plates, so the top-plate sheet sees no track between the rows, and the core needs
+# no Metal4 shield
+SLOTS = (-1.025, -0.615, -0.205, 0.205, 0.615, 1.025)
 TRACK = 0.2
+TRACK_END = 0.145
 
 # switch rows
 LINE_PITCH = 0.42
@@ -38,6 +40,14 @@ DEVICE_GAP = 0.95
 GATE_X = -0.55
 CLUSTER_GAP = 1.2
 SLICE_GAP = 2.0
+ROW_GAP = 1.0
+
+# groups of each switch row, from the array's top edge down. The rows lie under the array and
+# below it, and this order keeps at most six tracks side by side in any column
+ROWS = ((4, 3), (8, 7), (6, 5), (2, 1), (0,))
+
+# Metal3 columns under the left ring column that join each global net's lines in every row
+JOINS = {"VSS": 0.0, "VDD": 0.5, "RUN": 1.0, "VREFN": 1.5, "VREFP": 2.0, "VCM": 2.5}
 
 
 # schematic
@@ -68,39 +78,18 @@ def group_of(instance):
 
 # unit array
 
-def assign_slots(rows_of, col, upper):
-    """(slot, net, upward) for each bit line in a column.
-
-    A track leaves towards its group's switches, below the array or above it. Two tracks that
-    leave in opposite directions share a slot where they do not overlap. Where a column holds
-    more lanes than slots, some tracks leave the other way and are joined round the array.
-    """
-    nets = sorted(rows_of, key=lambda net: (net != "VCM", net))
-    choices = sorted(itertools.product((False, True), repeat=len(nets)),
-                     key=lambda flips: sum(flips))
-    for flips in choices:
-        upward = {net: (net in upper) != flip for net, flip in zip(nets, flips)}
-        ups = sorted((n for n in nets if upward[n]), key=lambda n: min(rows_of[n]))
-        free = sorted((n for n in nets if not upward[n]), key=lambda n: max(rows_of[n]), reverse=True)
-        lanes = []
-        for net in ups:
-            below = [other for other in free if max(rows_of[other]) < min(rows_of[net])]
-            if below:
-                free.remove(below[0])
-                lanes.append((below[0], net))
-            else:
-                lanes.append((None, net))
-        lanes += [(net, None) for net in free]
-        if len(lanes) <= len(SLOTS):
-            lanes.sort(key=lambda lane: nets.index(lane[0] or lane[1]))
-            result = []
-            for slot, (low, high) in zip(SLOTS, lanes):
-                if low:
-                    result.append((slot, low, False))
-                if high:
-                    result.append((slot, high, True))
-            return result
-    raise SystemExit(f"placement: column {col} holds {len(nets)} bit lines, room for {len(SLOTS)}")
+def assign_slots(spans, col):
+    """Slot of each track in a column, first fit from the lowest; spans are (low, high, ...)."""
+    ends = {slot: None for slot in SLOTS}
+    placed = []
+    for span in sorted(spans):
+        low = span[0] - TRACK_END
+        free = [slot for slot in SLOTS if ends[slot] is None or ends[slot] + 0.3 <= low]
+        if not free:
+            raise SystemExit(f"placement: column {col} needs more than {len(SLOTS)} tracks side by side")
+        ends[free[0]] = span[1] + TRACK_END
+        placed.append((free[0], span))
+    return placed
 
 
 def centres(count):
@@ -117,7 +106,8 @@ def unit_net(label):
     return f"bl{label}"
 
 
-def draw_array(drawing, grid, upper):
+def draw_array(drawing, grid, line_ys):
+    """Units, sheet and ring, and one track a bit line in each column down to that net's nearest line."""
     xs, ys = centres(grid.cols), centres(grid.rows)
     for row in range(grid.rows):
         for col in range(grid.cols):
@@ -131,7 +121,6 @@ def draw_array(drawing, grid, upper):
             drawing.place(unit, xs[col] - MIM / 2, ys[row] - MIM / 2)
 
     half = PLATE / 2
-    left, right, bottom, top = xs[0] - half, xs[-1] + half, ys[0] - half, ys[-1] + half
 
     # top-plate sheet over the core
     sheet = (xs[1] - half - SHEET_MARGIN, ys[1] - half - SHEET_MARGIN,
@@ -159,57 +148,51 @@ def draw_array(drawing, grid, upper):
         for x in (xs[0], xs[-1]):
             drawing.box(VIA[6], x - tv1, y - tv1, x + tv1, y + tv1)
 
-    # Metal4 shield on VSS under every gap between plates, so that no bit-line track sees
-    # the top-plate sheet; its holes hold the units' via stacks
-    shield = db.Region(db.Box(um(left), um(bottom), um(right), um(top)))
-    for row in range(1, grid.rows - 1):
-        for col in range(1, grid.cols - 1):
-            shield -= db.Region(db.Box(um(xs[col] - half), um(ys[row] - half),
-                                       um(xs[col] + half), um(ys[row] + half)))
-    drawing.region(METAL[4], shield)
-    for k in range(1, grid.cols - 2, 2):
-        x = (xs[k] + xs[k + 1]) / 2
-        for y in (ys[0], ys[-1]):
-            drawing.via(4, x, y)
-
     def net_of(row, col):
         return unit_net(grid.label(row, col))
 
-    # one via stack a unit, onto its group's track in that column
+    # one via stack a unit, onto its net's track in that column
     stack = drawing.pcell("via_stack", b_layer="Metal3", t_layer="Metal5", vn_columns=1, vn_rows=1)
-    tracks = []
+    drops = []
     for col in range(1, grid.cols - 1):
         rows_of = {}
         for row in range(1, grid.rows - 1):
             rows_of.setdefault(net_of(row, col), []).append(row)
-        for slot, net, upward in assign_slots(rows_of, col, upper):
+        spans = []
+        for net, rows in rows_of.items():
+            low, high = ys[min(rows)], ys[max(rows)]
+            target = min(line_ys[net], key=lambda y: max(low - y, y - high, 0))
+            low, high = min(low, target), max(high, target)
+            # a lone unit on its own line still needs M3.d's minimum area
+            pad = max(0.0, 0.4 - (high - low) / 2)
+            spans.append((low - pad, high + pad, net, target))
+        for slot, (low, high, net, target) in assign_slots(spans, col):
             x = xs[col] + slot
             for row in rows_of[net]:
                 drawing.place(stack, x, ys[row], rotate=1)
                 # the stack's own Metal4 is under M4.d's minimum area
                 drawing.box(METAL[4], x - TRACK / 2, ys[row] - 0.36, x + TRACK / 2, ys[row] + 0.36)
-            end = ys[min(rows_of[net])] - 0.145 if upward else ys[max(rows_of[net])] + 0.145
-            tracks.append((net, x, end, upward))
-    return tracks, (left, bottom, right, top), xs, ys
+            drawing.box(METAL[3], x - TRACK / 2, low - TRACK_END, x + TRACK / 2, high + TRACK_END)
+            drawing.via(2, x, target)
+            drops.append((net, x, target))
+    return drops, (xs[0] - half, ys[0] - half, xs[-1] + half, ys[-1] + half), xs, ys
 
 
 # switch rows
 
 class Channel:
-    """Horizontal Metal2 lines beside the array, reached by Metal3 tracks from the array and by
-    Metal1 combs from the devices on the far side. Side -1 lies below the array, +1 above."""
+    """Horizontal Metal2 lines of one switch row, reached by Metal3 tracks from the array above
+    and by Metal1 combs from the devices below."""
 
-    def __init__(self, drawing, edge, side, bit_lines, global_nets, local_nets):
+    def __init__(self, drawing, edge, bit_lines, global_nets, local_nets):
         self.drawing = drawing
-        self.side = side
         # bit lines at twice the pitch, to halve their coupling to each other
-        offsets = [2 * LINE_PITCH * k for k in range(len(bit_lines))]
+        self.rows = {net: edge - 2 * LINE_PITCH * k for k, net in enumerate(bit_lines)}
         base = 2 * LINE_PITCH * len(bit_lines)
-        self.rows = {net: edge + side * offset for net, offset in zip(bit_lines, offsets)}
-        self.rows.update({net: edge + side * (base + LINE_PITCH * k) for k, net in enumerate(global_nets)})
+        self.rows.update({net: edge - (base + LINE_PITCH * k) for k, net in enumerate(global_nets)})
         base += LINE_PITCH * len(global_nets)
-        self.local_rows = {net: edge + side * (base + LINE_PITCH * k) for k, net in enumerate(local_nets)}
-        self.outer = edge + side * (base + LINE_PITCH * (len(local_nets) - 1))
+        self.local_rows = {net: edge - (base + LINE_PITCH * k) for k, net in enumerate(local_nets)}
+        self.outer = edge - (base + LINE_PITCH * (len(local_nets) - 1))
         self.spans = {}
 
     def y(self, net, local=None):
@@ -226,13 +209,8 @@ class Channel:
 
     def from_device(self, net, x, y_from, local=None):
         y = self.reach(net, x, local)
-        self.drawing.box(METAL[1], x - COMB / 2, y_from, x + COMB / 2, y - self.side * 0.15)
+        self.drawing.box(METAL[1], x - COMB / 2, y_from, x + COMB / 2, y + 0.15)
         self.drawing.via(1, x, y)
-
-    def from_array(self, net, x, y_from):
-        y = self.reach(net, x)
-        self.drawing.box(METAL[3], x - TRACK / 2, y_from, x + TRACK / 2, y + self.side * 0.15)
-        self.drawing.via(2, x, y)
 
     def draw(self):
         ends = {}
@@ -276,106 +254,115 @@ BIT_LINES = [f"bl{group}" for group in range(9)] + ["VCM"]
 SUPPLIES = ["VREFP", "VREFN", "RUN", "VDD", "VSS"]
 
 
-def draw_switches(drawing, devices, groups, tracks, edge, side, left):
-    """A row of group slices beside the array, each its NMOS then its PMOS in one well."""
+def local_nets(devices, group):
+    return sorted({net for d in devices if d["group"] == group
+                   for net in (d["drain"], d["gate"], d["source"])
+                   if net not in BIT_LINES + SUPPLIES})
 
-    def locals_for(group):
-        return sorted({net for d in devices if d["group"] == group
-                       for net in (d["drain"], d["gate"], d["source"])
-                       if net not in BIT_LINES + SUPPLIES})
 
-    local_count = max(len(locals_for(g)) for g in groups)
-    channel = Channel(drawing, edge + side * 1.5, side, BIT_LINES, SUPPLIES,
-                      [f"local{k}" for k in range(local_count)])
-    for net, x, end, upward in tracks:
-        if upward == (side > 0):
-            channel.from_array(net, x, end)
+def plan_rows(drawing, devices, top):
+    """Channel and device height of each row, from the top edge down."""
+    rows = []
+    edge = top
+    for groups in ROWS:
+        count = max(len(local_nets(devices, g)) for g in groups)
+        channel = Channel(drawing, edge, [f"bl{g}" for g in groups] + ["VCM"], SUPPLIES,
+                          [f"local{k}" for k in range(count)])
+        tallest = max(d["w"] / d["ng"] for d in devices if d["group"] in groups)
+        y = channel.outer - 0.8 - tallest
+        rows.append((groups, channel, y))
+        edge = y - 0.9 - ROW_GAP
+    return rows
 
-    sense = -side
+
+def draw_row(drawing, devices, groups, channel, y, left):
+    """Group slices side by side, each its NMOS then its PMOS in one well, facing the channel above."""
+    sense = 1
     tallest = max(d["w"] / d["ng"] for d in devices if d["group"] in groups)
-    y = channel.outer + side * (0.8 + tallest)
-    x = left + 1.0
+    x = left
     ties = drawing.pcell("ptap1", w=0.5e-6, l=0.5e-6)
     well_tie = drawing.pcell("ntap1", w=1e-6, l=1e-6)
     ports = []
     for group in groups:
-        names = locals_for(group)
+        names = local_nets(devices, group)
         slot_of = {net: f"local{k}" for k, net in enumerate(names)}
 
         def locals_of(net):
             return slot_of.get(net)
 
         mine = [d for d in devices if d["group"] == group]
-        drawing.place(ties, x, y if sense > 0 else y - 0.5)
-        channel.from_device("VSS", x + 0.25, y + sense * 0.1)
+        drawing.place(ties, x, y)
+        channel.from_device("VSS", x + 0.25, y + 0.1)
         x += 0.5 + DEVICE_GAP
         for device in [d for d in mine if d["kind"] == "nmos"]:
             x += draw_device(drawing, channel, device, x, y, sense, locals_of) + DEVICE_GAP
         # a second tie closes the cluster, because the large groups' NMOS run past LU.b's 20 um
-        drawing.place(ties, x, y if sense > 0 else y - 0.5)
-        channel.from_device("VSS", x + 0.25, y + sense * 0.1)
+        drawing.place(ties, x, y)
+        channel.from_device("VSS", x + 0.25, y + 0.1)
         x += 0.5 + CLUSTER_GAP
         well_left = x - 0.5
         for device in [None] + [d for d in mine if d["kind"] == "pmos"] + [None]:
             if device is None:
-                drawing.place(well_tie, x, y if sense > 0 else y - 1.0)
-                channel.from_device("VDD", x + 0.5, y + sense * 0.5)
+                drawing.place(well_tie, x, y)
+                channel.from_device("VDD", x + 0.5, y + 0.5)
                 x += 1.0 + DEVICE_GAP
             else:
                 x += draw_device(drawing, channel, device, x, y, sense, locals_of) + DEVICE_GAP
         x -= DEVICE_GAP
-        drawing.box(NWELL, well_left, y - sense * 0.9, x + 0.5, y + sense * (tallest + 0.5))
+        drawing.box(NWELL, well_left, y - 0.9, x + 0.5, y + tallest + 0.5)
         x += 0.5 + SLICE_GAP
         ports += [(net, slot_of[net]) for net in names if re.fullmatch(r"[PNM]\d", net)]
-    return channel, ports
+    return ports
 
 
-def join_channels(drawing, lower, upper, left):
-    """Metal3 down the left side for every net that has a line in both channels."""
-    shared = [net for net in BIT_LINES + SUPPLIES
-              if any(key[0] == net for key in lower.spans) and any(key[0] == net for key in upper.spans)]
-    for index, net in enumerate(shared):
-        x = left - 2.0 - 2 * LINE_PITCH * index
-        bottom, top = lower.reach(net, x), upper.reach(net, x)
-        drawing.box(METAL[3], x - TRACK / 2, bottom - 0.15, x + TRACK / 2, top + 0.15)
-        drawing.via(2, x, bottom)
-        drawing.via(2, x, top)
+def join_rows(drawing, channels, xs, ys):
+    """Metal3 under the left ring column for every global net, and the ring onto VSS."""
+    for net, x in JOINS.items():
+        lines = [channel.reach(net, x) for channel in channels if net in channel.rows]
+        drawing.box(METAL[3], x - TRACK / 2, min(lines) - 0.15, x + TRACK / 2, max(lines) + 0.15)
+        for y in lines:
+            drawing.via(2, x, y)
 
-
-def join_shield(drawing, channel, xs, ys):
-    """Metal3 from the VSS line up to the shield under the bottom ring row, at both ends."""
-    for x in (xs[0], xs[-1]):
-        y = channel.reach("VSS", x)
-        drawing.box(METAL[3], x - TRACK / 2, y - 0.15, x + TRACK / 2, ys[0] + 0.15)
-        drawing.via(2, x, y)
-        drawing.via(3, x, ys[0])
-
-
-# the large groups' switches sit above the array, the small ones below, to halve the width
-UPPER_GROUPS = (5, 6, 7, 8)
+    # the ring's Metal5 band onto the VSS column, between ring units
+    stack = drawing.pcell("via_stack", b_layer="Metal3", t_layer="Metal5", vn_columns=1, vn_rows=1)
+    x = JOINS["VSS"]
+    lines = [channel.rows["VSS"] for channel in channels]
+    for k in range(1, len(ys) - 2, 2):
+        y = (ys[k] + ys[k + 1]) / 2
+        if min(lines) + 0.5 < y < max(lines) - 0.5:
+            drawing.place(stack, x, y, rotate=1)
+            drawing.box(METAL[4], x - TRACK / 2, y - 0.36, x + TRACK / 2, y + 0.36)
 
 
 def build(out):
     grid = placement.best()
     ports, devices, capacitors = read_schematic()
     drawing = Drawing(CELL)
-    upper = {f"bl{group}" for group in UPPER_GROUPS}
-    tracks, (left, bottom, right, top), xs, ys = draw_array(drawing, grid, upper)
-    groups = sorted({d["group"] for d in devices})
-    lower, lower_ports = draw_switches(drawing, devices, [g for g in groups if g not in UPPER_GROUPS],
-                                       tracks, bottom, -1, left)
-    higher, upper_ports = draw_switches(drawing, devices, [g for g in groups if g in UPPER_GROUPS],
-                                        tracks, top, 1, left)
-    join_channels(drawing, lower, higher, left)
-    join_shield(drawing, lower, xs, ys)
-    ends = lower.draw()
-    higher.draw()
-    for channel, names in ((lower, lower_ports), (higher, upper_ports)):
-        for net, slot in names:
-            low, high = channel.spans[(net, channel.local_rows[slot])]
-            drawing.text(2, net, low, channel.local_rows[slot])
+    xs, ys = centres(grid.cols), centres(grid.rows)
+    left, top = xs[0] - PLATE / 2, ys[-1] + PLATE / 2
+    rows = plan_rows(drawing, devices, top - 0.6)
+    channels = [channel for _, channel, _ in rows]
+
+    line_ys = {}
+    for channel in channels:
+        for net in BIT_LINES:
+            if net in channel.rows:
+                line_ys.setdefault(net, []).append(channel.rows[net])
+    drops, box, xs, ys = draw_array(drawing, grid, line_ys)
+    for net, x, y in drops:
+        owner = next(channel for channel in channels if channel.rows.get(net) == y)
+        owner.reach(net, x)
+
+    names = []
+    for groups, channel, y in rows:
+        names += [(channel, net, slot) for net, slot in draw_row(drawing, devices, groups, channel, y, left + 0.3)]
+    join_rows(drawing, channels, xs, ys)
+    ends = [channel.draw() for channel in channels]
+    for channel, net, slot in names:
+        low, high = channel.spans[(net, channel.local_rows[slot])]
+        drawing.text(2, net, low, channel.local_rows[slot])
     for net in SUPPLIES + ["VCM"]:
-        drawing.text(2, net, *ends[net])
+        drawing.text(2, net, *ends[0][net])
     drawing.write(out)
     box = drawing.top.dbbox()
     print(f"{CELL}: {box.width():.2f} x {box.height():.2f} um, {len(devices)} MOS, {len(capacitors)} units, {out}")
