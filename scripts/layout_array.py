@@ -16,18 +16,20 @@ CELL = "wancal_array"
 SCHEMATIC = ROOT / "spice/wancal_array.spice"
 
 # unit array, um
-PITCH = 2.6
+# the pitch leaves TM1.b between the top-plate strips of two rows, and a wide gap between the
+# plates of different bit lines
+PITCH = 3.3
 PLATE = 2.35
 MIM = 1.15
 TM1_WIDTH = 1.64
-TM1_SPACE = 1.64
-# ring centres sit further out than the pitch, because the ring's TopMetal1 (on VSS) must
-# clear the top-plate sheet by TM1.b
 SHEET_MARGIN = 0.5
-RING_OFFSET = PLATE / 2 + SHEET_MARGIN + TM1_SPACE + TM1_WIDTH / 2 + 0.01
+# the ring's TopMetal1 (on VSS) stays well beyond TM1.b from the top-plate strips and spines,
+# to keep the top plate's coupling to the ring low
+RING_SPACE = 2.6
+RING_OFFSET_X = PLATE / 2 + SHEET_MARGIN + TM1_WIDTH + RING_SPACE + TM1_WIDTH / 2
+RING_OFFSET_Y = TM1_WIDTH + RING_SPACE
 # bit-line tracks under each column, Metal3 at its minimum pitch; every slot lies under the
-# column's plates, so the top-plate sheet sees no track between the rows, and the core needs
-# no Metal4 shield
+# column's plates, and no top-plate strip crosses a gap between rows
 SLOTS = (-1.025, -0.615, -0.205, 0.205, 0.615, 1.025)
 TRACK = 0.2
 TRACK_END = 0.145
@@ -79,23 +81,29 @@ def group_of(instance):
 # unit array
 
 def assign_slots(spans, col):
-    """Slot of each track in a column, first fit from the lowest; spans are (low, high, ...)."""
-    ends = {slot: None for slot in SLOTS}
+    """Slot of each track in a column, taken from the lowest start up.
+
+    Among the free slots, each track takes the one farthest from the tracks beside which it
+    runs, to keep the bit lines' coupling to each other low.
+    """
+    busy = []
     placed = []
     for span in sorted(spans):
-        low = span[0] - TRACK_END
-        free = [slot for slot in SLOTS if ends[slot] is None or ends[slot] + 0.3 <= low]
+        low, high = span[0] - TRACK_END, span[1] + TRACK_END
+        beside = [slot for slot, end in busy if end + 0.3 > low]
+        free = [slot for slot in SLOTS if slot not in beside]
         if not free:
             raise SystemExit(f"placement: column {col} needs more than {len(SLOTS)} tracks side by side")
-        ends[free[0]] = span[1] + TRACK_END
-        placed.append((free[0], span))
+        slot = max(free, key=lambda s: (min([abs(s - other) for other in beside] + [9.0]), -abs(s)))
+        busy = [(other, end) for other, end in busy if end + 0.3 > low] + [(slot, high)]
+        placed.append((slot, span))
     return placed
 
 
-def centres(count):
+def centres(count, offset):
     """Centre of each row or column, the ring lines first and last."""
-    core = [RING_OFFSET + PITCH * k for k in range(count - 2)]
-    return [0.0] + core + [core[-1] + RING_OFFSET]
+    core = [offset + PITCH * k for k in range(count - 2)]
+    return [0.0] + core + [core[-1] + offset]
 
 
 def unit_net(label):
@@ -107,8 +115,8 @@ def unit_net(label):
 
 
 def draw_array(drawing, grid, line_ys):
-    """Units, sheet and ring, and one track a bit line in each column down to that net's nearest line."""
-    xs, ys = centres(grid.cols), centres(grid.rows)
+    """Units, top-plate strips and ring, and one track a bit line in each column down to that net's nearest line."""
+    xs, ys = centres(grid.cols, RING_OFFSET_X), centres(grid.rows, RING_OFFSET_Y)
     for row in range(grid.rows):
         for col in range(grid.cols):
             ring = row in (0, grid.rows - 1) or col in (0, grid.cols - 1)
@@ -122,11 +130,15 @@ def draw_array(drawing, grid, line_ys):
 
     half = PLATE / 2
 
-    # top-plate sheet over the core
-    sheet = (xs[1] - half - SHEET_MARGIN, ys[1] - half - SHEET_MARGIN,
-             xs[-2] + half + SHEET_MARGIN, ys[-2] + half + SHEET_MARGIN)
-    drawing.box(METAL[6], *sheet)
-    drawing.text(6, "TOP", (sheet[0] + sheet[2]) / 2, (sheet[1] + sheet[3]) / 2)
+    # top plates: a TopMetal1 strip along each row, joined by a spine at either side
+    inner = (xs[1] - half - SHEET_MARGIN, xs[-2] + half + SHEET_MARGIN)
+    spines = ((inner[0] - TM1_WIDTH, inner[0]), (inner[1], inner[1] + TM1_WIDTH))
+    for row in range(1, grid.rows - 1):
+        drawing.box(METAL[6], inner[0], ys[row] - TM1_WIDTH / 2, inner[1], ys[row] + TM1_WIDTH / 2)
+    for low, high in spines:
+        drawing.box(METAL[6], low, ys[1] - TM1_WIDTH / 2, high, ys[-2] + TM1_WIDTH / 2)
+    middle = grid.rows // 2
+    drawing.text(6, "TOP", (xs[1] + xs[-2]) / 2, ys[middle])
 
     # ring: both plates on VSS, Metal5 and TopMetal1 bands joined by TopVia1 between units
     def band(width):
@@ -148,6 +160,13 @@ def draw_array(drawing, grid, line_ys):
         for x in (xs[0], xs[-1]):
             drawing.box(VIA[6], x - tv1, y - tv1, x + tv1, y + tv1)
 
+    # Metal4 on VSS under the ring
+    drawing.region(METAL[4], band(PLATE))
+    for k in range(1, grid.cols - 2, 2):
+        x = (xs[k] + xs[k + 1]) / 2
+        for y in (ys[0], ys[-1]):
+            drawing.via(4, x, y)
+
     def net_of(row, col):
         return unit_net(grid.label(row, col))
 
@@ -164,7 +183,7 @@ def draw_array(drawing, grid, line_ys):
             target = min(line_ys[net], key=lambda y: max(low - y, y - high, 0))
             low, high = min(low, target), max(high, target)
             # a lone unit on its own line still needs M3.d's minimum area
-            pad = max(0.0, 0.4 - (high - low) / 2)
+            pad = max(0.0, round(0.4 - (high - low) / 2 + 0.0025, 2))
             spans.append((low - pad, high + pad, net, target))
         for slot, (low, high, net, target) in assign_slots(spans, col):
             x = xs[col] + slot
@@ -220,12 +239,12 @@ class Channel:
         return ends
 
 
-def draw_device(drawing, channel, device, x, y, sense, locals_of):
-    """One MOS with its channel side towards the lines; sense -1 mirrors it for the upper row."""
+def draw_device(drawing, channel, device, x, y, locals_of):
+    """One MOS with its contact strips reaching up to the lines."""
     kind = device["kind"]
     fingers = device["ng"]
     cell = drawing.pcell(kind, w=device["w"] * 1e-6, l=device["l"] * 1e-6, ng=fingers)
-    drawing.top.insert(db.CellInstArray(cell.cell_index(), db.Trans(0, sense < 0, um(x), um(y))))
+    drawing.top.insert(db.CellInstArray(cell.cell_index(), db.Trans(0, False, um(x), um(y))))
     strips = [p.bbox() for p in drawing.shapes_of(cell, METAL[1])
               if p.bbox().bottom <= um(0.05) and p.bbox().height() >= um(0.2)]
     strips = sorted(strips, key=lambda b: b.left)
@@ -237,16 +256,16 @@ def draw_device(drawing, channel, device, x, y, sense, locals_of):
     for k, strip in enumerate(strips):
         net = device["source"] if k % 2 == 0 else device["drain"]
         centre = x + (strip.left + strip.right) / 2000
-        channel.from_device(net, centre, y + sense * strip.bottom / 1000, locals_of(net))
+        channel.from_device(net, centre, y + strip.bottom / 1000, locals_of(net))
 
-    # gates joined by a poly bar on the far side, contacted at the device's left
+    # gates joined by a poly bar below, contacted at the device's left
     polys = [p.bbox() for p in drawing.shapes_of(cell, GATPOLY)]
     low = min(p.bottom for p in polys) / 1000
     gx = x + GATE_X
-    drawing.box(GATPOLY, gx - 0.15, y + sense * (low - 0.3), x + polys[-1].right / 1000, y + sense * (low + 0.02))
+    drawing.box(GATPOLY, gx - 0.15, y + low - 0.3, x + polys[-1].right / 1000, y + low + 0.02)
     contact = drawing.pcell("via_stack", b_layer="GatPoly", t_layer="Metal1", vn_columns=1, vn_rows=1)
-    drawing.place(contact, gx, y + sense * (low - 0.14))
-    channel.from_device(device["gate"], gx, y + sense * (low - 0.22), locals_of(device["gate"]))
+    drawing.place(contact, gx, y + low - 0.14)
+    channel.from_device(device["gate"], gx, y + low - 0.22, locals_of(device["gate"]))
     return width
 
 
@@ -277,7 +296,6 @@ def plan_rows(drawing, devices, top):
 
 def draw_row(drawing, devices, groups, channel, y, left):
     """Group slices side by side, each its NMOS then its PMOS in one well, facing the channel above."""
-    sense = 1
     tallest = max(d["w"] / d["ng"] for d in devices if d["group"] in groups)
     x = left
     ties = drawing.pcell("ptap1", w=0.5e-6, l=0.5e-6)
@@ -295,7 +313,7 @@ def draw_row(drawing, devices, groups, channel, y, left):
         channel.from_device("VSS", x + 0.25, y + 0.1)
         x += 0.5 + DEVICE_GAP
         for device in [d for d in mine if d["kind"] == "nmos"]:
-            x += draw_device(drawing, channel, device, x, y, sense, locals_of) + DEVICE_GAP
+            x += draw_device(drawing, channel, device, x, y, locals_of) + DEVICE_GAP
         # a second tie closes the cluster, because the large groups' NMOS run past LU.b's 20 um
         drawing.place(ties, x, y)
         channel.from_device("VSS", x + 0.25, y + 0.1)
@@ -307,7 +325,7 @@ def draw_row(drawing, devices, groups, channel, y, left):
                 channel.from_device("VDD", x + 0.5, y + 0.5)
                 x += 1.0 + DEVICE_GAP
             else:
-                x += draw_device(drawing, channel, device, x, y, sense, locals_of) + DEVICE_GAP
+                x += draw_device(drawing, channel, device, x, y, locals_of) + DEVICE_GAP
         x -= DEVICE_GAP
         drawing.box(NWELL, well_left, y - 0.9, x + 0.5, y + tallest + 0.5)
         x += 0.5 + SLICE_GAP
@@ -338,7 +356,7 @@ def build(out):
     grid = placement.best()
     ports, devices, capacitors = read_schematic()
     drawing = Drawing(CELL)
-    xs, ys = centres(grid.cols), centres(grid.rows)
+    xs, ys = centres(grid.cols, RING_OFFSET_X), centres(grid.rows, RING_OFFSET_Y)
     left, top = xs[0] - PLATE / 2, ys[-1] + PLATE / 2
     rows = plan_rows(drawing, devices, top - 0.6)
     channels = [channel for _, channel, _ in rows]
