@@ -16,23 +16,22 @@ CELL = "wancal_array"
 SCHEMATIC = ROOT / "spice/wancal_array.spice"
 
 # unit array, um
-# the pitch leaves TM1.b between the top-plate strips of two rows, and a wide gap between the
-# plates of different bit lines
-PITCH = 3.3
+PITCH = 2.6
 PLATE = 2.35
 MIM = 1.15
 TM1_WIDTH = 1.64
 SHEET_MARGIN = 0.5
-# the ring's TopMetal1 (on VSS) stays well beyond TM1.b from the top-plate strips and spines,
-# to keep the top plate's coupling to the ring low
+# ring centres sit further out than the pitch, because the ring's TopMetal1 (on VSS) keeps well
+# beyond TM1.b from the top-plate sheet, to hold the top plate's coupling to the ring low
 RING_SPACE = 2.6
-RING_OFFSET_X = PLATE / 2 + SHEET_MARGIN + TM1_WIDTH + RING_SPACE + TM1_WIDTH / 2
-RING_OFFSET_Y = TM1_WIDTH + RING_SPACE
-# bit-line tracks under each column, Metal3 at its minimum pitch; every slot lies under the
-# column's plates, and no top-plate strip crosses a gap between rows
-SLOTS = (-1.025, -0.615, -0.205, 0.205, 0.615, 1.025)
+RING_OFFSET = PLATE / 2 + SHEET_MARGIN + RING_SPACE + TM1_WIDTH / 2
+# bit-line tracks under each column, Metal3 at its minimum pitch, all under the column's plates
+SLOTS = (-0.82, -0.41, 0.0, 0.41, 0.82)
 TRACK = 0.2
 TRACK_END = 0.145
+# Metal4 shield strips under the gaps between plates
+SHIELD = 0.35
+COLUMN_SHIELD = 0.3
 
 # switch rows
 LINE_PITCH = 0.42
@@ -48,8 +47,13 @@ ROW_GAP = 1.0
 # below it, and this order keeps at most six tracks side by side in any column
 ROWS = ((4, 3), (8, 7), (6, 5), (2, 1), (0,))
 
-# Metal3 columns under the left ring column that join each global net's lines in every row
-JOINS = {"VSS": 0.0, "VDD": 0.5, "RUN": 1.0, "VREFN": 1.5, "VREFP": 2.0, "VCM": 2.5}
+# groups 3 and 4 have a unit or two in most columns, so their bit lines also run in every row
+# under the array, and each track only reaches the nearest of them
+SPREAD = (3, 4)
+
+# Metal3 columns under the left ring column that join each net's lines in every row
+JOINS = {"bl3": -1.0, "bl4": -0.55, "VCM": -0.1, "VSS": 0.35, "VDD": 0.8, "RUN": 1.25,
+         "VREFN": 1.7, "VREFP": 2.15}
 
 
 # schematic
@@ -100,10 +104,10 @@ def assign_slots(spans, col):
     return placed
 
 
-def centres(count, offset):
+def centres(count):
     """Centre of each row or column, the ring lines first and last."""
-    core = [offset + PITCH * k for k in range(count - 2)]
-    return [0.0] + core + [core[-1] + offset]
+    core = [RING_OFFSET + PITCH * k for k in range(count - 2)]
+    return [0.0] + core + [core[-1] + RING_OFFSET]
 
 
 def unit_net(label):
@@ -114,9 +118,9 @@ def unit_net(label):
     return f"bl{label}"
 
 
-def draw_array(drawing, grid, line_ys):
-    """Units, top-plate strips and ring, and one track a bit line in each column down to that net's nearest line."""
-    xs, ys = centres(grid.cols, RING_OFFSET_X), centres(grid.rows, RING_OFFSET_Y)
+def draw_array(drawing, grid, line_ys, bands):
+    """Units, top-plate sheet and ring, and one track a bit line in each column down to that net's nearest line."""
+    xs, ys = centres(grid.cols), centres(grid.rows)
     for row in range(grid.rows):
         for col in range(grid.cols):
             ring = row in (0, grid.rows - 1) or col in (0, grid.cols - 1)
@@ -130,15 +134,11 @@ def draw_array(drawing, grid, line_ys):
 
     half = PLATE / 2
 
-    # top plates: a TopMetal1 strip along each row, joined by a spine at either side
-    inner = (xs[1] - half - SHEET_MARGIN, xs[-2] + half + SHEET_MARGIN)
-    spines = ((inner[0] - TM1_WIDTH, inner[0]), (inner[1], inner[1] + TM1_WIDTH))
-    for row in range(1, grid.rows - 1):
-        drawing.box(METAL[6], inner[0], ys[row] - TM1_WIDTH / 2, inner[1], ys[row] + TM1_WIDTH / 2)
-    for low, high in spines:
-        drawing.box(METAL[6], low, ys[1] - TM1_WIDTH / 2, high, ys[-2] + TM1_WIDTH / 2)
-    middle = grid.rows // 2
-    drawing.text(6, "TOP", (xs[1] + xs[-2]) / 2, ys[middle])
+    # top plates: one TopMetal1 sheet over the core
+    sheet = (xs[1] - half - SHEET_MARGIN, ys[1] - half - SHEET_MARGIN,
+             xs[-2] + half + SHEET_MARGIN, ys[-2] + half + SHEET_MARGIN)
+    drawing.box(METAL[6], *sheet)
+    drawing.text(6, "TOP", (sheet[0] + sheet[2]) / 2, (sheet[1] + sheet[3]) / 2)
 
     # ring: both plates on VSS, Metal5 and TopMetal1 bands joined by TopVia1 between units
     def band(width):
@@ -160,8 +160,20 @@ def draw_array(drawing, grid, line_ys):
         for x in (xs[0], xs[-1]):
             drawing.box(VIA[6], x - tv1, y - tv1, x + tv1, y + tv1)
 
-    # Metal4 on VSS under the ring
-    drawing.region(METAL[4], band(PLATE))
+    # Metal4 on VSS under the ring, and under each gap between rows of plates, where the
+    # tracks cross below the sheet
+    shield = band(PLATE)
+    for row in range(grid.rows - 1):
+        y = round((ys[row] + ys[row + 1]) / 2, 2)
+        shield += db.Region(db.Box(um(xs[0]), um(y - SHIELD / 2), um(xs[-1]), um(y + SHIELD / 2)))
+    for low, high in bands:
+        low, high = max(low, ys[0]), min(high, ys[-1])
+        if low >= high:
+            continue
+        for col in range(grid.cols - 1):
+            x = round((xs[col] + xs[col + 1]) / 2, 2)
+            shield += db.Region(db.Box(um(x - COLUMN_SHIELD / 2), um(low), um(x + COLUMN_SHIELD / 2), um(high)))
+    drawing.region(METAL[4], shield.merged())
     for k in range(1, grid.cols - 2, 2):
         x = (xs[k] + xs[k + 1]) / 2
         for y in (ys[0], ys[-1]):
@@ -279,13 +291,14 @@ def local_nets(devices, group):
                    if net not in BIT_LINES + SUPPLIES})
 
 
-def plan_rows(drawing, devices, top):
+def plan_rows(drawing, devices, top, bottom):
     """Channel and device height of each row, from the top edge down."""
     rows = []
     edge = top
     for groups in ROWS:
         count = max(len(local_nets(devices, g)) for g in groups)
-        channel = Channel(drawing, edge, [f"bl{g}" for g in groups] + ["VCM"], SUPPLIES,
+        spread = [g for g in SPREAD if g not in groups] if edge > bottom else []
+        channel = Channel(drawing, edge, [f"bl{g}" for g in list(groups) + spread] + ["VCM"], SUPPLIES,
                           [f"local{k}" for k in range(count)])
         tallest = max(d["w"] / d["ng"] for d in devices if d["group"] in groups)
         y = channel.outer - 0.8 - tallest
@@ -334,9 +347,11 @@ def draw_row(drawing, devices, groups, channel, y, left):
 
 
 def join_rows(drawing, channels, xs, ys):
-    """Metal3 under the left ring column for every global net, and the ring onto VSS."""
+    """Metal3 under the left ring column for every net with lines in several rows, and the ring onto VSS."""
     for net, x in JOINS.items():
         lines = [channel.reach(net, x) for channel in channels if net in channel.rows]
+        if len(lines) < 2:
+            continue
         drawing.box(METAL[3], x - TRACK / 2, min(lines) - 0.15, x + TRACK / 2, max(lines) + 0.15)
         for y in lines:
             drawing.via(2, x, y)
@@ -356,9 +371,9 @@ def build(out):
     grid = placement.best()
     ports, devices, capacitors = read_schematic()
     drawing = Drawing(CELL)
-    xs, ys = centres(grid.cols, RING_OFFSET_X), centres(grid.rows, RING_OFFSET_Y)
+    xs, ys = centres(grid.cols), centres(grid.rows)
     left, top = xs[0] - PLATE / 2, ys[-1] + PLATE / 2
-    rows = plan_rows(drawing, devices, top - 0.6)
+    rows = plan_rows(drawing, devices, top - 0.6, ys[0])
     channels = [channel for _, channel, _ in rows]
 
     line_ys = {}
@@ -366,7 +381,13 @@ def build(out):
         for net in BIT_LINES:
             if net in channel.rows:
                 line_ys.setdefault(net, []).append(channel.rows[net])
-    drops, box, xs, ys = draw_array(drawing, grid, line_ys)
+    bands = []
+    for channel in channels:
+        lines = [y for net, y in channel.rows.items() if net in BIT_LINES]
+        middle = (min(lines) + max(lines)) / 2
+        half = max((max(lines) - min(lines)) / 2 + 0.4, PITCH / 2 + 0.2)
+        bands.append((round(middle - half, 2), round(middle + half, 2)))
+    drops, box, xs, ys = draw_array(drawing, grid, line_ys, bands)
     for net, x, y in drops:
         owner = next(channel for channel in channels if channel.rows.get(net) == y)
         owner.reach(net, x)
