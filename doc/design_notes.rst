@@ -263,6 +263,88 @@ units face each other across 0.25 um gaps. The reference and VCM switches were s
 units alone. Wider switches for groups 5 to 8, or a larger unit pitch, are the ways back; the
 whole-converter timing rows decide which is needed.
 
+Drawn array: switch rows under the units
+----------------------------------------
+
+The array is redrawn with its nine switch slices in five rows, three of them under the units and
+two below, so the cell measures 103.9 by 75.8 um (7,876 um2 from LVS) against 226.7 by 95.0 um.
+A row holds one or two slices and its own Metal2 channel. Each column's Metal3 track runs from
+its units straight down or up to the nearest line of its bit line, so no bit line leaves the
+array's height except those of groups 0 to 2, whose slices sit below it. The supplies, VCM and
+the lines of groups 3 and 4 are joined from row to row by Metal3 under the left ring column.
+The unit pitch (2.6 um), the TopMetal1 sheet and the placement are those of the first drawing.
+The extracted wiring of one array fell from 3,217 fF to 2,487 fF, and that of bl8 from 925 fF to
+642 fF.
+
+Results of ``signoff run signoff/wancal_array.toml -j 2`` (SIGNOFF PASS) on the extracted array:
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - first drawing
+     - redrawn
+     - goal
+   * - area (LVS)
+     - 21,547 um2
+     - 7,876 um2
+     - at most 10,000 um2
+   * - top-plate parasitic, tt (array bench)
+     - 4.36%
+     - 2.62%
+     - at most 3.5%
+   * - weight_error, tt / ss_cold / ff
+     - 0.016 LSB at tt
+     - 0.050 / 0.043 / 0.061 LSB
+     - at most 0.25 LSB
+   * - reference charge per conversion, both arrays, tt
+     - 2.06 pC
+     - 1.46 pC (estimate)
+     - at most 0.85 pC
+
+The charge is estimated from the extracted capacitances. A bit line's capacitance to a fixed
+net costs about Vref/4 per conversion, and a coupling between two bit lines about Vref/2,
+because their final levels are independent. The first drawing's 678 fF to fixed nets and
+1,067 fF between bit lines, 2,812 fF weighted, account for its 1.50 pC above the schematic's
+0.56 pC, so each weighted femtofarad costs 0.53 fC on the two arrays. The redrawn array has
+523 fF to fixed nets and 579 fF between bit lines (1,680 fF weighted), hence about 1.46 pC.
+
+Drawn array: plates of different bit lines face each other
+----------------------------------------------------------
+
+Between bit lines, the extraction is dominated by the units themselves. Neighbouring Metal5
+plates face each other across 0.25 um, about 0.7 fF a pair, and the placement puts 260 such
+pairs between groups 7 and 8 alone (bl7 to bl8: 186 fF of the 579 fF). Wiring alone can not
+bring the charge to 0.85 pC, which needs about 540 fF weighted. A column pitch of 3.0 or 3.3 um
+cut the coupling between bit lines by a third, but it exposed more of each plate's edge to the
+top plate, so the small groups gained weight (0.32 and 0.47 LSB, predicted from the extracted
+couplings to the top plate) and the parasitic rose by 20 to 29 fF. A wider pitch needs a shield between the plates that does
+not load them, or a placement that keeps different groups apart.
+
+Drawn array: the top plate saw the tracks of the small groups
+-------------------------------------------------------------
+
+Without the Metal4 shield of the first drawing, the sheet couples to every track where it
+crosses a gap between rows of plates, and to the rows' Metal2 lines under the gaps between
+columns. A bit line of a small group has more track and line per unit than bl8, so its weight
+rises. The first cut, with no shield in the core, read 0.20 LSB at tt (array bench). Top-plate
+strips along the rows at a 3.3 um row pitch, which leave the gaps between rows uncovered, read
+0.59 LSB, because the tracks still see the strips' edges. The shield is now a Metal4 strip
+0.35 um wide under every gap between rows, where the tracks cross, and a 0.3 um strip under
+the gaps between columns only over the bands of the rows' bit lines. It adds about 190 fF from the
+bit lines to fixed nets and brings the weight error to 0.050 LSB at tt.
+
+Drawn array: more tracks than slots with the lines under the array
+------------------------------------------------------------------
+
+With every line under the array, a track also runs between its units and its line, and up to
+six tracks lay side by side in one column. The shield strips between the columns leave room for
+five Metal3 slots. The rows are therefore ordered (groups 4 and 3 at the top, then 8 and 7, 6
+and 5, 2 and 1, and 0), and the bit lines of groups 3 and 4 run in every row under the array,
+so that their tracks end at the nearest line. The script stops with the column's number if a
+placement needs more slots. A unit alone on a short track also needed 0.8 um of Metal3 for
+M3.d, and the shield's positions are rounded to the 5 nm grid.
+
 Time step of the whole-converter runs
 -------------------------------------
 
