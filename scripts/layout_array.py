@@ -44,7 +44,7 @@ SLICE_GAP = 2.0
 ROW_GAP = 1.0
 
 # groups of each switch row, from the array's top edge down. The rows lie under the array and
-# below it, and this order keeps at most six tracks side by side in any column
+# below it, and this order keeps at most five tracks side by side in any column
 ROWS = ((4, 3), (8, 7), (6, 5), (2, 1), (0,))
 
 # groups 3 and 4 have a unit or two in most columns, so their bit lines also run in every row
@@ -376,6 +376,7 @@ def build(out):
     rows = plan_rows(drawing, devices, top - 0.6, ys[0])
     channels = [channel for _, channel, _ in rows]
 
+    # each bit line's lines, and the shield bands over them
     line_ys = {}
     for channel in channels:
         for net in BIT_LINES:
