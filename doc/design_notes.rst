@@ -297,9 +297,9 @@ Results of ``signoff run signoff/wancal_array.toml -j 2`` (SIGNOFF PASS) on the 
      - 0.016 LSB at tt
      - 0.050 / 0.043 / 0.061 LSB
      - at most 0.25 LSB
-   * - reference charge per conversion, both arrays, tt
+   * - reference charge per conversion, both arrays, tt (convert bench)
      - 2.06 pC
-     - 1.46 pC (estimate)
+     - 1.45 pC
      - at most 0.85 pC
 
 The charge is estimated from the extracted capacitances. A bit line's capacitance to a fixed
@@ -308,6 +308,10 @@ because their final levels are independent. The first drawing's 678 fF to fixed 
 1,067 fF between bit lines, 2,812 fF weighted, account for its 1.50 pC above the schematic's
 0.56 pC, so each weighted femtofarad costs 0.53 fC on the two arrays. The redrawn array has
 523 fF to fixed nets and 579 fF between bit lines (1,680 fF weighted), hence about 1.46 pC.
+The convert bench of the models configuration at tt with the extracted arrays
+(``signoff sim signoff/wancal.toml convert --corner tt``, 21 minutes) read q_vrefp 1.446 pC,
+codes 29, 345, 667 and 983 as the model gives them, a code error of 0.23 LSB and a conversion
+time of 148.6 ns.
 
 Drawn array: plates of different bit lines face each other
 ----------------------------------------------------------
