@@ -309,7 +309,7 @@ because their final levels are independent. The first drawing's 678 fF to fixed 
 0.56 pC, so each weighted femtofarad costs 0.53 fC on the two arrays. The redrawn array has
 523 fF to fixed nets and 579 fF between bit lines (1,680 fF weighted), hence about 1.46 pC.
 The convert bench of the models configuration at tt with the extracted arrays
-(``signoff sim signoff/wancal.toml convert --corner tt``, 21 minutes) read q_vrefp 1.446 pC,
+(``signoff sim signoff/wancal.toml convert --corner tt``, 21 minutes) read q_ref_pc 1.446 pC,
 codes 29, 345, 667 and 983 as the model gives them, a code error of 0.23 LSB and a conversion
 time of 148.6 ns.
 
