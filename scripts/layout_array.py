@@ -1,8 +1,7 @@
 #!/usr/bin/env python3
-"""Draw wancal_array from the kit's PCells: the unit array with its ring, and its switches above and below."""
+"""Draw wancal_array from the kit's PCells: the unit array with its ring, over rows of switch slices."""
 
 import argparse
-import itertools
 import re
 import sys
 from pathlib import Path
@@ -21,14 +20,18 @@ PITCH = 2.6
 PLATE = 2.35
 MIM = 1.15
 TM1_WIDTH = 1.64
-TM1_SPACE = 1.64
-# ring centres sit further out than the pitch, because the ring's TopMetal1 (on VSS) must
-# clear the top-plate sheet by TM1.b
 SHEET_MARGIN = 0.5
-RING_OFFSET = PLATE / 2 + SHEET_MARGIN + TM1_SPACE + TM1_WIDTH / 2 + 0.01
-# bit-line tracks under each column, Metal3, kept inside the Metal4 shield's holes
-SLOTS = (-0.84, -0.42, 0.0, 0.42, 0.84)
+# ring centres sit further out than the pitch, because the ring's TopMetal1 (on VSS) keeps well
+# beyond TM1.b from the top-plate sheet, to hold the top plate's coupling to the ring low
+RING_SPACE = 2.6
+RING_OFFSET = PLATE / 2 + SHEET_MARGIN + RING_SPACE + TM1_WIDTH / 2
+# bit-line tracks under each column, Metal3 at its minimum pitch, all under the column's plates
+SLOTS = (-0.82, -0.41, 0.0, 0.41, 0.82)
 TRACK = 0.2
+TRACK_END = 0.145
+# Metal4 shield strips under the gaps between plates
+SHIELD = 0.35
+COLUMN_SHIELD = 0.3
 
 # switch rows
 LINE_PITCH = 0.42
@@ -38,6 +41,19 @@ DEVICE_GAP = 0.95
 GATE_X = -0.55
 CLUSTER_GAP = 1.2
 SLICE_GAP = 2.0
+ROW_GAP = 1.0
+
+# groups of each switch row, from the array's top edge down. The rows lie under the array and
+# below it, and this order keeps at most five tracks side by side in any column
+ROWS = ((4, 3), (8, 7), (6, 5), (2, 1), (0,))
+
+# groups 3 and 4 have a unit or two in most columns, so their bit lines also run in every row
+# under the array, and each track only reaches the nearest of them
+SPREAD = (3, 4)
+
+# Metal3 columns under the left ring column that join each net's lines in every row
+JOINS = {"bl3": -1.0, "bl4": -0.55, "VCM": -0.1, "VSS": 0.35, "VDD": 0.8, "RUN": 1.25,
+         "VREFN": 1.7, "VREFP": 2.15}
 
 
 # schematic
@@ -68,39 +84,24 @@ def group_of(instance):
 
 # unit array
 
-def assign_slots(rows_of, col, upper):
-    """(slot, net, upward) for each bit line in a column.
+def assign_slots(spans, col):
+    """Slot of each track in a column, taken from the lowest start up.
 
-    A track leaves towards its group's switches, below the array or above it. Two tracks that
-    leave in opposite directions share a slot where they do not overlap. Where a column holds
-    more lanes than slots, some tracks leave the other way and are joined round the array.
+    Among the free slots, each track takes the one farthest from the tracks beside which it
+    runs, to keep the bit lines' coupling to each other low.
     """
-    nets = sorted(rows_of, key=lambda net: (net != "VCM", net))
-    choices = sorted(itertools.product((False, True), repeat=len(nets)),
-                     key=lambda flips: sum(flips))
-    for flips in choices:
-        upward = {net: (net in upper) != flip for net, flip in zip(nets, flips)}
-        ups = sorted((n for n in nets if upward[n]), key=lambda n: min(rows_of[n]))
-        free = sorted((n for n in nets if not upward[n]), key=lambda n: max(rows_of[n]), reverse=True)
-        lanes = []
-        for net in ups:
-            below = [other for other in free if max(rows_of[other]) < min(rows_of[net])]
-            if below:
-                free.remove(below[0])
-                lanes.append((below[0], net))
-            else:
-                lanes.append((None, net))
-        lanes += [(net, None) for net in free]
-        if len(lanes) <= len(SLOTS):
-            lanes.sort(key=lambda lane: nets.index(lane[0] or lane[1]))
-            result = []
-            for slot, (low, high) in zip(SLOTS, lanes):
-                if low:
-                    result.append((slot, low, False))
-                if high:
-                    result.append((slot, high, True))
-            return result
-    raise SystemExit(f"placement: column {col} holds {len(nets)} bit lines, room for {len(SLOTS)}")
+    busy = []
+    placed = []
+    for span in sorted(spans):
+        low, high = span[0] - TRACK_END, span[1] + TRACK_END
+        beside = [slot for slot, end in busy if end + 0.3 > low]
+        free = [slot for slot in SLOTS if slot not in beside]
+        if not free:
+            raise SystemExit(f"placement: column {col} needs more than {len(SLOTS)} tracks side by side")
+        slot = max(free, key=lambda s: (min([abs(s - other) for other in beside] + [9.0]), -abs(s)))
+        busy = [(other, end) for other, end in busy if end + 0.3 > low] + [(slot, high)]
+        placed.append((slot, span))
+    return placed
 
 
 def centres(count):
@@ -117,7 +118,8 @@ def unit_net(label):
     return f"bl{label}"
 
 
-def draw_array(drawing, grid, upper):
+def draw_array(drawing, grid, line_ys, bands):
+    """Units, top-plate sheet and ring, and one track a bit line in each column down to that net's nearest line."""
     xs, ys = centres(grid.cols), centres(grid.rows)
     for row in range(grid.rows):
         for col in range(grid.cols):
@@ -131,9 +133,8 @@ def draw_array(drawing, grid, upper):
             drawing.place(unit, xs[col] - MIM / 2, ys[row] - MIM / 2)
 
     half = PLATE / 2
-    left, right, bottom, top = xs[0] - half, xs[-1] + half, ys[0] - half, ys[-1] + half
 
-    # top-plate sheet over the core
+    # top plates: one TopMetal1 sheet over the core
     sheet = (xs[1] - half - SHEET_MARGIN, ys[1] - half - SHEET_MARGIN,
              xs[-2] + half + SHEET_MARGIN, ys[-2] + half + SHEET_MARGIN)
     drawing.box(METAL[6], *sheet)
@@ -159,14 +160,20 @@ def draw_array(drawing, grid, upper):
         for x in (xs[0], xs[-1]):
             drawing.box(VIA[6], x - tv1, y - tv1, x + tv1, y + tv1)
 
-    # Metal4 shield on VSS under every gap between plates, so that no bit-line track sees
-    # the top-plate sheet; its holes hold the units' via stacks
-    shield = db.Region(db.Box(um(left), um(bottom), um(right), um(top)))
-    for row in range(1, grid.rows - 1):
-        for col in range(1, grid.cols - 1):
-            shield -= db.Region(db.Box(um(xs[col] - half), um(ys[row] - half),
-                                       um(xs[col] + half), um(ys[row] + half)))
-    drawing.region(METAL[4], shield)
+    # Metal4 on VSS under the ring, and under each gap between rows of plates, where the
+    # tracks cross below the sheet
+    shield = band(PLATE)
+    for row in range(grid.rows - 1):
+        y = round((ys[row] + ys[row + 1]) / 2, 2)
+        shield += db.Region(db.Box(um(xs[0]), um(y - SHIELD / 2), um(xs[-1]), um(y + SHIELD / 2)))
+    for low, high in bands:
+        low, high = max(low, ys[0]), min(high, ys[-1])
+        if low >= high:
+            continue
+        for col in range(grid.cols - 1):
+            x = round((xs[col] + xs[col + 1]) / 2, 2)
+            shield += db.Region(db.Box(um(x - COLUMN_SHIELD / 2), um(low), um(x + COLUMN_SHIELD / 2), um(high)))
+    drawing.region(METAL[4], shield.merged())
     for k in range(1, grid.cols - 2, 2):
         x = (xs[k] + xs[k + 1]) / 2
         for y in (ys[0], ys[-1]):
@@ -175,41 +182,48 @@ def draw_array(drawing, grid, upper):
     def net_of(row, col):
         return unit_net(grid.label(row, col))
 
-    # one via stack a unit, onto its group's track in that column
+    # one via stack a unit, onto its net's track in that column
     stack = drawing.pcell("via_stack", b_layer="Metal3", t_layer="Metal5", vn_columns=1, vn_rows=1)
-    tracks = []
+    drops = []
     for col in range(1, grid.cols - 1):
         rows_of = {}
         for row in range(1, grid.rows - 1):
             rows_of.setdefault(net_of(row, col), []).append(row)
-        for slot, net, upward in assign_slots(rows_of, col, upper):
+        spans = []
+        for net, rows in rows_of.items():
+            low, high = ys[min(rows)], ys[max(rows)]
+            target = min(line_ys[net], key=lambda y: max(low - y, y - high, 0))
+            low, high = min(low, target), max(high, target)
+            # a lone unit on its own line still needs M3.d's minimum area
+            pad = max(0.0, round(0.4 - (high - low) / 2 + 0.0025, 2))
+            spans.append((low - pad, high + pad, net, target))
+        for slot, (low, high, net, target) in assign_slots(spans, col):
             x = xs[col] + slot
             for row in rows_of[net]:
                 drawing.place(stack, x, ys[row], rotate=1)
                 # the stack's own Metal4 is under M4.d's minimum area
                 drawing.box(METAL[4], x - TRACK / 2, ys[row] - 0.36, x + TRACK / 2, ys[row] + 0.36)
-            end = ys[min(rows_of[net])] - 0.145 if upward else ys[max(rows_of[net])] + 0.145
-            tracks.append((net, x, end, upward))
-    return tracks, (left, bottom, right, top), xs, ys
+            drawing.box(METAL[3], x - TRACK / 2, low - TRACK_END, x + TRACK / 2, high + TRACK_END)
+            drawing.via(2, x, target)
+            drops.append((net, x, target))
+    return drops, (xs[0] - half, ys[0] - half, xs[-1] + half, ys[-1] + half), xs, ys
 
 
 # switch rows
 
 class Channel:
-    """Horizontal Metal2 lines beside the array, reached by Metal3 tracks from the array and by
-    Metal1 combs from the devices on the far side. Side -1 lies below the array, +1 above."""
+    """Horizontal Metal2 lines of one switch row, reached by Metal3 tracks from the array above
+    and by Metal1 combs from the devices below."""
 
-    def __init__(self, drawing, edge, side, bit_lines, global_nets, local_nets):
+    def __init__(self, drawing, edge, bit_lines, global_nets, local_nets):
         self.drawing = drawing
-        self.side = side
         # bit lines at twice the pitch, to halve their coupling to each other
-        offsets = [2 * LINE_PITCH * k for k in range(len(bit_lines))]
+        self.rows = {net: edge - 2 * LINE_PITCH * k for k, net in enumerate(bit_lines)}
         base = 2 * LINE_PITCH * len(bit_lines)
-        self.rows = {net: edge + side * offset for net, offset in zip(bit_lines, offsets)}
-        self.rows.update({net: edge + side * (base + LINE_PITCH * k) for k, net in enumerate(global_nets)})
+        self.rows.update({net: edge - (base + LINE_PITCH * k) for k, net in enumerate(global_nets)})
         base += LINE_PITCH * len(global_nets)
-        self.local_rows = {net: edge + side * (base + LINE_PITCH * k) for k, net in enumerate(local_nets)}
-        self.outer = edge + side * (base + LINE_PITCH * (len(local_nets) - 1))
+        self.local_rows = {net: edge - (base + LINE_PITCH * k) for k, net in enumerate(local_nets)}
+        self.outer = edge - (base + LINE_PITCH * (len(local_nets) - 1))
         self.spans = {}
 
     def y(self, net, local=None):
@@ -226,13 +240,8 @@ class Channel:
 
     def from_device(self, net, x, y_from, local=None):
         y = self.reach(net, x, local)
-        self.drawing.box(METAL[1], x - COMB / 2, y_from, x + COMB / 2, y - self.side * 0.15)
+        self.drawing.box(METAL[1], x - COMB / 2, y_from, x + COMB / 2, y + 0.15)
         self.drawing.via(1, x, y)
-
-    def from_array(self, net, x, y_from):
-        y = self.reach(net, x)
-        self.drawing.box(METAL[3], x - TRACK / 2, y_from, x + TRACK / 2, y + self.side * 0.15)
-        self.drawing.via(2, x, y)
 
     def draw(self):
         ends = {}
@@ -242,12 +251,12 @@ class Channel:
         return ends
 
 
-def draw_device(drawing, channel, device, x, y, sense, locals_of):
-    """One MOS with its channel side towards the lines; sense -1 mirrors it for the upper row."""
+def draw_device(drawing, channel, device, x, y, locals_of):
+    """One MOS with its contact strips reaching up to the lines."""
     kind = device["kind"]
     fingers = device["ng"]
     cell = drawing.pcell(kind, w=device["w"] * 1e-6, l=device["l"] * 1e-6, ng=fingers)
-    drawing.top.insert(db.CellInstArray(cell.cell_index(), db.Trans(0, sense < 0, um(x), um(y))))
+    drawing.top.insert(db.CellInstArray(cell.cell_index(), db.Trans(0, False, um(x), um(y))))
     strips = [p.bbox() for p in drawing.shapes_of(cell, METAL[1])
               if p.bbox().bottom <= um(0.05) and p.bbox().height() >= um(0.2)]
     strips = sorted(strips, key=lambda b: b.left)
@@ -259,16 +268,16 @@ def draw_device(drawing, channel, device, x, y, sense, locals_of):
     for k, strip in enumerate(strips):
         net = device["source"] if k % 2 == 0 else device["drain"]
         centre = x + (strip.left + strip.right) / 2000
-        channel.from_device(net, centre, y + sense * strip.bottom / 1000, locals_of(net))
+        channel.from_device(net, centre, y + strip.bottom / 1000, locals_of(net))
 
-    # gates joined by a poly bar on the far side, contacted at the device's left
+    # gates joined by a poly bar below, contacted at the device's left
     polys = [p.bbox() for p in drawing.shapes_of(cell, GATPOLY)]
     low = min(p.bottom for p in polys) / 1000
     gx = x + GATE_X
-    drawing.box(GATPOLY, gx - 0.15, y + sense * (low - 0.3), x + polys[-1].right / 1000, y + sense * (low + 0.02))
+    drawing.box(GATPOLY, gx - 0.15, y + low - 0.3, x + polys[-1].right / 1000, y + low + 0.02)
     contact = drawing.pcell("via_stack", b_layer="GatPoly", t_layer="Metal1", vn_columns=1, vn_rows=1)
-    drawing.place(contact, gx, y + sense * (low - 0.14))
-    channel.from_device(device["gate"], gx, y + sense * (low - 0.22), locals_of(device["gate"]))
+    drawing.place(contact, gx, y + low - 0.14)
+    channel.from_device(device["gate"], gx, y + low - 0.22, locals_of(device["gate"]))
     return width
 
 
@@ -276,106 +285,124 @@ BIT_LINES = [f"bl{group}" for group in range(9)] + ["VCM"]
 SUPPLIES = ["VREFP", "VREFN", "RUN", "VDD", "VSS"]
 
 
-def draw_switches(drawing, devices, groups, tracks, edge, side, left):
-    """A row of group slices beside the array, each its NMOS then its PMOS in one well."""
+def local_nets(devices, group):
+    return sorted({net for d in devices if d["group"] == group
+                   for net in (d["drain"], d["gate"], d["source"])
+                   if net not in BIT_LINES + SUPPLIES})
 
-    def locals_for(group):
-        return sorted({net for d in devices if d["group"] == group
-                       for net in (d["drain"], d["gate"], d["source"])
-                       if net not in BIT_LINES + SUPPLIES})
 
-    local_count = max(len(locals_for(g)) for g in groups)
-    channel = Channel(drawing, edge + side * 1.5, side, BIT_LINES, SUPPLIES,
-                      [f"local{k}" for k in range(local_count)])
-    for net, x, end, upward in tracks:
-        if upward == (side > 0):
-            channel.from_array(net, x, end)
+def plan_rows(drawing, devices, top, bottom):
+    """Channel and device height of each row, from the top edge down."""
+    rows = []
+    edge = top
+    for groups in ROWS:
+        count = max(len(local_nets(devices, g)) for g in groups)
+        spread = [g for g in SPREAD if g not in groups] if edge > bottom else []
+        channel = Channel(drawing, edge, [f"bl{g}" for g in list(groups) + spread] + ["VCM"], SUPPLIES,
+                          [f"local{k}" for k in range(count)])
+        tallest = max(d["w"] / d["ng"] for d in devices if d["group"] in groups)
+        y = channel.outer - 0.8 - tallest
+        rows.append((groups, channel, y))
+        edge = y - 0.9 - ROW_GAP
+    return rows
 
-    sense = -side
+
+def draw_row(drawing, devices, groups, channel, y, left):
+    """Group slices side by side, each its NMOS then its PMOS in one well, facing the channel above."""
     tallest = max(d["w"] / d["ng"] for d in devices if d["group"] in groups)
-    y = channel.outer + side * (0.8 + tallest)
-    x = left + 1.0
+    x = left
     ties = drawing.pcell("ptap1", w=0.5e-6, l=0.5e-6)
     well_tie = drawing.pcell("ntap1", w=1e-6, l=1e-6)
     ports = []
     for group in groups:
-        names = locals_for(group)
+        names = local_nets(devices, group)
         slot_of = {net: f"local{k}" for k, net in enumerate(names)}
 
         def locals_of(net):
             return slot_of.get(net)
 
         mine = [d for d in devices if d["group"] == group]
-        drawing.place(ties, x, y if sense > 0 else y - 0.5)
-        channel.from_device("VSS", x + 0.25, y + sense * 0.1)
+        drawing.place(ties, x, y)
+        channel.from_device("VSS", x + 0.25, y + 0.1)
         x += 0.5 + DEVICE_GAP
         for device in [d for d in mine if d["kind"] == "nmos"]:
-            x += draw_device(drawing, channel, device, x, y, sense, locals_of) + DEVICE_GAP
+            x += draw_device(drawing, channel, device, x, y, locals_of) + DEVICE_GAP
         # a second tie closes the cluster, because the large groups' NMOS run past LU.b's 20 um
-        drawing.place(ties, x, y if sense > 0 else y - 0.5)
-        channel.from_device("VSS", x + 0.25, y + sense * 0.1)
+        drawing.place(ties, x, y)
+        channel.from_device("VSS", x + 0.25, y + 0.1)
         x += 0.5 + CLUSTER_GAP
         well_left = x - 0.5
         for device in [None] + [d for d in mine if d["kind"] == "pmos"] + [None]:
             if device is None:
-                drawing.place(well_tie, x, y if sense > 0 else y - 1.0)
-                channel.from_device("VDD", x + 0.5, y + sense * 0.5)
+                drawing.place(well_tie, x, y)
+                channel.from_device("VDD", x + 0.5, y + 0.5)
                 x += 1.0 + DEVICE_GAP
             else:
-                x += draw_device(drawing, channel, device, x, y, sense, locals_of) + DEVICE_GAP
+                x += draw_device(drawing, channel, device, x, y, locals_of) + DEVICE_GAP
         x -= DEVICE_GAP
-        drawing.box(NWELL, well_left, y - sense * 0.9, x + 0.5, y + sense * (tallest + 0.5))
+        drawing.box(NWELL, well_left, y - 0.9, x + 0.5, y + tallest + 0.5)
         x += 0.5 + SLICE_GAP
         ports += [(net, slot_of[net]) for net in names if re.fullmatch(r"[PNM]\d", net)]
-    return channel, ports
+    return ports
 
 
-def join_channels(drawing, lower, upper, left):
-    """Metal3 down the left side for every net that has a line in both channels."""
-    shared = [net for net in BIT_LINES + SUPPLIES
-              if any(key[0] == net for key in lower.spans) and any(key[0] == net for key in upper.spans)]
-    for index, net in enumerate(shared):
-        x = left - 2.0 - 2 * LINE_PITCH * index
-        bottom, top = lower.reach(net, x), upper.reach(net, x)
-        drawing.box(METAL[3], x - TRACK / 2, bottom - 0.15, x + TRACK / 2, top + 0.15)
-        drawing.via(2, x, bottom)
-        drawing.via(2, x, top)
+def join_rows(drawing, channels, xs, ys):
+    """Metal3 under the left ring column for every net with lines in several rows, and the ring onto VSS."""
+    for net, x in JOINS.items():
+        lines = [channel.reach(net, x) for channel in channels if net in channel.rows]
+        if len(lines) < 2:
+            continue
+        drawing.box(METAL[3], x - TRACK / 2, min(lines) - 0.15, x + TRACK / 2, max(lines) + 0.15)
+        for y in lines:
+            drawing.via(2, x, y)
 
-
-def join_shield(drawing, channel, xs, ys):
-    """Metal3 from the VSS line up to the shield under the bottom ring row, at both ends."""
-    for x in (xs[0], xs[-1]):
-        y = channel.reach("VSS", x)
-        drawing.box(METAL[3], x - TRACK / 2, y - 0.15, x + TRACK / 2, ys[0] + 0.15)
-        drawing.via(2, x, y)
-        drawing.via(3, x, ys[0])
-
-
-# the large groups' switches sit above the array, the small ones below, to halve the width
-UPPER_GROUPS = (5, 6, 7, 8)
+    # the ring's Metal5 band onto the VSS column, between ring units
+    stack = drawing.pcell("via_stack", b_layer="Metal3", t_layer="Metal5", vn_columns=1, vn_rows=1)
+    x = JOINS["VSS"]
+    lines = [channel.rows["VSS"] for channel in channels]
+    for k in range(1, len(ys) - 2, 2):
+        y = (ys[k] + ys[k + 1]) / 2
+        if min(lines) + 0.5 < y < max(lines) - 0.5:
+            drawing.place(stack, x, y, rotate=1)
+            drawing.box(METAL[4], x - TRACK / 2, y - 0.36, x + TRACK / 2, y + 0.36)
 
 
 def build(out):
     grid = placement.best()
     ports, devices, capacitors = read_schematic()
     drawing = Drawing(CELL)
-    upper = {f"bl{group}" for group in UPPER_GROUPS}
-    tracks, (left, bottom, right, top), xs, ys = draw_array(drawing, grid, upper)
-    groups = sorted({d["group"] for d in devices})
-    lower, lower_ports = draw_switches(drawing, devices, [g for g in groups if g not in UPPER_GROUPS],
-                                       tracks, bottom, -1, left)
-    higher, upper_ports = draw_switches(drawing, devices, [g for g in groups if g in UPPER_GROUPS],
-                                        tracks, top, 1, left)
-    join_channels(drawing, lower, higher, left)
-    join_shield(drawing, lower, xs, ys)
-    ends = lower.draw()
-    higher.draw()
-    for channel, names in ((lower, lower_ports), (higher, upper_ports)):
-        for net, slot in names:
-            low, high = channel.spans[(net, channel.local_rows[slot])]
-            drawing.text(2, net, low, channel.local_rows[slot])
+    xs, ys = centres(grid.cols), centres(grid.rows)
+    left, top = xs[0] - PLATE / 2, ys[-1] + PLATE / 2
+    rows = plan_rows(drawing, devices, top - 0.6, ys[0])
+    channels = [channel for _, channel, _ in rows]
+
+    # each bit line's lines, and the shield bands over them
+    line_ys = {}
+    for channel in channels:
+        for net in BIT_LINES:
+            if net in channel.rows:
+                line_ys.setdefault(net, []).append(channel.rows[net])
+    bands = []
+    for channel in channels:
+        lines = [y for net, y in channel.rows.items() if net in BIT_LINES]
+        middle = (min(lines) + max(lines)) / 2
+        half = max((max(lines) - min(lines)) / 2 + 0.4, PITCH / 2 + 0.2)
+        bands.append((round(middle - half, 2), round(middle + half, 2)))
+    drops, box, xs, ys = draw_array(drawing, grid, line_ys, bands)
+    for net, x, y in drops:
+        owner = next(channel for channel in channels if channel.rows.get(net) == y)
+        owner.reach(net, x)
+
+    names = []
+    for groups, channel, y in rows:
+        names += [(channel, net, slot) for net, slot in draw_row(drawing, devices, groups, channel, y, left + 0.3)]
+    join_rows(drawing, channels, xs, ys)
+    ends = [channel.draw() for channel in channels]
+    for channel, net, slot in names:
+        low, high = channel.spans[(net, channel.local_rows[slot])]
+        drawing.text(2, net, low, channel.local_rows[slot])
     for net in SUPPLIES + ["VCM"]:
-        drawing.text(2, net, *ends[net])
+        drawing.text(2, net, *ends[0][net])
     drawing.write(out)
     box = drawing.top.dbbox()
     print(f"{CELL}: {box.width():.2f} x {box.height():.2f} um, {len(devices)} MOS, {len(capacitors)} units, {out}")
