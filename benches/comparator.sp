@@ -53,7 +53,9 @@ rtrim0 trim0_source trim0 2k
 
 vhalf half_source 0 0
 rhalf half_source half 2k
-xdut inp inn clkc outp outn trim5 trim4 trim3 trim2 trim1 trim0 half nbias pd vdd vss wancal_comparator
+* the comparator's own supply current, for its energy per decision
+vsense_dut vdd vdd_dut 0
+xdut inp inn clkc outp outn trim5 trim4 trim3 trim2 trim1 trim0 half nbias pd vdd_dut vss wancal_comparator
 
 * SAR logic inputs and wire
 xload_p load_p outp vdd vss sg13g2_inv_1
@@ -362,6 +364,21 @@ foreach level_cm 0.475 0.525
   end
 end
 
+* energy of one decision
+* a whole clock period, evaluation and precharge, 10 mV beyond the trip point at code 32
+alter vcommon dc = $&common_mode
+let plus = (trips[32] + 0.01)/2
+let minus = -plus
+alter vdiff_p dc = $&plus
+alter vdiff_n dc = $&minus
+delete all
+save i(vsense_dut)
+tran 20p 20n
+meas tran decision_charge integ i(vsense_dut) from=0 to=20n
+set charge_value = $&decision_charge
+destroy all
+let e_decision_fj = $charge_value*supply*1e15
+
 * noise estimate
 * the first stage is held in evaluation with both integration nodes 0.25 V below the
 * supply, and the input-referred noise is integrated from 100 kHz to 1/(2 t_int)
@@ -400,6 +417,7 @@ echo "trim_step_max_code = $&trim_step_max_code"
 echo "t_dec_ns = $&t_dec_ns"
 echo "t_int_ns = $&t_int_ns"
 echo "noise_est_uv = $&noise_est_uv"
+echo "e_decision_fj = $&e_decision_fj"
 
 * trip points of codes 0 to 63 in volts, one line for the datasheet's plot
 echo $&trips > trips.txt

@@ -107,16 +107,32 @@ def test_parasitic_rejects_garbled_ratios():
 
 def test_array_figures_from_a_log():
     figures = blocks.array_figures(found("blocks_array.log"))
-    assert figures["ratio8"] == pytest.approx(0.47574776782)
-    assert figures["ratio0"] == pytest.approx(0.0018583105209)
-    assert figures["ratio_sum"] == pytest.approx(0.94962, abs=1e-5)
-    assert figures["cp_ff"] == pytest.approx(1397.006237 * (1 - figures["ratio_sum"] * 512 / 511))
+    assert figures["ratio8"] == pytest.approx(0.47391635387)
+    assert figures["ratio0"] == pytest.approx(0.00186680071)
+    assert figures["ratio_n0"] == pytest.approx(0.0017766565854 + 8.923338254e-05)
+    assert figures["ratio_sum"] == pytest.approx(0.946284, abs=1e-6)
+    assert figures["cp_ff"] == pytest.approx(1402.0018565 * (1 - figures["ratio_sum"] * 512 / 511))
     assert figures["c_unit_ff"] == pytest.approx(2.3655755337)
+
+
+def test_array_baseline_is_taken_off_every_group():
+    values = found("blocks_array.log")
+    plain = blocks.array_figures(values)
+    shifted = dict(values, baseline=values["baseline"] + 1e-4, baseline_n=values["baseline_n"] - 2e-4)
+    for group in range(9):
+        shifted[f"ratio{group}"] = values[f"ratio{group}"] + 1e-4
+        shifted[f"ratio_n{group}"] = values[f"ratio_n{group}"] - 2e-4
+    moved = blocks.array_figures(shifted)
+    for name in ("ratio8", "ratio0", "ratio_n8", "ratio_n0", "ratio_sum", "cp_ff", "cp_n_ff"):
+        assert moved[name] == pytest.approx(plain[name], rel=1e-9)
+    heavier = blocks.array_figures(dict(values, baseline=values["baseline"] - 1e-4))
+    assert heavier["ratio0"] == pytest.approx(plain["ratio0"] + 1e-4)
+    assert heavier["ratio_sum"] == pytest.approx(plain["ratio_sum"] + 9e-4)
 
 
 def test_array_figures_need_every_ratio():
     values = found("blocks_array.log")
-    for name in ("ratio4", "ratio_n0", "c_top_ff", "c_unit_ff"):
+    for name in ("ratio4", "ratio_n0", "c_top_ff", "c_unit_ff", "baseline", "baseline_n"):
         with pytest.raises(MeasureError):
             blocks.array_figures(without(values, name))
 

@@ -16,9 +16,10 @@ TRIM_START = 32
 RESOLUTION = 50e-6
 TRIMMED_WINDOW = (-0.0128, 0.0128)
 UNTRIMMED_WINDOW = (-0.1024, 0.1024)
-# the trip point moved by 0.5 mV at most between VCM and either end of the common-mode range in
-# the runs at tt and ss_cold, so the searches there start from the one at VCM
-COMMON_WINDOW = (-0.00256, 0.00256)
+# the searches at the ends of the common-mode range start from the one at VCM. The trip point
+# moved by 0.5 mV at most there on the comparator's schematic, and by up to 2.3 mV and more on the
+# drawn comparator (ss_cold, mismatch sample 3)
+COMMON_WINDOW = (-0.00512, 0.00512)
 COMMON_MODES = (0.475, 0.525)
 # at tt a 50 ps step gave the same brackets as the comparator bench's 20 ps, for 40% less CPU
 DECISION_STEP = "50p"
@@ -67,17 +68,15 @@ def array_netlist(folder, netlist):
 
 
 def hold_nodesets(instance):
-    """The hold state of a bootstrap switch with CKS low.
+    """The hold state of a bootstrap switch with CKS low, on the nets that its layout labels.
 
     Its chains of delay cells keep a plain Newton start from converging, so every operating point
-    otherwise falls back on gmin stepping at about 300 iterations.
+    otherwise falls back on gmin stepping at about 300 iterations. The nets inside the kit's delay
+    cells have no names in the extracted switch, so only their outputs are set.
     """
     high = [f"{instance}.{node}" for node in ("pdb", "trkb", "discharge", "restore1", "restore2", "restore3",
                                                 "ct", "x", "kick")]
     low = [f"{instance}.{node}" for node in ("reset", "cb", "gate", "xb")]
-    for delay in ("xdischargedelay", "xrestoredelay1", "xrestoredelay2", "xrestoredelay3"):
-        high.append(f"{instance}.{delay}.net2")
-        low += [f"{instance}.{delay}.net1", f"{instance}.{delay}.net3"]
     return ".nodeset " + " ".join([f"v({node})={{vdd}}" for node in high] + [f"v({node})=0" for node in low])
 
 
@@ -143,6 +142,15 @@ def array_deck():
         "* switches hold, in quadrature.",
         "alter vvrefp acmag = 1",
         "alter vvrefn acmag = 1",
+        "",
+        "* the plates' response with every group on VCM: the reference lines under the sheet and the",
+        "* switches that are off couple it in phase, as no conversion sees, so it is taken off every",
+        "* group's response",
+        sweep,
+        "let baseline = real(v(topp))",
+        "let baseline_n = -real(v(topn))",
+        "print baseline baseline_n",
+        "destroy all",
         f"foreach group {' '.join(str(group) for group in GROUPS)}",
         "  alter vgcm$group dc = 0",
         "  alter vgup$group dc = $&supply",
@@ -188,8 +196,9 @@ def parasitic_ff(c_top_ff, ratios):
 
 
 def array_figures(found):
-    ratios = measure.need(found, *(f"ratio{group}" for group in GROUPS))
-    ratios_n = measure.need(found, *(f"ratio_n{group}" for group in GROUPS))
+    baseline, baseline_n = measure.need(found, "baseline", "baseline_n")
+    ratios = [value - baseline for value in measure.need(found, *(f"ratio{group}" for group in GROUPS))]
+    ratios_n = [value - baseline_n for value in measure.need(found, *(f"ratio_n{group}" for group in GROUPS))]
     c_top, c_top_n, c_unit = measure.need(found, "c_top_ff", "c_top_n_ff", "c_unit_ff")
     result = {f"ratio{group}": value for group, value in zip(GROUPS, ratios)}
     result |= {f"ratio_n{group}": value for group, value in zip(GROUPS, ratios_n)}
