@@ -21,7 +21,9 @@ xclkbuf cks clk vdd vss sg13g2_buf_4
 vina ina 0 1.0
 rina ina ina1 1k
 cpada ina1 0 1p
-xup ina1 outa cks pd vdd vss wancal_bootstrap
+* this instance's own supply current, for its energy per sampling period
+vsense_up vdd vdd_up 0
+xup ina1 outa cks pd vdd_up vss wancal_bootstrap
 carraya outa cm 1.11p
 cpara outa 0 45f
 
@@ -39,6 +41,7 @@ eoffset outr1 0 inr 0 1
 voffset outr1 outr 10m
 xron inr outr cks pd vdd vss wancal_bootstrap
 
+.csparam supply={vdd}
 .ic v(outa)=0 v(outb)=1.0
 .tran 20p 160n
 
@@ -49,6 +52,11 @@ run
 set wr_singlescale
 set wr_vecnames
 wrdata tracking.txt v(cks) v(outa) v(ina) v(outb) v(inb)
+
+* supply energy of one tracking phase and the hold that follows it, full-scale step up
+meas tran charge_up integ i(vsense_up) from=0 to=160n
+let e_period_fj = charge_up*supply*1e15
+print e_period_fj
 
 let iron = abs(i(voffset))
 meas tran i_ron_min min iron from=52n to=130n
