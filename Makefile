@@ -68,7 +68,9 @@ SIGNOFF_OUT ?= build/signoff
 datasheet-table:
 	$(PYTHON) scripts/datasheet_table.py --run "$(RUN)" --out doc/datasheet_table.rst \
 	  --table signoff/wancal.toml $(SIGNOFF_OUT)/wancal/spec/values.csv \
-	  --table signoff/wancal_array.toml $(SIGNOFF_OUT)/wancal_array/spec/values.csv
+	  --table signoff/wancal_array.toml $(SIGNOFF_OUT)/wancal_array/spec/values.csv \
+	  --table signoff/wancal_comparator.toml $(SIGNOFF_OUT)/wancal_comparator/spec/values.csv \
+	  --table signoff/wancal_bootstrap.toml $(SIGNOFF_OUT)/wancal_bootstrap/spec/values.csv
 
 KIT_VERILOG = $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog
 

@@ -13,13 +13,15 @@ HEADER = ["row", "where", "value", "unit", "netlist"]
 COLUMNS = ["Row", "Condition", "Min", "Typ", "Max", "Limit", "Unit", "Source"]
 
 # signoff's netlist column reads "schematic" for every transistor row of a models configuration,
-# also where the layout key puts the extracted array in, so the source follows the bench
+# also where the layout keys put the extracted cells in, so the source follows the bench. The
+# whole-converter benches simulate the array, the comparator and the sampling switch extracted
 SOURCES = {
-    "convert": "extracted array",
-    "overrange": "extracted array",
-    "wake": "extracted array",
-    "powerdown": "extracted array",
-    "comparator": "schematic",
+    "convert": "extracted cells",
+    "overrange": "extracted cells",
+    "wake": "extracted cells",
+    "powerdown": "extracted cells",
+    "comparator": "extracted comparator",
+    "bootstrap": "extracted switch",
     "sar": "schematic",
     "model": "model",
     "ctrl": "RTL in Icarus",
@@ -27,7 +29,7 @@ SOURCES = {
     "array": "extracted array",
     "rules": "drawn layout",
 }
-FIGURE_SOURCES = {"convert.model_err_lsb": "model against extracted array"}
+FIGURE_SOURCES = {"convert.model_err_lsb": "model against extracted cells"}
 
 
 class TableError(ValueError):
