@@ -308,7 +308,8 @@ the p-side gate 999 mV below its input (row sampling_gate_off).
 Area
 ----
 
-Only the arrays are drawn. The other parts are estimated and are marked so.
+The array, the comparator and the sampling switch are drawn. The decoupling and the remaining
+blocks are estimated and are marked so.
 
 .. list-table::
    :header-rows: 1
@@ -317,22 +318,27 @@ Only the arrays are drawn. The other parts are estimated and are marked so.
    * - Part
      - Area (um2)
      - Source
-   * - two ``wancal_array`` cells, each 226.72 by 95.04 um
-     - 43,095
-     - drawn, 21,547 um2 each from LVS of the array configuration
+   * - two ``wancal_array`` cells, each 103.88 by 75.82 um
+     - 15,752
+     - drawn, 7,876 um2 each from LVS of the array configuration
+   * - ``wancal_comparator``, 44.7 by 81.2 um
+     - 3,628
+     - drawn, from LVS of the comparator configuration
+   * - two ``wancal_bootstrap`` cells, each 34.42 by 39.65 um
+     - 2,730
+     - drawn, 1,365 um2 each from the layout's bounding box (signoff's area figure)
    * - decoupling of VREFP (20 pF), VCM (10 pF) and VDD (10 pF)
      - 26,600
      - estimated, the plates of the eight 57.7 by 57.7 um MIM capacitors of the schematic,
        spacing not counted
-   * - comparator, bootstrap switches, bias, delay cell, SAR logic, supply switch and controller
+   * - bias, delay cell, SAR logic, supply switch and controller
      - 5,000
-     - estimated, the plan's budget
+     - estimated, the plan's budget for the rest of the core
    * - core, in all
-     - about 74,700
+     - about 53,700
      - estimated
 
-The estimate exceeds the plan's core budget of 0.05 mm2, mainly because each drawn array is about
-five times the 65 by 65 um that the plan assumed for it.
+The estimate is about 7% over the plan's core budget of 0.05 mm2. The decoupling is half of it.
 
 Model of the converter
 ----------------------
@@ -438,4 +444,12 @@ command is given with the plot. ``make plots PLOTS=trim`` makes one of them.
 
 .. figure:: wancal_array.png
 
-   The drawn ``wancal_array`` cell, 226.72 by 95.04 um. ``make doc/wancal_array.png``.
+   The drawn ``wancal_array`` cell, 103.88 by 75.82 um. ``make doc/wancal_array.png``.
+
+.. figure:: wancal_comparator.png
+
+   The drawn ``wancal_comparator`` cell, 44.7 by 81.2 um. ``make doc/wancal_comparator.png``.
+
+.. figure:: wancal_bootstrap.png
+
+   The drawn ``wancal_bootstrap`` cell, 34.42 by 39.65 um. ``make doc/wancal_bootstrap.png``.
