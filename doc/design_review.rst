@@ -231,3 +231,15 @@ that does not exist yet is marked as open, and its row stands in ``signoff/pendi
        extracted.
      - LVS of ``wancal_comparator``; pex of ``wancal_bootstrap``, which holds the extracted
        netlist to the schematic.
+   * - (project finding) The bootstrap bench's largest voltage between two terminals of one device
+       (v_stress_max) reads 1.56 V at ff on the switch's schematic and 1.48 V on its extracted
+       netlist, against a supply that rings to 1.38 V there, while the plan allows no device more
+       than VDD.
+     - minor
+     - None yet. On the extracted switch at ff the figure is set by the bottom plate cb dipping
+       about 0.15 V below VSS: 1.475 V from cb to VDD (the isolated well's junction to its ring)
+       and 1.465 V from cb to the gate of the discharge device, then 1.45 V from x to reset and
+       1.44 V from the gate to VDD (bench deck run again with every pair printed, ff, no
+       mismatch). The 12 um kick capacitor that the drawn latch needs did not raise it above the
+       schematic's.
+     - ``bootstrap`` bench, v_stress_max at four corners (design note "Drawn sampling switch").
