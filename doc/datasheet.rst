@@ -281,10 +281,28 @@ ff                   58.17       none at this corner
 tt at 4 MS/s         81.36       none (stretch row only)
 ==================== =========== =======================
 
-The SAR logic is the largest part. Its own bench at tt, which runs the logic and its supply
-switch with stand-ins for the comparator and the delay cell, reads 16.5 uA for one conversion in a
-500 ns period (19.8 uW, schematic, bench ``sar``). The parts of the analog blocks are not
-measured separately.
+Each block's part at tt comes from its own bench at the converter's activity: ten decisions a
+period for the comparator and the delay cell, one tracking phase a period for each sampling
+switch, the bias branches static, and the SAR logic with its supply switch from its bench, which
+runs one conversion in a 500 ns period with stand-ins for the comparator and the delay cell.
+Each figure is one ``signoff sim signoff/wancal.toml BENCH --corner tt --samples 0`` run outside
+CI on the tree of this datasheet's commit.
+
+=========================== ================================== ============ ==================
+block                       bench figure                       power (uW)   source
+=========================== ================================== ============ ==================
+comparator                  999 fJ a decision (e_decision_fj)  19.98        extracted comparator
+SAR logic and supply switch 16.49 uA (i_sar_ua)                19.79        schematic
+delay cell                  0.124 pJ a cycle (e_cycle_pj),     2.48         schematic
+                            1.9 nA idle
+two sampling switches       493 fJ a period each               1.97         extracted switch
+                            (e_period_fj)
+bias block                  37 pA enabled (i_on_ua)            0.00         schematic
+sum                                                            44.2
+=========================== ================================== ============ ==================
+
+The sum lies within 6% of the whole converter's 46.8 uW at tt (``signoff sim`` of ``convert``
+at tt on the same tree, all three cells extracted). The difference was not broken down further.
 
 Power-down current
 ------------------
