@@ -1329,3 +1329,49 @@ The schematic alone now has about 14 fF less on each integration node than the d
 the bench at ss_hot reads a trim range of -78.34/+75.76 mV and a largest step of 2.59 mV, above the
 2.4 mV of the row trim_step, so the trim rows hold only where the extracted comparator is simulated
 (its ``layout`` key in the models configuration).
+
+Model's array weights with the reference lines under the sheet
+--------------------------------------------------------------
+
+With the redrawn array the model bench read dnl_low at -0.65 LSB at ss_cold, mismatch sample 1,
+against -0.22 LSB on the first drawing, and the weights of the p and n sides, equal before,
+parted: group 0 read 1.056 units on the p side and 0.96 on the n side. The array bench of the
+same layout gave every group within 0.06 LSB of its binary weight. The model's array deck finds
+each group's share of the top plate from an .ac with VREFP and VREFN driven in antiphase. The
+redrawn array runs its reference lines under the unit sheet, so they couple into both top plates
+in phase, by the same amount in every group's run (8.93e-5 of the plate on the p side and
+-8.92e-5 on the n side), which a conversion never sees because the references are held. The deck
+now runs the .ac once with every group on VCM and takes that response off each group's
+(``wancal.blocks.array_figures``, with a test). The p and n weights then agree within 0.1%, and
+the model bench at ss_hot and ss_cold over five samples each read dnl_low -0.41 LSB at worst
+(ss_cold sample 5), dnl_high +0.03 LSB and no missing code (``signoff sim`` of ``model``, the
+three cells extracted).
+
+Model bench: trip point outside its common-mode window
+------------------------------------------------------
+
+With the comparator drawn, the model bench stopped at ss_cold, mismatch sample 3, because the
+trimmed trip point at an input common mode of 0.525 V lay more than 2.56 mV from the one at VCM
+(+2.8 mV at 0.475 V and below -2.1 mV at 0.525 V, against at most 0.5 mV on the schematic). The
+mismatch draw of the extracted comparator differs from the schematic's, since its devices are
+numbered anew, and sample 4 at ss_cold also moved by 1.4 to 1.9 mV. The search window at the
+ends of the common-mode range is now 5.12 mV each way. A common-mode shift of this size moves the
+codes of inputs at 0.475 and 0.525 V by about one LSB at that sample; the convert bench, which
+converts inputs at those common modes, draws no mismatch.
+
+Layout builds of the planted faults broke each other
+----------------------------------------------------
+
+Two faults whose builds remake the layouts ran at the same time, and one stopped in the kit's
+PCell library, which writes and removes fixed file names in the temporary folder while it loads
+(``/tmp/bondpad_code_pre.py``). ``wancal/layout.py`` now gives each layout script a temporary
+folder of its own before it loads the library; four layout scripts started together then ran
+through.
+
+Model's switch deck on the extracted switch
+-------------------------------------------
+
+The model's sampling-switch deck sets the hold state of each switch with a .nodeset that named
+the nets inside the kit's delay cells. Those nets have no names in the switch's extracted netlist,
+and ngspice stopped with ".nodeset syntax error" after dropping them. The .nodeset now names only
+the nets that the switch's layout labels.
