@@ -243,3 +243,13 @@ that does not exist yet is marked as open, and its row stands in ``signoff/pendi
        mismatch). The 12 um kick capacitor that the drawn latch needs did not raise it above the
        schematic's.
      - ``bootstrap`` bench, v_stress_max at four corners (design note "Drawn sampling switch").
+   * - (project finding) On the drawn comparator the trimmed trip point moved by up to 2.8 mV
+       between an input common mode of 0.5 V and either end of its range (ss_cold, mismatch
+       sample 3), against at most 0.5 mV on the schematic, so the model bench's search at the
+       ends of the range ran out of its window and the run stopped.
+     - minor
+     - The search window is 5.12 mV each way. The shift moves the codes of inputs at the ends of
+       the common-mode range by about one LSB at that sample; its cause in the drawn cell is not
+       found, and no row holds it yet.
+     - ``model`` bench at ss_hot and ss_cold with five samples (design note "Model bench: trip
+       point outside its common-mode window").
