@@ -1375,3 +1375,38 @@ The model's sampling-switch deck sets the hold state of each switch with a .node
 the nets inside the kit's delay cells. Those nets have no names in the switch's extracted netlist,
 and ngspice stopped with ".nodeset syntax error" after dropping them. The .nodeset now names only
 the nets that the switch's layout labels.
+
+Whole converter with the extracted switch
+-----------------------------------------
+
+With all three drawn cells extracted, the CI run of c2b94c2 lost four whole-converter runs to
+"timestep too small" in the diodes of the switch's isolbox (``xbootp.xwell.xdpwdnw``, the
+instances dinner and dinrevl): the convert runs at tt (609.7 ns) and ff (1.12 us) and the wake
+runs at ff, mismatch samples 1 (169.6 ns) and 3 (230.1 ns). The same convert deck at tt had run
+through in the work tree a few hours before; its extracted switch differed only in the order of
+Magic's capacitors, so the stop depends on the numerical path, as the stops of the schematic
+switch at xtrtol 7 did (notes "Over-range input stopped the transient" and "Overrun pilot
+stopped in the isolated p-well"). The two wake decks of the CI run were run again with one
+change each (ngspice alone, the CI run's deck and cells):
+
+=========================================== ======================= =======================
+change                                       ff, sample 1            ff, sample 3
+=========================================== ======================= =======================
+none (CI run)                                stopped at 169.6 ns     stopped at 230.1 ns
+xtrtol 4                                     stopped at 547.1 ns     not run to the end
+rshunt 1e12                                  stopped at 169.7 ns     stopped at 230.1 ns
+gmin 1e-10                                   stopped at 217.1 ns     not run to the end
+itl4 100, and 40                             stopped at 169.6 ns     stopped at 230.1 ns
+no junction areas on the extracted devices   stopped at 193.8 ns     ran through
+no wiring capacitance in the switch          stopped at 144.5 ns     stopped at 230.1 ns
+reltol 1e-4                                  ran through             ran through
+schematic switch in place of the extracted   ran through             ran through
+=========================================== ======================= =======================
+
+Only reltol 1e-4 ran the extracted switch through, at about 1.8 times the CPU of a wake, which
+the CI's time does not allow for every whole-converter run. Since the wiring capacitance is not
+the trigger either, the cause lies in how these leakage diodes without junction capacitance (one
+of them with 500 kOhm in series) meet the time step, and it is not found. The models,
+crossings and overrun configurations therefore simulate the switch's schematic, which carries
+no wire loads since its layout landed, and the row stands in ``signoff/pending``. The switch's
+own configuration still signs it off on its extracted netlist.

@@ -14,12 +14,13 @@ COLUMNS = ["Row", "Condition", "Min", "Typ", "Max", "Limit", "Unit", "Source"]
 
 # signoff's netlist column reads "schematic" for every transistor row of a models configuration,
 # also where the layout keys put the extracted cells in, so the source follows the bench. The
-# whole-converter benches simulate the array, the comparator and the sampling switch extracted
+# whole-converter benches simulate the array and the comparator extracted and the sampling switch
+# from its schematic
 SOURCES = {
-    "convert": "extracted cells",
-    "overrange": "extracted cells",
-    "wake": "extracted cells",
-    "powerdown": "extracted cells",
+    "convert": "extracted array and comparator",
+    "overrange": "extracted array and comparator",
+    "wake": "extracted array and comparator",
+    "powerdown": "extracted array and comparator",
     "comparator": "extracted comparator",
     "bootstrap": "extracted switch",
     "sar": "schematic",
@@ -29,7 +30,7 @@ SOURCES = {
     "array": "extracted array",
     "rules": "drawn layout",
 }
-FIGURE_SOURCES = {"convert.model_err_lsb": "model against extracted cells"}
+FIGURE_SOURCES = {"convert.model_err_lsb": "model against extracted array and comparator"}
 
 
 class TableError(ValueError):
