@@ -28,6 +28,9 @@ vinn inn_source 0 {vcm-vin/2}
 
 * sparse direct solver: the same answer in fewer seconds on some 1,500 transistors
 .option klu
+* with the sampling switch extracted, runs at the default tolerance stopped with "timestep too
+* small" in the diodes of its isolbox (design notes, "Whole converter with the extracted switch")
+.option reltol=1e-4
 
 * a copy of DONE behind 5 kOhm and 1 pF, which passes half the supply about 3.5 ns after DONE,
 * ends the run once the first code is out

@@ -149,6 +149,10 @@ def build(gds, out):
     missing = [net for net in ports if net not in nets]
     if missing:
         raise SystemExit(f"{CELL}: Magic's netlist has no net {', '.join(missing)}; are they labelled?")
+    # Magic numbers and orders its elements differently from one run to the next, and the order
+    # moved the time steps of the whole-converter runs, so the elements are sorted and renumbered
+    body = [f"{kind}{index} {fields}" for kind in "XC"
+            for index, fields in enumerate(sorted(line.split(None, 1)[1] for line in body if line[0] == kind))]
     devices = sum(line.startswith("X") for line in body)
     farads = sum(float(re.sub(r"f$", "e-15", line.split()[3])) for line in body if line.startswith("C"))
 

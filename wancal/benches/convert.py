@@ -54,6 +54,9 @@ def stimulus(period, track, starts, vdd, inputs=INPUTS, step="100p", xtrtol=None
         "cdone_late done_late 0 1p",
         ".ic v(ibias)=0.35",
         ".option klu",
+        # the extracted switch's isolbox stopped runs at the default tolerance (design notes,
+        # "Whole converter with the extracted switch")
+        ".option reltol=1e-4",
         ".control",
         *([f"set xtrtol={xtrtol}"] if xtrtol is not None else []),
         "save done done_late ready " + " ".join(f"d{bit}" for bit in range(10)) + " i(vvdd) i(vvrefp)",
