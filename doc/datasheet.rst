@@ -286,8 +286,7 @@ period for the comparator and the delay cell, one tracking phase a period for ea
 switch, the bias branches static, and the SAR logic with its supply switch from its bench, which
 runs one conversion in a 500 ns period with stand-ins for the comparator and the delay cell.
 Each figure is one ``signoff sim signoff/wancal.toml BENCH --corner tt --samples 0`` run outside
-CI on the tree of commit c2b94c2, in which the models configuration still simulated the
-sampling switch extracted.
+CI on the tree of commit c2b94c2, at the default tolerance of the whole-converter decks.
 
 =========================== ================================== ============ ==================
 block                       bench figure                       power (uW)   source
@@ -303,7 +302,7 @@ sum                                                            44.2
 =========================== ================================== ============ ==================
 
 The sum lies within 6% of the whole converter's 46.8 uW at tt (``signoff sim`` of ``convert``
-at tt on the same tree, all three cells extracted; that run ran through). The difference was not broken down further.
+at tt on the same tree, all three cells extracted). The difference was not broken down further.
 
 Power-down current
 ------------------

@@ -1403,10 +1403,16 @@ reltol 1e-4                                  ran through             ran through
 schematic switch in place of the extracted   ran through             ran through
 =========================================== ======================= =======================
 
-Only reltol 1e-4 ran the extracted switch through, at about 1.8 times the CPU of a wake, which
-the CI's time does not allow for every whole-converter run. Since the wiring capacitance is not
-the trigger either, the cause lies in how these leakage diodes without junction capacitance (one
-of them with 500 kOhm in series) meet the time step, and it is not found. The models,
-crossings and overrun configurations therefore simulate the switch's schematic, which carries
-no wire loads since its layout landed, and the row stands in ``signoff/pending``. The switch's
-own configuration still signs it off on its extracted netlist.
+Only reltol 1e-4 ran the extracted switch through, at about 1.8 times the CPU of a wake. The
+schematic switch was no way out either: a CI run with the models configuration on the switch's
+schematic (commit ea9f6b7, stopped once the fault was seen) lost the wake run at ff, mismatch
+sample 2, at 528.1 ns in the same diode. Since neither the wiring capacitance nor the junction
+areas are the trigger, the cause lies in how these leakage diodes without junction capacitance
+(one of them with 500 kOhm in series) meet the time step, and it is not found.
+
+The wake, convert and over-range decks therefore run at reltol 1e-4, with the switch extracted.
+``scripts/extract_bootstrap.py`` also sorts and renumbers Magic's elements, because Magic orders
+them differently from one run to the next, and the order alone moved the time steps: the same
+convert deck at tt ran through in the work tree and stopped in CI. The tighter tolerance costs
+about 1.8 times the CPU of each whole-converter run, which puts CI over its 60-minute limit
+(README, "Cost of CI"); a fix at the cause would give it back.

@@ -14,13 +14,12 @@ COLUMNS = ["Row", "Condition", "Min", "Typ", "Max", "Limit", "Unit", "Source"]
 
 # signoff's netlist column reads "schematic" for every transistor row of a models configuration,
 # also where the layout keys put the extracted cells in, so the source follows the bench. The
-# whole-converter benches simulate the array and the comparator extracted and the sampling switch
-# from its schematic
+# whole-converter benches simulate the array, the comparator and the sampling switch extracted
 SOURCES = {
-    "convert": "extracted array and comparator",
-    "overrange": "extracted array and comparator",
-    "wake": "extracted array and comparator",
-    "powerdown": "extracted array and comparator",
+    "convert": "extracted cells",
+    "overrange": "extracted cells",
+    "wake": "extracted cells",
+    "powerdown": "extracted cells",
     "comparator": "extracted comparator",
     "bootstrap": "extracted switch",
     "sar": "schematic",
@@ -30,7 +29,7 @@ SOURCES = {
     "array": "extracted array",
     "rules": "drawn layout",
 }
-FIGURE_SOURCES = {"convert.model_err_lsb": "model against extracted array and comparator"}
+FIGURE_SOURCES = {"convert.model_err_lsb": "model against extracted cells"}
 
 
 class TableError(ValueError):

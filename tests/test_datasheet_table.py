@@ -28,16 +28,16 @@ def write(tmp_path, text, name="values.csv"):
 
 def test_known_answer():
     found = lines_by_place()
-    assert found[("offset_trimmed", "tt, 3 mismatch samples")] == ["-1", "0", "1", "-2 to 2", "LSB", "extracted array and comparator"]
+    assert found[("offset_trimmed", "tt, 3 mismatch samples")] == ["-1", "0", "1", "-2 to 2", "LSB", "extracted cells"]
     assert found[("offset_trimmed", "ss_hot, 2 of 3 mismatch samples")][:3] == ["-1", "0.5", "2"]
     assert found[("powerdown_current", "ff, temp=85, no mismatch")] == ["", "0.7124", "", "at most 2", "uA",
-                                                                        "extracted array and comparator"]
+                                                                        "extracted cells"]
     assert found[("trim_range_high", "tt, no mismatch")][:4] == ["", "60.71", "", "at least 50"]
     assert found[("trim_range_high", "ff, no mismatch")][1] == "50.77"
     assert found[("trim_step_mismatch", "tt, 3 mismatch samples")][:4] == ["1.883", "2.117", "3.148", "at most 2.4"]
     assert found[("ctrl_bench", "no process corner")][1:3] == ["0", ""]
     assert found[("sndr", "tt, no mismatch")][3] == "at least 58 (stretch)"
-    assert found[("model_agreement", "tt, no mismatch")][-1] == "model against extracted array and comparator"
+    assert found[("model_agreement", "tt, no mismatch")][-1] == "model against extracted cells"
 
 
 def test_specification_rows_come_before_the_project_rows():
