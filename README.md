@@ -20,111 +20,131 @@ INN -[boot N]+-TOPN-[CDAC N: 512 units, bottom-plate switches]   CKS, CALSH, PD
 
 ## Results
 
-Unless a row names another run, every figure comes from the CI run of commit f451c6f (`.ci/run`
-on a clean clone with an empty HOME, started 2026-12-25 14:33 UTC, 8 cores), called "CI run"
-below. Its source is one of:
+The array, the comparator and the sampling switch are drawn. Unless a row names another run,
+every figure comes from the CI run of commit c2b94c2 (`.ci/run` on a clean clone with an empty
+HOME, started 2026-12-25 22:42 UTC, 8 cores), called "CI run" below, which ran the whole
+converter with all three cells extracted at the default tolerance. That CI run failed: four
+whole-converter runs (convert at tt and ff, wake at ff samples 1 and 3) stopped with "timestep
+too small" in the diodes of the switch's isolbox. The whole-converter decks now run at reltol
+1e-4 (design notes, "Whole converter with the extracted switch"), and the rows of those four runs
+come from `signoff sim` runs of this session on the final tree, named "final sim" below. No CI
+run of the final commit was completed in this session. A figure's source is one of:
 
-- **extracted array**: the whole converter, with both arrays simulated from the drawn layout's
-  capacitance-only extraction (`signoff/wancal.toml` lists the layout of `wancal_array`) and the
-  other blocks from their schematics;
+- **extracted cells**: the whole converter, with both arrays, the comparator and the sampling
+  switches simulated from their drawn layouts' capacitance-only extraction (the switch's netlist
+  is Magic's with its isolbox put back in) and the other blocks from their schematics;
+- **extracted array**, **extracted comparator**, **extracted switch**: a drawn cell's own
+  configuration, on its extracted netlist;
 - **schematic**: a block bench on the block's schematic;
 - **model**: the converter's Python model (`wancal/model.py`), whose parameters the bench `model`
-  simulates at the same corner and mismatch sample (the array's weights on the extracted arrays,
-  the comparator and the sampling switch on their schematics).
+  simulates at the same corner and mismatch sample on the extracted cells.
 
 Rows not met stand in `signoff/pending`. `doc/datasheet.rst` gives every row at every corner.
 
 | row | limit | result | margin | where | source |
 |---|---|---|---|---|---|
-| function_typical: code error from the best-fit line | at most 1 LSB | 0.32 LSB (codes 26, 344, 668, 987) | 0.68 LSB | tt | extracted array |
-| function_corners | at most 2 LSB | 0.48 (ss_hot), 0.22 (ss_cold), 0.21 (ff), 0.32 (tt) LSB | 1.52 LSB | four corners | extracted array |
-| conversion_time | at most 400 ns | 165.7 ns (ss_hot), 169.1 ns (ss_cold) | 231 ns | slow corners | extracted array |
-| power, VDD pin at 2 MS/s | at most 60 uW | 40.7 uW; 58.2 uW at ff, 30.7 uW at ss_hot and 29.8 uW at ss_cold, where no limit applies | 19.3 uW | tt | extracted array |
-| powerdown_current | at most 2 uA | 0.709 uA, with the controller's gate-level netlist on VDDL; VREFP 0.16 nA, VCM 3.7 nA, VREFN -13.6 nA | 1.29 uA (65%) | ff, 85 C | extracted array |
-| sampling_gate_off (project row) | at most 100 mV | 0.58 mV gate to input, n side; the p side is held 999 mV below its input | 99 mV | ff, 85 C | extracted array |
-| offset_trimmed, wake bench | within +-2 LSB | -1 LSB (1 run), 0 (10 runs), +1 (1 run); codes 511 to 513 for an input of +0.5 LSB | 1 LSB | 4 corners x 3 mismatch samples | extracted array |
-| wake_time, worst-phase bound | at most 2000 ns | 1035 ns (ss_cold sample 1); READY 123 to 238 ns after EN | 965 ns | 4 corners x 3 samples | extracted array |
-| overrange_high / overrange_low (project rows) | 1023 / 0 | 1023 at +1.05 V / 0 at -1.05 V, one run a side | | tt, ff | extracted array |
-| overrange_recovery (project row) | at most 1 LSB | 0 LSB on each side (668 just before and just after at tt, 669 at ff) | 1 LSB | tt, ff | extracted array |
-| speed_4msps (stretch row) | at most 1 LSB | 0.32 LSB at 4 MS/s | 0.68 LSB | tt | extracted array |
-| trim_range_low / trim_range_high | -50 / +50 mV | -52.7 / +51.2 mV | 2.7 / 1.2 mV | ff (narrowest) | schematic |
-| trim_step (project row) | at most 2.4 mV | 2.35 mV | 0.05 mV | ss_hot (largest) | schematic |
-| trim_step_mismatch (project row) | at most 2.4 mV | 3.10 mV at ss_hot sample 2, not met; 2.63 mV (ss_hot sample 3) and 2.54 mV (tt sample 2) also over | -0.70 mV | 4 corners x 3 samples | schematic |
-| trim_monotonic (project row) | monotonic | monotonic at every corner | | 4 corners | schematic |
+| function_typical: code error from the best-fit line | at most 1 LSB | FUNC_TT | | tt | extracted cells, FINAL |
+| function_corners | at most 2 LSB | 0.32 (ss_hot, codes 27, 345, 668, 985), 0.32 (ss_cold), FUNC_FF | 1.68 LSB | four corners | extracted cells |
+| conversion_time | at most 400 ns | 194.6 ns (ss_hot), 197.0 ns (ss_cold) | 203 ns | slow corners | extracted cells |
+| power, VDD pin at 2 MS/s | at most 60 uW | POWER_TT | | tt | extracted cells, FINAL |
+| reference_charge (project row) | at most 1.0 pC | 1.445 pC (ss_hot 1.443, 4 MS/s at tt 1.424); not met, pending | -0.45 pC | tt | extracted cells |
+| powerdown_current | at most 2 uA | 0.708 uA, with the controller's gate-level netlist on VDDL | 1.29 uA | ff, 85 C | extracted cells |
+| sampling_gate_off (project row) | at most 100 mV | 0.54 mV gate to input, n side | 99 mV | ff, 85 C | extracted cells |
+| offset_trimmed, wake bench | within +-2 LSB | WAKE_OFFSET | | 4 corners x 3 mismatch samples | extracted cells |
+| wake_time, worst-phase bound | at most 2000 ns | WAKE_TIME | | 4 corners x 3 samples | extracted cells |
+| overrange_high / overrange_low (project rows) | 1023 / 0 | 1023 at +1.05 V / 0 at -1.05 V, one run a side | | tt, ff | extracted cells |
+| overrange_recovery (project row) | at most 1 LSB | 0 LSB on each side (668 before and after at tt, 669 at ff) | 1 LSB | tt, ff | extracted cells |
+| speed_4msps (stretch row) | at most 1 LSB | 0.08 LSB at 4 MS/s (codes 25, 344, 668, 987) | 0.92 LSB | tt | extracted cells |
+| trim_range_low / trim_range_high | -50 / +50 mV | -53.0 / +52.0 mV | 3.0 / 2.0 mV | ff (narrowest) | extracted comparator |
+| trim_step (project row) | at most 2.4 mV | 2.35 mV | 0.05 mV | ss_hot (largest) | extracted comparator |
+| trim_step_mismatch (project row) | at most 2.4 mV | 2.96 mV at ss_hot sample 1, not met, out of reach after three attempts; 2.63 mV at ss_hot sample 2 and ss_cold sample 1 also over | -0.56 mV | 4 corners x 3 samples | extracted comparator |
+| trim_monotonic (project row) | monotonic | monotonic at every corner | | 4 corners | extracted comparator |
+| tracking (switch configuration) | at most 0.5 LSB | 0.042 LSB | 0.46 LSB | ff (largest of four corners) | extracted switch |
 | logic_supply_settled (project row) | at least 95% | 100.2% of VDD when RSTN releases | 5.2% | ss_cold | schematic |
 | logic_supply_droop (project row) | at most 60 mV | 37.8 mV in one conversion | 22.2 mV | tt | schematic |
-| weight_error (array configuration) | at most 0.25 LSB | 0.016 LSB | 0.23 LSB | ss_cold (largest of tt, ss_cold, ff) | extracted array |
-| DRC, LVS of `wancal_array` | no violation | no violation; 792 devices and 34 ports match | | | drawn array |
-| latchup_tie_distance, wide_metal_space (array, `wancal.rules`) | 0 | 0 areas, 0 pairs | | | drawn array |
+| weight_error (array configuration) | at most 0.25 LSB | 0.061 LSB | 0.19 LSB | ff (largest of tt, ss_cold, ff) | extracted array |
+| DRC, LVS of `wancal_array` and `wancal_comparator` | no violation | no violation | | | drawn cells |
+| DRC and pex of `wancal_bootstrap` | no violation, netlist held to the schematic | no violation; LVS does not run (signoff reads no isolbox in a schematic), pending with a `tool:` reason | | | drawn switch |
+| latchup_tie_distance, wide_metal_space (array and comparator, `wancal.rules`) | 0 | 0 areas, 0 pairs in each | | | drawn cells |
 | ctrl_bench, ctrl_reset | 0 failures, 0 unknown outputs | 0, 0 | | RTL in Icarus | |
-| dnl_high / dnl_low | within +-0.7 LSB | +0.17 / -0.22 LSB | 0.48 LSB | ss_hot, ss_cold x 5 mismatch samples | model |
+| dnl_high / dnl_low | within +-0.7 LSB | +0.03 / -0.41 LSB | 0.29 LSB | ss_hot, ss_cold x 5 mismatch samples | model |
 | missing_codes | 0 | 0 in all ten runs | | ss_hot, ss_cold x 5 samples | model |
-| sndr (stretch row) | at least 58 dB | 59.51 dB (ss_hot sample 4) to 60.33 dB, tone at -1 dBFS, comparator noise an estimate from .noise | 1.5 dB | ss_hot, ss_cold x 5 samples | model |
-| model_agreement | at most 1 LSB | 0 at tt, ss_hot and ff; 1 at ss_cold (code 667 against 668) | 0 LSB | four corners | model against extracted array |
+| sndr (stretch row) | at least 58 dB | 59.24 dB (ss_hot sample 5) to 60.63 dB, tone at -1 dBFS, comparator noise an estimate from .noise | 1.2 dB | ss_hot, ss_cold x 5 samples | model |
+| model_agreement | at most 1 LSB | 0 at ss_hot and at 4 MS/s; 1 at ss_cold (code 28 against 27); MODEL_FINAL | 0 LSB | four corners | model against extracted cells |
 | ctrl_setup_slack / ctrl_hold_slack | at least 0 | 0.149 ns (slow Liberty) / 0.134 ns (fast Liberty), 5% derate | | kit's stock OpenROAD flow | routed controller |
 | ctrl_route | 0 | 0 detailed-route violations | | | routed controller |
 
-The drawn array measures 21,547 um2 (LVS), and its extraction adds 3,217 fF of wiring
-capacitance to each array. With the extracted arrays the converter's gain is about 1.055 (codes
-26 and 987 for inputs of -460.5 and +450.5 LSB at tt), against about 1.04 on the schematic arrays
-of the first landing, and each conversion draws 2.06 pC from VREFP at tt (0.56 pC on the
-schematic arrays). The top-plate parasitic scales every DAC step by C / (C + Cp) while the
-sampled input is not scaled, so the input range that reaches code 0 or 1023 is about 5% smaller
-than 2 VREF; the function rows judge the distance from the best-fit line.
+The planted faults of every configuration were caught in the CI run: the trim fault with the
+comparator's layout rebuilt, the array's model fault and the logic fault in the models
+configuration, the comparator's dummy fingers on their device (LVS), the array's unit on the next
+bit line (LVS) and the switch's wells drawn too close (DRC).
 
-The trim now ends on both sides of the null: over the twelve wake runs the offset read -1 (1
-run), 0 (10 runs) and +1 LSB (1 run), with the trimmed comparator's residue between -1.05 and
-+2.93 mV (CI run, extracted array). Wake with READY placed just after a rising edge of CLK (`make wake-worst`, tt, schematic
-arrays, first landing): READY came 4.9 ns after a rising edge of CLK and the first valid code
-870.6 ns after EN, within the worst-phase bound of 878.5 ns that the plain run printed.
+### Drawn cells
 
-Outside CI, `make overrun` (2026-12-25, schematic blocks with the extracted arrays) stepped the
-rising edge of CLK by 0.1 ns from 0.5 ns before to 0.5 ns after the tenth decision's grant at tt
-and ss_cold: each of the 11 steps at each corner gave either a DONE with the right code or no DONE
-with D unchanged (design notes, "Overrun sweep"). That sweep ran with the comparator's latch tail
-at 0.13 um and was not run again after the tail was lengthened. `make crossings` records each block at the
-crossings of the ranges in `doc/crossings.rst`. The SAR logic bench now completes at slow_cold
-from unpowered supplies. With its latch tail at 0.18 um the comparator meets its noise budget at
-every crossing: 0.29 mV rms at fast_hot_low against 0.35 mV (schematic, design notes, "Comparator
-noise at the fast crossings").
+| cell | size | area (um2) | wiring from extraction | configuration |
+|---|---|---|---|---|
+| `wancal_array` (two in the core) | 103.9 by 75.8 um | 7,876 (LVS) | 2,487 fF | SIGNOFF PASS |
+| `wancal_comparator` | 44.7 by 81.2 um | 3,628 (LVS) | 453 fF | SIGNOFF PASS |
+| `wancal_bootstrap` (two in the core) | 34.4 by 39.7 um | 1,365 | 120 fF | SIGNOFF OPEN (lvs, tool) |
+
+The array was redrawn with its switch slices under the units. Against the goals of one extracted
+array at tt:
+
+| figure | first drawing | redrawn | goal | run |
+|---|---|---|---|---|
+| reference charge per conversion, both arrays | 2.06 pC | 1.445 pC | at most 0.85 pC | CI run, convert at ss_hot; 1.424 pC at 4 MS/s at tt |
+| area | 21,547 um2 | 7,876 um2 | at most 10,000 um2 | CI run, LVS |
+| top-plate parasitic | 4.36% | 2.62% | at most 3.5% | array bench at tt (design notes) |
+| weight_error | 0.016 LSB | 0.050 LSB | at most 0.25 LSB | CI run, tt |
+
+The charge goal is missed because neighbouring Metal5 plates of different groups face each other
+(186 fF between bit lines 7 and 8 alone), and the project row on it stands in `signoff/pending`
+(design notes, "Drawn array: plates of different bit lines face each other"). The comparator's
+load was narrowed from 7.1 to 5.1 um so that its drawn wiring keeps the trim gain, and its latch
+nodes carry about 9 fF, which slows a decision by about 1.4 ns at the slow corners: the
+conversion time at ss_cold rose from 169 to 197 ns. On the drawn comparator the trimmed trip
+point moves by up to 2.8 mV across the input common-mode range in one mismatch sample (design
+review). The switch's kick capacitor is 12 um, because 9 um did not flip its latch against the
+drawn wiring at ss_cold.
+
+Outside CI, `make wake-gates` ran the wake bench with the routed gate-level controller on VDDL in
+place of d_cosim at ss_cold and ff (schematic comparator and switch, first drawing of the array):
+the trim code (31) and the code (512) equal those of d_cosim, and READY came within 0.7 ns of it
+(design notes, "Gate-level controller in the wake bench"). `make overrun` was not run with the
+drawn comparator: the sweep of the design notes ("Overrun sweep") ran with the schematic blocks,
+the first drawing of the array and the comparator's latch tail at 0.13 um. `make crossings`
+records each block at the crossings of the ranges in `doc/crossings.rst`, on the schematic
+comparator and switch; it was not run on the drawn cells.
 
 ### Cost of CI
 
-CPU seconds of each ngspice run of the CI run, read from `/proc` every 20 s. signoff is given
-three runs a core, so some 24 runs share the 8 cores at the start. A decision is one comparison of
-the comparator in the whole converter: a wake run makes 2 warm-up decisions, 6 of the trim search
-and 10 of one conversion; a convert run makes the same 8 and then 10 for each of four inputs, an
-over-range run 10 for each of three.
+CPU minutes of each ngspice run of the CI run of c2b94c2, read from `/proc` every 20 s, at the
+default tolerance. signoff is given three runs a core, and the four configurations run side by
+side. A decision is one comparison of the comparator in the whole converter: a wake run makes 2
+warm-up decisions, 6 of the trim search and 10 of one conversion; a convert run makes the same 8
+and then 10 for each of four inputs, an over-range run 10 for each of three.
 
-| bench | runs in CI | decisions a run | simulated time a run | minutes of CPU a run |
-|---|---|---|---|---|
-| wake | 12 (4 corners x 3 samples) | 18 | 0.61 to 0.70 us (ends 3.5 ns after DONE) | 7.0 to 7.8 |
-| convert, with the model's block decks | 4 corners | 48 | 2.14 to 2.17 us | 22.2 to 23.2 |
-| convert at 4 MS/s | 1 | 48 | 1.35 us | 17.8 |
-| overrange, xtrtol 4 | 4 (tt, ff, one a side) | 38 | 1.65 us | 20.0 to 20.9 |
-| powerdown | 1 | 0 | 1.0 us | 2.0 |
-| sar (logic with stand-ins for the analog blocks) | 2 (tt, ss_cold) | 10 | 0.34 us | 2.5, 9.9 |
-| comparator | 4 corners + 12 mismatch samples + 4 in the planted fault | | up to 6 ns a search transient, many transients | 2.0 to 2.8; 1.5 to 1.9 in the fault |
-| model (three block decks, then the model) | 2 slow corners x 5 samples + 10 in the planted fault | | | about 0.6 (about 25 s each at ss_cold, two run alone) |
-| flow (OpenROAD, not ngspice) | 1, and once in `make build` | | | about 0.8 each |
-| array (configuration `wancal_array`) | 3 (tt, ss_cold, ff) | | 0.77 us | 5.0 to 5.2 |
+| bench | runs in CI | decisions a run | minutes of CPU a run |
+|---|---|---|---|
+| wake | 12 (4 corners x 3 samples) | 18 | 7.6 to 8.6 |
+| convert, with the model's block decks | 4 corners | 48 | 23.4 (ss_hot), 24.8 (ss_cold) |
+| convert at 4 MS/s | 1 | 48 | 18.7 |
+| overrange, xtrtol 4 | 4 (tt, ff, one a side) | 38 | 21.6 to 22.2 |
+| powerdown | 1 | 0 | 1.6 |
+| sar | 2 (tt, ss_cold) | 10 | 2.3, 8.1 |
+| comparator, extracted | 16 in the models configuration, 4 in its own, 4 in the trim fault | | 2.9 to 3.7 |
+| model | 10, and 10 in the array's model fault | | 0.3 |
+| array (configuration `wancal_array`) | 3 | | 4.8 to 5.2 |
+| bootstrap (configuration `wancal_bootstrap`) | 4 | | 0.3 |
 
-That is about 21,100 s of ngspice CPU, 44 minutes on 8 cores with no core idle (the sampling
-every 20 s misses part of the short model decks). The CI run took 50.8 minutes from the clone to
-its last line (make with the OpenROAD flow, the tests, both configurations side by side), under
-the 60-minute limit by 9.2 minutes and 20.8 minutes over the 30-minute aim. Its spec group took
-47.5 minutes, and the planted faults 2.2 minutes after it. The CI run of 58ec342, which changed
-only documents, comments and the reason text of `signoff/pending`, took 55.2 minutes (spec group
-51.6, faults 2.6) with the same value for every row and 1.6% more user CPU (374 against 368
-minutes), so the difference lies in the cores the machine gave the run, not in the work. The CI run of bf3fa78, the same
-project with signoff given one run a core, took 55.2 minutes: there the over-range runs started
-only 21 to 26 minutes in, after the locked rows' runs, and the trim fault's four comparator runs
-went two at a time (6.2 minutes of faults). The CI run of f2c3cfe, before that, took 56.5 minutes
-by this measure and 62.9 minutes timed from outside, from the clone to the exit. The
-whole-converter runs carry most of the CPU; reaching the aim needs the cost of a decision, about
-30 s of CPU in a loaded machine, to fall by about half (design notes, "CI over its time with the
-drawn array" and "CI with three runs a core").
-
+The CI run used 372 minutes of ngspice CPU, with four whole-converter runs cut short by their
+stop, and took 54.9 minutes from the clone to its exit. The drawn comparator made each comparator
+run about a third dearer (2.0 to 2.8 minutes on the schematic) and added its own configuration's
+runs. The whole-converter decks now run at reltol 1e-4, which took about 1.8 times the CPU of a
+wake at ff (design notes, "Whole converter with the extracted switch"). By that count CI needs
+some 640 minutes of CPU, about 80 minutes on 8 cores: over the 60-minute limit and 50 minutes over
+the 30-minute aim, and not yet measured. Bringing it back needs the cause of the stops in the
+isolbox, so that the decks return to the default tolerance, and then a cheaper decision.
 
 ## Use
 
@@ -147,15 +167,17 @@ reasons, and `signoff run` then ends with `SIGNOFF OPEN`.
 | `make overrun` | CLK stepped through the end of the tenth decision at tt and ss_cold, outside CI (results in `doc/design_notes.rst`) |
 | `make crossings` | each block's shortest bench at the crossings of the ranges, outside CI (results in `doc/crossings.rst`) |
 | `make signoff` | every row of `signoff/wancal.toml` at every corner |
-| `make layout` | the drawn array's GDS, `build/gds/wancal_array.gds` |
+| `make layout` | the GDS of the array, the comparator and the sampling switch in `build/gds/`, and the switch's extracted netlist with its isolbox |
 | `make plots` | the datasheet's plots in `doc/`, each from its own `signoff sim` run (`PLOTS=trim` makes one) |
 | `make datasheet-table RUN=... SIGNOFF_OUT=...` | the datasheet's table of electrical characteristics from a run's `values.csv` files |
 
-`.ci/run` installs the Python packages of `requirements.txt`, builds the controller model, the controller's routed netlist (the kit's stock OpenROAD flow), the
-generated netlists and the array's layout, runs the tests and then `signoff run` on both
-configurations in `signoff/` side by side: `wancal.toml` (the converter) and `wancal_array.toml`
-(the drawn array: DRC, LVS, extraction, weight error and the project's rule measurements). It
-took 50.8 minutes on 8 cores in the CI run of f451c6f, and 55.2 minutes in that of 58ec342.
+`.ci/run` installs the Python packages of `requirements.txt`, builds the controller model, the
+controller's routed netlist (the kit's stock OpenROAD flow), the generated netlists and the three
+drawn cells' layouts, runs the tests and then `signoff run` on the four configurations in
+`signoff/` side by side: `wancal.toml` (the converter), and `wancal_array.toml`,
+`wancal_comparator.toml` and `wancal_bootstrap.toml` (each drawn cell: DRC, LVS, extraction, its
+own rows and its planted layout fault). It took 54.9 minutes on 8 cores in the failed CI run of
+c2b94c2, before the whole-converter decks moved to reltol 1e-4 (see "Cost of CI").
 
 ## Files
 
@@ -166,7 +188,7 @@ took 50.8 minutes on 8 cores in the CI run of f451c6f, and 55.2 minutes in that 
 | `flow/` | the controller's configuration and constraints for the kit's stock OpenROAD flow |
 | `benches/` | ngspice decks, one a bench, and the configurations of the crossings and the overrun sweep |
 | `wancal/` | the converter's model, its block simulations, measurement code, the placement scorer, the layout rule measurements and the command benches |
-| `scripts/` | generators of the regular netlists, the array's layout script and the sweep drivers |
-| `signoff/` | the two sign-off configurations, the locked limits and the pending list |
+| `scripts/` | generators of the regular netlists, the layout scripts of the drawn cells, the switch's extraction and the sweep drivers |
+| `signoff/` | the four sign-off configurations, the locked limits and the pending list |
 | `tests/` | tests of the Python code, the controller's and the SAR logic's benches, and the planted faults |
-| `doc/` | datasheet, design review, design notes, crossings and the plots |
+| `doc/` | datasheet, design review, design notes, crossings, the records of the trim step's attempts and the plots |
