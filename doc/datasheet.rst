@@ -8,9 +8,10 @@ decides each bit, and a current-starved delay cell times the bit loop. The compa
 nulled by a 6-bit capacitive trim, which a start-up controller searches each time EN rises. No
 trim code is kept between bursts, and the first valid code follows within 2 us of enable.
 
-Every figure in it comes from simulation. Unless a section names another run, the figures are
-those of the CI run of commit f451c6f (``.ci/run`` on a clean clone, both sign-off configurations),
-which are also the README's results.
+Every figure in it comes from simulation. Sections that name no run give figures of the CI run
+of commit f451c6f (``.ci/run`` on a clean clone), made before the comparator and the sampling
+switch were drawn and the array redrawn; the table of electrical characteristics, the area and
+the power come from later runs, named where they stand.
 
 Ports
 -----
@@ -194,13 +195,17 @@ Electrical characteristics
 --------------------------
 
 The table is typed by ``scripts/datasheet_table.py`` from the values that signoff wrote in the CI
-run of commit f451c6f (``make datasheet-table``). It gives one line for each row and corner, the
-rows of the specification first and the project's own after them, for the converter and then for
-the drawn array. Where a row runs over mismatch samples, the minimum, median (as typical) and
-maximum over the samples are given. Where it runs without mismatch, its one value is given as
-typical. The source is the model, the schematic (a block bench), the extracted array (the whole
-converter, with both arrays simulated from the drawn layout's capacitance-only extraction and the
-other blocks from their schematics), the drawn layout or the controller's RTL.
+run of commit c2b94c2 (``make datasheet-table``), the first with the three drawn cells extracted.
+In that run four whole-converter runs stopped with "timestep too small" in the sampling switch's
+isolbox (convert at tt and ff, wake at ff samples 1 and 3), and their rows read "not measured";
+the decks now run at a tighter tolerance (README). The table gives one line for each row and
+corner, the rows of the specification first and the project's own after them, for the converter
+and then for the drawn array, comparator and switch. Where a row runs over mismatch samples, the
+minimum, median (as typical) and maximum over the samples are given. Where it runs without
+mismatch, its one value is given as typical. The source is the model, the schematic (a block
+bench), the extracted cells (the whole converter, with the arrays, the comparator and the
+sampling switches simulated from their drawn layouts' extraction and the other blocks from their
+schematics), a drawn cell's own extracted netlist, the drawn layout or the controller's RTL.
 
 The corners are these, with VREF at 1.0 V and VCM at 0.5 V at each of them.
 
@@ -214,8 +219,9 @@ ff      ff      1.32    -40    bcs
 ======= ======= ======= ====== ===============================
 
 The rows powerdown_current and sampling_gate_off are taken at ff and 85 C. The row
-trim_step_mismatch is not met. It reads 3.10 mV at ss_hot, mismatch sample 2, against 2.4 mV and
+trim_step_mismatch is not met. It reads 2.96 mV at ss_hot, mismatch sample 1, against 2.4 mV and
 stands in ``signoff/pending`` after three recorded attempts (design notes, "Trim step at ss_hot").
+The project row reference_charge is not met either (1.445 pC at ss_hot against 1.0 pC at tt).
 
 .. include:: datasheet_table.rst
 
