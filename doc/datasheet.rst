@@ -198,7 +198,7 @@ The table is typed by ``scripts/datasheet_table.py`` from the values that signof
 run of commit c2b94c2 (``make datasheet-table``), the first with the three drawn cells extracted.
 In that run four whole-converter runs stopped with "timestep too small" in the sampling switch's
 isolbox (convert at tt and ff, wake at ff samples 1 and 3), and their rows read "not measured";
-the decks now run at a tighter tolerance (README). The table gives one line for each row and
+those decks now run at a tighter tolerance at tt and ff (README). The table gives one line for each row and
 corner, the rows of the specification first and the project's own after them, for the converter
 and then for the drawn array, comparator and switch. Where a row runs over mismatch samples, the
 minimum, median (as typical) and maximum over the samples are given. Where it runs without

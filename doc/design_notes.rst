@@ -1410,9 +1410,13 @@ sample 2, at 528.1 ns in the same diode. Since neither the wiring capacitance no
 areas are the trigger, the cause lies in how these leakage diodes without junction capacitance
 (one of them with 500 kOhm in series) meet the time step, and it is not found.
 
-The wake, convert and over-range decks therefore run at reltol 1e-4, with the switch extracted.
-``scripts/extract_bootstrap.py`` also sorts and renumbers Magic's elements, because Magic orders
-them differently from one run to the next, and the order alone moved the time steps: the same
-convert deck at tt ran through in the work tree and stopped in CI. The tighter tolerance costs
-about 1.8 times the CPU of each whole-converter run, which puts CI over its 60-minute limit
-(README, "Cost of CI"); a fix at the cause would give it back.
+The wake and convert decks therefore run at reltol 1e-4 at tt and ff (VDD above 1.1 V), where
+every stop was seen, with the switch extracted; the slow corners, which never stopped, keep the
+default. The over-range decks keep their xtrtol of 4, with which all four ran through in the CI
+run. ``scripts/extract_bootstrap.py`` also sorts and renumbers Magic's elements, because Magic
+orders them differently from one run to the next, and the order alone moved the time steps: the
+same convert deck at tt ran through in the work tree and stopped in CI. With the sorted netlist
+and reltol 1e-4 the three wake runs at ff ran through (offset 0 LSB in each, wake bound 836 to
+1018 ns) at 16.9 to 17.9 minutes of CPU each, 2.2 times the 7.6 to 8.6 minutes of a wake at the
+default (``signoff sim`` of ``wake`` at ff with three samples, eight runs sharing the cores). That
+puts CI over its 60-minute limit (README, "Cost of CI"); a fix at the cause would give it back.

@@ -323,3 +323,15 @@ def test_wake_trip_figures_from_a_table():
         wake_post.trip_figures(decisions_table(waves).replace("topn", "topp"), found, 1.2)
     with pytest.raises(measure.MeasureError):
         wake_post.trip_figures(decisions_table(waves).replace("e-", "x-", 1), found, 1.2)
+
+
+def test_convert_deck_tightens_its_tolerance_at_tt_and_ff_only():
+    period, track, starts = convert.timing()
+
+    def tight(vdd, **options):
+        return ".option reltol=1e-4" in convert.stimulus(period, track, starts, vdd, **options).splitlines()
+
+    assert tight(1.2) and tight(1.32)
+    assert not tight(1.08)
+    assert not tight(1.32, tight=False)
+    assert tight(1.08, tight=True)

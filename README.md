@@ -25,8 +25,8 @@ every figure comes from the CI run of commit c2b94c2 (`.ci/run` on a clean clone
 HOME, started 2026-12-25 22:42 UTC, 8 cores), called "CI run" below, which ran the whole
 converter with all three cells extracted at the default tolerance. That CI run failed: four
 whole-converter runs (convert at tt and ff, wake at ff samples 1 and 3) stopped with "timestep
-too small" in the diodes of the switch's isolbox. The whole-converter decks now run at reltol
-1e-4 (design notes, "Whole converter with the extracted switch"), and the rows of those four runs
+too small" in the diodes of the switch's isolbox. The wake and convert decks now run at reltol
+1e-4 at tt and ff (design notes, "Whole converter with the extracted switch"), and the rows of those four runs
 come from `signoff sim` runs of this session on the final tree, named "final sim" below. No CI
 run of the final commit was completed in this session. A figure's source is one of:
 
@@ -50,8 +50,8 @@ Rows not met stand in `signoff/pending`. `doc/datasheet.rst` gives every row at 
 | reference_charge (project row) | at most 1.0 pC | 1.445 pC (ss_hot 1.443, 4 MS/s at tt 1.424); not met, pending | -0.45 pC | tt | extracted cells |
 | powerdown_current | at most 2 uA | 0.708 uA, with the controller's gate-level netlist on VDDL | 1.29 uA | ff, 85 C | extracted cells |
 | sampling_gate_off (project row) | at most 100 mV | 0.54 mV gate to input, n side | 99 mV | ff, 85 C | extracted cells |
-| offset_trimmed, wake bench | within +-2 LSB | WAKE_OFFSET | | 4 corners x 3 mismatch samples | extracted cells |
-| wake_time, worst-phase bound | at most 2000 ns | WAKE_TIME | | 4 corners x 3 samples | extracted cells |
+| offset_trimmed, wake bench | within +-2 LSB | -1 LSB (tt sample 1), +1 (tt sample 2, ss_hot sample 3), 0 in the other nine runs; ff from the final sim (0, 0, 0) | 1 LSB | 4 corners x 3 mismatch samples | extracted cells |
+| wake_time, worst-phase bound | at most 2000 ns | 1109 ns (ss_cold sample 1); 836 to 1018 ns at ff in the final sim | 891 ns | 4 corners x 3 samples | extracted cells |
 | overrange_high / overrange_low (project rows) | 1023 / 0 | 1023 at +1.05 V / 0 at -1.05 V, one run a side | | tt, ff | extracted cells |
 | overrange_recovery (project row) | at most 1 LSB | 0 LSB on each side (668 before and after at tt, 669 at ff) | 1 LSB | tt, ff | extracted cells |
 | speed_4msps (stretch row) | at most 1 LSB | 0.08 LSB at 4 MS/s (codes 25, 344, 668, 987) | 0.92 LSB | tt | extracted cells |
@@ -140,9 +140,9 @@ and then 10 for each of four inputs, an over-range run 10 for each of three.
 The CI run used 372 minutes of ngspice CPU, with four whole-converter runs cut short by their
 stop, and took 54.9 minutes from the clone to its exit. The drawn comparator made each comparator
 run about a third dearer (2.0 to 2.8 minutes on the schematic) and added its own configuration's
-runs. The whole-converter decks now run at reltol 1e-4, which took about 1.8 times the CPU of a
-wake at ff (design notes, "Whole converter with the extracted switch"). By that count CI needs
-some 640 minutes of CPU, about 80 minutes on 8 cores: over the 60-minute limit and 50 minutes over
+runs. The wake and convert decks now run at reltol 1e-4 at tt and ff, which took 2.2 times the CPU of
+a wake at ff (design notes, "Whole converter with the extracted switch"). By that count CI needs
+some 550 minutes of CPU, about 70 minutes on 8 cores: over the 60-minute limit and 40 minutes over
 the 30-minute aim, and not yet measured. Bringing it back needs the cause of the stops in the
 isolbox, so that the decks return to the default tolerance, and then a cheaper decision.
 
@@ -177,7 +177,7 @@ drawn cells' layouts, runs the tests and then `signoff run` on the four configur
 `signoff/` side by side: `wancal.toml` (the converter), and `wancal_array.toml`,
 `wancal_comparator.toml` and `wancal_bootstrap.toml` (each drawn cell: DRC, LVS, extraction, its
 own rows and its planted layout fault). It took 54.9 minutes on 8 cores in the failed CI run of
-c2b94c2, before the whole-converter decks moved to reltol 1e-4 (see "Cost of CI").
+c2b94c2, before the wake and convert decks moved to reltol 1e-4 at tt and ff (see "Cost of CI").
 
 ## Files
 
