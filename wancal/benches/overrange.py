@@ -53,7 +53,7 @@ def main():
         chosen = inputs(side)
         period, track, starts = convert.timing(chosen)
         vdd = float(os.environ["SIGNOFF_VDD"])
-        text = deck.run("wancal overrange", convert.stimulus(period, track, starts, vdd, chosen, xtrtol=XTRTOL, tight=False))
+        text = deck.run("wancal overrange", convert.stimulus(period, track, starts, vdd, chosen, xtrtol=XTRTOL))
         found = figures(measure.measures(text), vdd, period, track, starts)
     except (deck.SimulationError, measure.MeasureError, KeyError, ValueError) as error:
         sys.exit(f"overrange: {error}")
