@@ -1410,10 +1410,11 @@ sample 2, at 528.1 ns in the same diode. Since neither the wiring capacitance no
 areas are the trigger, the cause lies in how these leakage diodes without junction capacitance
 (one of them with 500 kOhm in series) meet the time step, and it is not found.
 
-The wake and convert decks therefore run at reltol 1e-4 at tt and ff (VDD above 1.1 V), where
+The wake, convert and over-range decks therefore run at reltol 1e-4 at tt and ff (VDD above 1.1 V), where
 every stop was seen, with the switch extracted; the slow corners, which never stopped, keep the
-default. The over-range decks keep their xtrtol of 4, with which all four ran through in the CI
-run. ``scripts/extract_bootstrap.py`` also sorts and renumbers Magic's elements, because Magic
+default. The over-range decks, which run only at tt and ff, take it on top of their xtrtol of
+4: on the sorted netlist the run at ff, side -1, stopped at 1.537 us in the same diode with
+xtrtol 4 alone, although all four had run through in the CI run before the sort. ``scripts/extract_bootstrap.py`` also sorts and renumbers Magic's elements, because Magic
 orders them differently from one run to the next, and the order alone moved the time steps: the
 same convert deck at tt ran through in the work tree and stopped in CI. With the sorted netlist
 and reltol 1e-4 the three wake runs at ff ran through (offset 0 LSB in each, wake bound 836 to

@@ -25,7 +25,7 @@ every figure comes from the CI run of commit c2b94c2 (`.ci/run` on a clean clone
 HOME, started 2026-12-25 22:42 UTC, 8 cores), called "CI run" below, which ran the whole
 converter with all three cells extracted at the default tolerance. That CI run failed: four
 whole-converter runs (convert at tt and ff, wake at ff samples 1 and 3) stopped with "timestep
-too small" in the diodes of the switch's isolbox. The wake and convert decks now run at reltol
+too small" in the diodes of the switch's isolbox. The whole-converter decks now run at reltol
 1e-4 at tt and ff (design notes, "Whole converter with the extracted switch"), and the rows of those four runs
 come from `signoff sim` runs of this session on the final tree, named "final sim" below. No CI
 run of the final commit was completed in this session. A figure's source is one of:
@@ -140,10 +140,10 @@ and then 10 for each of four inputs, an over-range run 10 for each of three.
 The CI run used 372 minutes of ngspice CPU, with four whole-converter runs cut short by their
 stop, and took 54.9 minutes from the clone to its exit. The drawn comparator made each comparator
 run about a third dearer (2.0 to 2.8 minutes on the schematic) and added its own configuration's
-runs. The wake and convert decks now run at reltol 1e-4 at tt and ff, which took 2.2 times the CPU of
-a wake at ff (design notes, "Whole converter with the extracted switch"). By that count CI needs
-some 550 minutes of CPU, about 70 minutes on 8 cores: over the 60-minute limit and 40 minutes over
-the 30-minute aim, and not yet measured. Bringing it back needs the cause of the stops in the
+runs. The wake, convert and over-range decks now run at reltol 1e-4 at tt and ff, which took 2.2
+times the CPU of a wake at ff (design notes, "Whole converter with the extracted switch"). By that
+count CI needs some 650 minutes of CPU, about 80 to 90 minutes on 8 cores: over the 60-minute
+limit and 50 to 60 minutes over the 30-minute aim, and not yet measured. Bringing it back needs the cause of the stops in the
 isolbox, so that the decks return to the default tolerance, and then a cheaper decision.
 
 ## Use
@@ -177,7 +177,7 @@ drawn cells' layouts, runs the tests and then `signoff run` on the four configur
 `signoff/` side by side: `wancal.toml` (the converter), and `wancal_array.toml`,
 `wancal_comparator.toml` and `wancal_bootstrap.toml` (each drawn cell: DRC, LVS, extraction, its
 own rows and its planted layout fault). It took 54.9 minutes on 8 cores in the failed CI run of
-c2b94c2, before the wake and convert decks moved to reltol 1e-4 at tt and ff (see "Cost of CI").
+c2b94c2, before the whole-converter decks moved to reltol 1e-4 at tt and ff (see "Cost of CI").
 
 ## Files
 
