@@ -43,15 +43,15 @@ Rows not met stand in `signoff/pending`. `doc/datasheet.rst` gives every row at 
 
 | row | limit | result | margin | where | source |
 |---|---|---|---|---|---|
-| function_typical: code error from the best-fit line | at most 1 LSB | FUNC_TT | | tt | extracted cells, FINAL |
-| function_corners | at most 2 LSB | 0.32 (ss_hot, codes 27, 345, 668, 985), 0.32 (ss_cold), FUNC_FF | 1.68 LSB | four corners | extracted cells |
+| function_typical: code error from the best-fit line | at most 1 LSB | 0.08 LSB (codes 25, 344, 668, 987) | 0.92 LSB | tt | extracted cells, final sim |
+| function_corners | at most 2 LSB | 0.32 (ss_hot, codes 27, 345, 668, 985), 0.32 (ss_cold), 0.08 (tt, final sim); ff not finished in the final sim | 1.68 LSB | four corners | extracted cells |
 | conversion_time | at most 400 ns | 194.6 ns (ss_hot), 197.0 ns (ss_cold) | 203 ns | slow corners | extracted cells |
-| power, VDD pin at 2 MS/s | at most 60 uW | POWER_TT | | tt | extracted cells, FINAL |
+| power, VDD pin at 2 MS/s | at most 60 uW | 46.5 uW | 13.5 uW | tt | extracted cells, final sim |
 | reference_charge (project row) | at most 1.0 pC | 1.445 pC (ss_hot 1.443, 4 MS/s at tt 1.424); not met, pending | -0.45 pC | tt | extracted cells |
 | powerdown_current | at most 2 uA | 0.708 uA, with the controller's gate-level netlist on VDDL | 1.29 uA | ff, 85 C | extracted cells |
 | sampling_gate_off (project row) | at most 100 mV | 0.54 mV gate to input, n side | 99 mV | ff, 85 C | extracted cells |
-| offset_trimmed, wake bench | within +-2 LSB | -1 LSB (tt sample 1), +1 (tt sample 2, ss_hot sample 3), 0 in the other nine runs; ff from the final sim (0, 0, 0) | 1 LSB | 4 corners x 3 mismatch samples | extracted cells |
-| wake_time, worst-phase bound | at most 2000 ns | 1109 ns (ss_cold sample 1); 836 to 1018 ns at ff in the final sim | 891 ns | 4 corners x 3 samples | extracted cells |
+| offset_trimmed, wake bench | within +-2 LSB | CI run: -1 LSB (tt sample 1), +1 (tt sample 2, ss_hot sample 3), 0 in the others; final sim: 0, 0, 0 at ff, -1 to 0 at tt, 0 to +1 at ss_cold | 1 LSB | 4 corners x 3 mismatch samples | extracted cells |
+| wake_time, worst-phase bound | at most 2000 ns | 1109 ns (ss_cold sample 1); final sim: 836 to 1018 ns at ff, 871 to 1008 ns at tt, 954 to 1110 ns at ss_cold | 891 ns | 4 corners x 3 samples | extracted cells |
 | overrange_high / overrange_low (project rows) | 1023 / 0 | 1023 at +1.05 V / 0 at -1.05 V, one run a side | | tt, ff | extracted cells |
 | overrange_recovery (project row) | at most 1 LSB | 0 LSB on each side (668 before and after at tt, 669 at ff) | 1 LSB | tt, ff | extracted cells |
 | speed_4msps (stretch row) | at most 1 LSB | 0.08 LSB at 4 MS/s (codes 25, 344, 668, 987) | 0.92 LSB | tt | extracted cells |
@@ -70,7 +70,7 @@ Rows not met stand in `signoff/pending`. `doc/datasheet.rst` gives every row at 
 | dnl_high / dnl_low | within +-0.7 LSB | +0.03 / -0.41 LSB | 0.29 LSB | ss_hot, ss_cold x 5 mismatch samples | model |
 | missing_codes | 0 | 0 in all ten runs | | ss_hot, ss_cold x 5 samples | model |
 | sndr (stretch row) | at least 58 dB | 59.24 dB (ss_hot sample 5) to 60.63 dB, tone at -1 dBFS, comparator noise an estimate from .noise | 1.2 dB | ss_hot, ss_cold x 5 samples | model |
-| model_agreement | at most 1 LSB | 0 at ss_hot and at 4 MS/s; 1 at ss_cold (code 28 against 27); MODEL_FINAL | 0 LSB | four corners | model against extracted cells |
+| model_agreement | at most 1 LSB | 0 at ss_hot and at 4 MS/s; 1 at ss_cold (code 28 against 27); 0 at tt (final sim); ff not finished in the final sim | 0 LSB | four corners | model against extracted cells |
 | ctrl_setup_slack / ctrl_hold_slack | at least 0 | 0.149 ns (slow Liberty) / 0.134 ns (fast Liberty), 5% derate | | kit's stock OpenROAD flow | routed controller |
 | ctrl_route | 0 | 0 detailed-route violations | | | routed controller |
 
