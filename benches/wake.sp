@@ -41,12 +41,6 @@ save xdut.xcore.topp xdut.xcore.topn xdut.trim5 xdut.trim4 xdut.trim3 xdut.trim2
 save xdut.xcore.clkc xdut.xcore.xcmp.integ_p xdut.xcore.xcmp.integ_n
 let half = supply/2
 stop when v(done_late) > $&half
-* at tt and ff (VDD 1.2 and 1.32 V) runs at the default tolerance stopped with "timestep too small"
-* in the diodes of the extracted switch's isolbox (design notes, "Whole converter with the
-* extracted switch"); the slow corners never did, and the tighter tolerance costs twice the CPU
-if supply > 1.1
-  option reltol=1e-4
-end
 tran 100p $&stop_time uic
 
 * timing

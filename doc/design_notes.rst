@@ -1421,3 +1421,49 @@ and reltol 1e-4 the three wake runs at ff ran through (offset 0 LSB in each, wak
 1018 ns) at 16.9 to 17.9 minutes of CPU each, 2.2 times the 7.6 to 8.6 minutes of a wake at the
 default (``signoff sim`` of ``wake`` at ff with three samples, eight runs sharing the cores). That
 puts CI over its 60-minute limit (README, "Cost of CI"); a fix at the cause would give it back.
+
+Whole converter: runs that stop at one point
+--------------------------------------------
+
+The isolbox diodes only report these stops. The wake deck of the CI run of c2b94c2 at ff, mismatch
+sample 1, stopped at 144.5 ns with no isolbox in the switch at all ("cause unrecorded"), during a
+warm-up decision: OUTN had risen from 0.08 to 1.18 V in two accepted steps of 100 ps, and from that
+point Newton failed at every step down to 1.25e-22 s. The convert deck of this tree at ff, run with
+the trapezoidal rule, stopped the same way at 117.74 ns, where RSTN releases the logic and CALSH
+rises. From such a point no setting of the Newton loop helps: itl4 100, and Sparse in place of
+KLU, stopped at the very same time. Any change to the steps before it avoids it. These runs were
+made with ngspice alone on the run folders' decks, to 175 ns for the wake and 200 ns for the
+convert deck:
+
+=========================================== ================== ================== ============
+change                                       wake, ff, sample 1 convert, ff        CPU
+=========================================== ================== ================== ============
+none, gear                                   stopped 169.6 ns   ran through        1
+none, trapezoidal rule                       ran through        stopped 117.74 ns  1.0
+trapezoidal, no isolbox                                         ran through
+trapezoidal, ideal 20 Ohm damping resistors                     ran through
+trapezoidal, no bond-wire inductance                            ran through        0.6
+trapezoidal, bridge edges 200 ps                                ran through
+trapezoidal, bridge input delay 1 or 100 ps                     stopped 117.74 ns
+maximum step 50 ps                           ran through                           1.4
+maximum step 30 ps                           ran through                           2.0
+xtrtol 1                                     ran through                           1.7
+gear of order 1                              ngspice crashed    ran through        3.0
+reltol 1e-4                                  ran through        ran through        2.0
+reltol 1e-4 and xtrtol 70                    ran through        ran through        1.9
+=========================================== ================== ================== ============
+
+With reltol 1e-4 and xtrtol 70 the run takes as many points as at the default and still costs
+1.9 times the CPU, so the price of the tighter tolerance lies in Newton's iterations. With the
+trapezoidal rule ``signoff sim`` at tt and ff ran the six wake runs, convert at tt and at 4 MS/s
+(codes 25, 344, 668 and 987, 46.97 uW, 1.424 pC) and both over-range runs at tt through, and lost
+convert at ff (also at 4 MS/s) and over-range at ff, side +1. About one run in four at tt and ff
+stops under either rule, and no deck tried stopped under both.
+
+The whole-converter benches therefore retry (``wancal/deck.py``). A run that stops with "timestep
+too small" is run again with the trapezoidal rule, and then with gear at reltol 1e-4, which never
+stopped. The log of each stopped run stays in the run folder, and the bench prints ``stops``, the
+number of runs that stopped before the one that gave its figures. Every corner runs at the
+default tolerance, so a run costs what it did before the switch was drawn unless it stops. The
+wake bench became a command bench (``wancal/benches/wake.py``) to retry. The over-range decks went
+back to the configuration's xtrtol of 7.

@@ -252,3 +252,55 @@ def test_sampling_errors_reject_a_wrong_level_or_edge():
         blocks.sampling_errors(early)
     with pytest.raises(MeasureError):
         blocks.sampling_errors(without(values, "held5"))
+
+
+# runs stopped by the time step
+
+STOPPED = "doAnalyses: TRAN:  Timestep too small; time = 1.17742e-07, timestep = 1.25e-22\ntran simulation(s) aborted\n"
+
+
+def fake_ngspice(monkeypatch, answer):
+    """ngspice replaced by answer(deck text), which gives the log's text."""
+    def run(command, cwd, stdout, **options):
+        stdout.write(answer((Path(cwd) / command[-1]).read_text()))
+        return type("Done", (), {"returncode": 0})()
+    monkeypatch.setattr(deck.subprocess, "run", run)
+
+
+def test_a_stopped_run_is_run_again_with_the_trapezoidal_rule(signoff_folder, monkeypatch):
+    fake_ngspice(monkeypatch, lambda text: "x = 1\n" if ".option method=trap" in text else STOPPED)
+    text = deck.simulate("wake", ["vsource a 0 1"], "run", retry=True)
+    assert measure.measures(text)["x"] == 1
+    assert deck.stops() == 1
+    assert "Timestep too small" in (signoff_folder / "run.stop1.log").read_text()
+    assert (signoff_folder / "run.sp").read_text().splitlines()[-2] == ".option method=trap"
+
+
+def test_a_run_that_stops_under_every_setting_fails(signoff_folder, monkeypatch):
+    fake_ngspice(monkeypatch, lambda text: STOPPED)
+    with pytest.raises(deck.SimulationError, match="(?i)timestep too small"):
+        deck.simulate("wake", ["vsource a 0 1"], "run", retry=True)
+    assert deck.stops() == 2
+    assert (signoff_folder / "run.sp").read_text().splitlines()[-2] == ".option reltol=1e-4"
+
+
+def test_other_errors_and_block_runs_are_not_run_again(signoff_folder, monkeypatch):
+    fake_ngspice(monkeypatch, lambda text: "Error: measure  t_done  when(WHEN) : out of interval\n")
+    with pytest.raises(deck.SimulationError):
+        deck.simulate("wake", ["vsource a 0 1"], "run", retry=True)
+    assert deck.stops() == 0
+    fake_ngspice(monkeypatch, lambda text: "x = 1\n" if ".option method=trap" in text else STOPPED)
+    with pytest.raises(deck.SimulationError):
+        deck.simulate("block", ["vsource a 0 1"], "block")
+    assert deck.stops("block") == 0
+
+
+def test_a_later_option_replaces_the_headers_method(signoff_folder):
+    ring = "vstep a 0 pulse(0 1 1n 10p 10p 5n 10n)\nr1 a b 1\nl1 b c 1n\nc1 c 0 1p\n"
+    control = ".control\ntran 50p 20n\nmeas tran peak max v(c)\n.endc"
+    peaks = {}
+    for name, options in (("gear", [".option method=gear"]), ("trap", [".option method=trap"]),
+                          ("both", [".option method=gear", ".option method=trap"])):
+        peaks[name] = measure.measures(deck.simulate("ring", [ring, *options, control], name))["peak"]
+    assert peaks["gear"] != pytest.approx(peaks["trap"], rel=1e-4)
+    assert peaks["both"] == pytest.approx(peaks["trap"], rel=1e-9)

@@ -161,49 +161,28 @@ def test_convert_figures_fail_on_a_missing_done():
 
 
 def test_overrange_figures_known_answer_in_both_orders():
-    period, track, starts = 500e-9, 100e-9, [600e-9, 1100e-9, 1600e-9]
-    times = [900e-9, 1400e-9, 1900e-9]
-    found = overrange.figures(convert_found(times, [660, 1023, 662]), 1.2, period, track, starts)
-    assert (found["code_before"], found["code_over"], found["code_after"]) == (660, 1023, 662)
+    period, track, starts = 500e-9, 100e-9, [600e-9, 1100e-9, 1600e-9, 2100e-9, 2600e-9]
+    times = [900e-9, 1400e-9, 1900e-9, 2400e-9, 2900e-9]
+    found = overrange.figures(convert_found(times, [660, 1023, 662, 0, 662]), 1.2, period, track, starts)
+    assert (found["code_before"], found["code_high"], found["code_low"], found["code_after"]) == (660, 1023, 0, 662)
     assert found["recovery_err_lsb"] == 2
-    swapped = overrange.figures(convert_found(times, [662, 0, 660]), 1.2, period, track, starts)
-    assert swapped["code_over"] == 0
-    assert swapped["recovery_err_lsb"] == 2
+    later = overrange.figures(convert_found(times, [662, 1023, 662, 0, 659]), 1.2, period, track, starts)
+    assert later["recovery_err_lsb"] == 3
 
 
 def test_overrange_figures_fail_without_the_last_done():
-    period, track, starts = 500e-9, 100e-9, [600e-9, 1100e-9, 1600e-9]
-    found = convert_found([900e-9, 1400e-9, 1900e-9], [660, 1023, 662])
-    del found["t_done2"]
+    period, track, starts = 500e-9, 100e-9, [600e-9, 1100e-9, 1600e-9, 2100e-9, 2600e-9]
+    found = convert_found([900e-9, 1400e-9, 1900e-9, 2400e-9, 2900e-9], [660, 1023, 662, 0, 662])
+    del found["t_done4"]
     with pytest.raises(measure.MeasureError):
         overrange.figures(found, 1.2, period, track, starts)
 
 
-def test_overrange_side_puts_the_over_range_input_on_its_side():
-    assert overrange.side_of("1") == 1
-    assert overrange.side_of("-1.0") == -1
-    high, low = overrange.inputs(1), overrange.inputs(-1)
-    assert high[0] == low[0] == high[2] == low[2] == overrange.NORMAL
+def test_overrange_inputs_put_a_normal_input_after_each_side():
+    assert overrange.INPUTS[0] == overrange.INPUTS[2] == overrange.INPUTS[4] == overrange.NORMAL
     # 1.05 V differential is 537.6 LSB of 2 V / 1024
-    assert high[1][0] == pytest.approx(537.6)
-    assert low[1][0] == pytest.approx(-537.6)
-
-
-def test_overrange_side_rejects_a_missing_or_garbled_value():
-    for text in (None, "", "up", "0", "2", "nan"):
-        with pytest.raises(ValueError):
-            overrange.side_of(text)
-
-
-def test_overrange_deck_sets_its_own_time_step_tolerance_before_the_transient():
-    period, track, starts = convert.timing(overrange.inputs(-1))
-    own = convert.stimulus(period, track, starts, 1.32, overrange.inputs(-1), xtrtol=overrange.XTRTOL).splitlines()
-    plain = convert.stimulus(period, track, starts, 1.32, overrange.inputs(-1)).splitlines()
-    assert own.index(f"set xtrtol={overrange.XTRTOL}") == own.index(".control") + 1
-    assert own.index(".control") < own.index(f"set xtrtol={overrange.XTRTOL}") < next(
-        index for index, line in enumerate(own) if line.startswith("tran "))
-    assert not any(line.startswith("set xtrtol") for line in plain)
-    assert [line for line in own if not line.startswith("set xtrtol")] == plain
+    assert overrange.INPUTS[1][0] == pytest.approx(537.6)
+    assert overrange.INPUTS[3][0] == pytest.approx(-537.6)
 
 
 def test_expected_measure_failures_are_told_apart():
@@ -325,13 +304,3 @@ def test_wake_trip_figures_from_a_table():
         wake_post.trip_figures(decisions_table(waves).replace("e-", "x-", 1), found, 1.2)
 
 
-def test_convert_deck_tightens_its_tolerance_at_tt_and_ff_only():
-    period, track, starts = convert.timing()
-
-    def tight(vdd, **options):
-        return ".option reltol=1e-4" in convert.stimulus(period, track, starts, vdd, **options).splitlines()
-
-    assert tight(1.2) and tight(1.32)
-    assert not tight(1.08)
-    assert not tight(1.32, tight=False)
-    assert tight(1.08, tight=True)

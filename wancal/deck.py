@@ -3,11 +3,24 @@
 import os
 import re
 import subprocess
+import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 ERRORS = re.compile(r"^\s*(error|fatal)\b|timestep too small|simulation\(s\) aborted|no such vector|"
                     r"unable to open|measure .* failed|could not find", re.I | re.M)
+
+
+# A whole-converter transient that stops with "timestep too small" is run again with the next of
+# these settings. Newton sometimes fails for good at one point of a fast edge in the SAR loop,
+# whatever the step, and which point depends on every earlier step (design notes, "Whole
+# converter: runs that stop at one point").
+INTEGRATION = (
+    ("gear", ()),
+    ("trap", (".option method=trap",)),
+    ("gear at reltol 1e-4", (".option reltol=1e-4",)),
+)
+STALL = re.compile(r"timestep too small", re.I)
 
 
 class SimulationError(RuntimeError):
@@ -43,27 +56,43 @@ def expected_failure(line, names):
     return bool(match) and (match[1] or match[2]).lower() in {name.lower() for name in names}
 
 
-def simulate(title, parts, name, may_fail=()):
+def simulate(title, parts, name, may_fail=(), retry=False):
     """Write the deck of title and parts in SIGNOFF_DIR, run it and return the log's text.
 
-    Measures named in may_fail may fail; any other error of ngspice raises SimulationError.
+    Measures named in may_fail may fail; any other error of ngspice raises SimulationError. With
+    retry, a run that stops with "timestep too small" is run again with the next setting of
+    INTEGRATION, and the log of the stopped run is kept as NAME.stop1.log, NAME.stop2.log.
     """
     folder = Path(environment()["dir"])
     deck = folder / f"{name}.sp"
-    deck.write_text("\n".join([f"* {title}", *parts, ".end", ""]))
     log = folder / f"{name}.log"
-    with open(log, "w") as stream:
-        done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=stream, stderr=subprocess.STDOUT,
-                              stdin=subprocess.DEVNULL)
-    text = log.read_text(errors="replace")
-    checked = "\n".join(line for line in text.splitlines() if not expected_failure(line, may_fail))
-    if done.returncode or ERRORS.search(checked):
+    settings = INTEGRATION if retry else INTEGRATION[:1]
+    for stale in folder.glob(f"{name}.stop*.log"):
+        stale.unlink()
+    for attempt, (label, options) in enumerate(settings):
+        deck.write_text("\n".join([f"* {title}", *parts, *options, ".end", ""]))
+        with open(log, "w") as stream:
+            done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=stream, stderr=subprocess.STDOUT,
+                                  stdin=subprocess.DEVNULL)
+        text = log.read_text(errors="replace")
+        checked = "\n".join(line for line in text.splitlines() if not expected_failure(line, may_fail))
         found = ERRORS.search(checked)
+        if not (done.returncode or found):
+            return text
+        if attempt + 1 < len(settings) and STALL.search(text):
+            log.rename(folder / f"{name}.stop{attempt + 1}.log")
+            print(f"{name}: {label} stopped with timestep too small, run again with {settings[attempt + 1][0]}",
+                  file=sys.stderr)
+            continue
         raise SimulationError(f"ngspice failed ({found[0].strip() if found else f'exit {done.returncode}'}); see {log}")
-    return text
 
 
-def run(title, body, name="run", may_fail=()):
+def stops(name="run"):
+    """How many runs of the deck NAME stopped before the one whose log is NAME.log."""
+    return len(list(Path(environment()["dir"]).glob(f"{name}.stop*.log")))
+
+
+def run(title, body, name="run", may_fail=(), retry=True):
     """Run the whole-converter deck in SIGNOFF_DIR and return the log's text; measures named in may_fail may fail."""
     settings = environment()
     parts = [
@@ -73,7 +102,7 @@ def run(title, body, name="run", may_fail=()):
         (ROOT / "benches/board.spice").read_text(),
         body,
     ]
-    return simulate(title, parts, name, may_fail)
+    return simulate(title, parts, name, may_fail, retry)
 
 
 def run_block(title, body, name, netlist=None):

@@ -21,13 +21,8 @@ def timing(inputs=INPUTS):
     return period, track, [FIRST_RISE + index * period for index in range(len(inputs))]
 
 
-def stimulus(period, track, starts, vdd, inputs=INPUTS, step="100p", xtrtol=None, tight=None):
+def stimulus(period, track, starts, vdd, inputs=INPUTS, step="100p"):
     """The sources and the control section of a run that ends about 3.5 ns after the last DONE.
-
-    xtrtol, when given, replaces the time-step tolerance of the configuration for this run. tight
-    sets reltol 1e-4, by default at tt and ff (VDD above 1.1 V), where runs at the default
-    tolerance stopped with "timestep too small" in the diodes of the extracted switch's isolbox;
-    the slow corners never did, and the tighter tolerance costs about twice the CPU.
 
     A copy of DONE behind 5 kOhm and 1 pF stops the transient once it passes half the supply after
     the last sampling phase. A last conversion that never ends runs on to the 400 ns limit and
@@ -44,8 +39,6 @@ def stimulus(period, track, starts, vdd, inputs=INPUTS, step="100p", xtrtol=None
             previous = level
         return " ".join(points)
 
-    if tight is None:
-        tight = vdd > 1.1
     half = vdd / 2
     last_track_end = starts[-1] + track
     stop = last_track_end + 410e-9
@@ -59,9 +52,7 @@ def stimulus(period, track, starts, vdd, inputs=INPUTS, step="100p", xtrtol=None
         "cdone_late done_late 0 1p",
         ".ic v(ibias)=0.35",
         ".option klu",
-        *([".option reltol=1e-4"] if tight else []),
         ".control",
-        *([f"set xtrtol={xtrtol}"] if xtrtol is not None else []),
         "save done done_late ready " + " ".join(f"d{bit}" for bit in range(10)) + " i(vvdd) i(vvrefp)",
         f"stop when time > {last_track_end:.4e} when v(done_late) > {half:.6g}",
         f"tran {step} {stop:.4e} uic",
@@ -126,6 +117,7 @@ def main():
         predicted = model_codes(adc)
         found |= {f"model_code{index}": int(code) for index, code in enumerate(predicted)}
         found["model_err_lsb"] = model.agreement(predicted, [found[f"code{index}"] for index in range(len(INPUTS))])
+        found["stops"] = deck.stops()
     except (deck.SimulationError, measure.MeasureError, model.ParameterError, KeyError, ValueError) as error:
         sys.exit(f"convert: {error}")
     for name, value in found.items():

@@ -28,7 +28,7 @@ def parts(settings):
 
 def main():
     try:
-        deck.simulate("wancal wake, gate-level controller", parts(deck.environment()), "run")
+        deck.simulate("wancal wake, gate-level controller", parts(deck.environment()), "run", retry=True)
     except deck.SimulationError as error:
         sys.exit(f"wake_gates: {error}")
     wake_post.main()
