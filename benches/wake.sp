@@ -22,6 +22,10 @@ vinn inn_source 0 {vcm-vin/2}
 .csparam input_lsb={vin_lsb}
 .csparam supply={vdd}
 
+* at ff a 100 ps step could span most of the latch's regeneration, and from such a point Newton
+* never converged again (design notes, "Whole converter: runs that stop at one point")
+.csparam max_step={vdd > 1.3 ? 50e-12 : 100e-12}
+
 * start from rest with the bias diode near its operating point, and raise EN 100 ns later,
 * because a full operating point of the latches and the floating bootstrap latch does not converge
 .ic v(ibias)=0.35
@@ -41,7 +45,7 @@ save xdut.xcore.topp xdut.xcore.topn xdut.trim5 xdut.trim4 xdut.trim3 xdut.trim2
 save xdut.xcore.clkc xdut.xcore.xcmp.integ_p xdut.xcore.xcmp.integ_n
 let half = supply/2
 stop when v(done_late) > $&half
-tran 100p $&stop_time uic
+tran $&max_step $&stop_time uic
 
 * timing
 meas tran t_en when v(en)=$&half rise=1

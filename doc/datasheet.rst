@@ -97,7 +97,7 @@ Input and code
 
 An input of +1.05 V converts to 1023 and -1.05 V to 0 at tt and ff, and a normal input converts
 to the same code just before and just after each of them (rows overrange_high, overrange_low and
-overrange_recovery, one run a side). Because of the gain error given below, codes 0 and 1023 are reached about
+overrange_recovery, both sides in one run). Because of the gain error given below, codes 0 and 1023 are reached about
 5% inside plus and minus VREF.
 
 Operation

@@ -304,3 +304,14 @@ def test_wake_trip_figures_from_a_table():
         wake_post.trip_figures(decisions_table(waves).replace("e-", "x-", 1), found, 1.2)
 
 
+
+
+def test_convert_deck_halves_its_largest_step_at_ff_only():
+    period, track, starts = convert.timing()
+
+    def step(vdd):
+        return next(line for line in convert.stimulus(period, track, starts, vdd).splitlines()
+                    if line.startswith("tran ")).split()[1]
+
+    assert step(1.32) == "50p"
+    assert step(1.2) == step(1.08) == "100p"

@@ -21,8 +21,11 @@ def timing(inputs=INPUTS):
     return period, track, [FIRST_RISE + index * period for index in range(len(inputs))]
 
 
-def stimulus(period, track, starts, vdd, inputs=INPUTS, step="100p"):
+def stimulus(period, track, starts, vdd, inputs=INPUTS, step=None):
     """The sources and the control section of a run that ends about 3.5 ns after the last DONE.
+
+    The largest step is 100 ps, and 50 ps at ff (VDD above 1.3 V), where a 100 ps step could span
+    most of the latch's regeneration and Newton then never converged again.
 
     A copy of DONE behind 5 kOhm and 1 pF stops the transient once it passes half the supply after
     the last sampling phase. A last conversion that never ends runs on to the 400 ns limit and
@@ -39,6 +42,8 @@ def stimulus(period, track, starts, vdd, inputs=INPUTS, step="100p"):
             previous = level
         return " ".join(points)
 
+    if step is None:
+        step = "50p" if vdd > 1.3 else "100p"
     half = vdd / 2
     last_track_end = starts[-1] + track
     stop = last_track_end + 410e-9
