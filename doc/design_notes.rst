@@ -1467,3 +1467,32 @@ number of runs that stopped before the one that gave its figures. Every corner r
 default tolerance, so a run costs what it did before the switch was drawn unless it stops. The
 wake bench became a command bench (``wancal/benches/wake.py``) to retry. The over-range decks went
 back to the configuration's xtrtol of 7.
+
+Overrun sweep on the drawn cells
+--------------------------------
+
+``make overrun`` was run again with the comparator, the switch and the array extracted (the tree
+of this note, configuration ``benches/overrun.toml``, gear and xtrtol 4, 2026-12-26). The drawn
+comparator's slower latch moved the grant of the tenth decision 18 ns later at tt and 29 ns later
+at ss_cold. No run stopped.
+
+======  ========================  ========================
+step    tt (grant 162.8 ns)       ss_cold (grant 194.0 ns)
+======  ========================  ========================
+-0.5    no DONE, D kept (0)       no DONE, D kept (0)
+-0.4    no DONE, D kept (0)       DONE, 332
+-0.3    DONE, 331                 DONE, 332
+-0.2    DONE, 331                 DONE, 332
+-0.1    DONE, 691                 DONE, 691
++0.0    DONE, 691                 DONE, 691
++0.1    DONE, 691                 DONE, 691
++0.2    DONE, 691                 DONE, 691
++0.3    DONE, 331                 DONE, 332
++0.4    DONE, 331                 DONE, 332
++0.5    DONE, 331                 DONE, 332
+======  ========================  ========================
+
+The pilots gave codes 331 and 691 at tt (grants 162.81 and 163.17 ns after the sample edge) and
+332 and 691 at ss_cold (193.95 and 194.4 ns). Every step of both corners gave one of the two
+allowed outcomes, 9 of 11 with DONE at tt and 10 of 11 at ss_cold, the same pattern as on the
+schematic comparator, and no step gave a mixed code or a DONE with a wrong code.
