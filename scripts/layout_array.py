@@ -29,10 +29,6 @@ RING_OFFSET = PLATE / 2 + SHEET_MARGIN + RING_SPACE + TM1_WIDTH / 2
 SLOTS = (-0.82, -0.41, 0.0, 0.41, 0.82)
 TRACK = 0.2
 TRACK_END = 0.145
-# Metal4 shield strips under the gaps between plates
-SHIELD = 0.35
-COLUMN_SHIELD = 0.3
-
 # switch rows
 LINE_PITCH = 0.42
 LINE_WIDTH = 0.2
@@ -118,7 +114,7 @@ def unit_net(label):
     return f"bl{label}"
 
 
-def draw_array(drawing, grid, line_ys, bands):
+def draw_array(drawing, grid, line_ys):
     """Units, top-plate sheet and ring, and one track a bit line in each column down to that net's nearest line."""
     xs, ys = centres(grid.cols), centres(grid.rows)
     for row in range(grid.rows):
@@ -160,20 +156,9 @@ def draw_array(drawing, grid, line_ys, bands):
         for x in (xs[0], xs[-1]):
             drawing.box(VIA[6], x - tv1, y - tv1, x + tv1, y + tv1)
 
-    # Metal4 on VSS under the ring, and under each gap between rows of plates, where the
-    # tracks cross below the sheet
-    shield = band(PLATE)
-    for row in range(grid.rows - 1):
-        y = round((ys[row] + ys[row + 1]) / 2, 2)
-        shield += db.Region(db.Box(um(xs[0]), um(y - SHIELD / 2), um(xs[-1]), um(y + SHIELD / 2)))
-    for low, high in bands:
-        low, high = max(low, ys[0]), min(high, ys[-1])
-        if low >= high:
-            continue
-        for col in range(grid.cols - 1):
-            x = round((xs[col] + xs[col + 1]) / 2, 2)
-            shield += db.Region(db.Box(um(x - COLUMN_SHIELD / 2), um(low), um(x + COLUMN_SHIELD / 2), um(high)))
-    drawing.region(METAL[4], shield.merged())
+    # Metal4 on VSS under the ring only. The core has no shield, because each column holds one
+    # group and its track, and a shield under the gaps loaded every bit line by about 170 fF
+    drawing.region(METAL[4], band(PLATE))
     for k in range(1, grid.cols - 2, 2):
         x = (xs[k] + xs[k + 1]) / 2
         for y in (ys[0], ys[-1]):
@@ -376,19 +361,13 @@ def build(out):
     rows = plan_rows(drawing, devices, top - 0.6, ys[0])
     channels = [channel for _, channel, _ in rows]
 
-    # each bit line's lines, and the shield bands over them
+    # each bit line's lines
     line_ys = {}
     for channel in channels:
         for net in BIT_LINES:
             if net in channel.rows:
                 line_ys.setdefault(net, []).append(channel.rows[net])
-    bands = []
-    for channel in channels:
-        lines = [y for net, y in channel.rows.items() if net in BIT_LINES]
-        middle = (min(lines) + max(lines)) / 2
-        half = max((max(lines) - min(lines)) / 2 + 0.4, PITCH / 2 + 0.2)
-        bands.append((round(middle - half, 2), round(middle + half, 2)))
-    drops, box, xs, ys = draw_array(drawing, grid, line_ys, bands)
+    drops, box, xs, ys = draw_array(drawing, grid, line_ys)
     for net, x, y in drops:
         owner = next(channel for channel in channels if channel.rows.get(net) == y)
         owner.reach(net, x)

@@ -84,3 +84,30 @@ def test_garbled_placement_fails(change):
 def test_unknown_gradient_fails():
     with pytest.raises(PlacementError):
         placement.errors(placement.best(), "cubic", 0.0)
+
+
+def test_facing_pairs_of_the_stripes_counted_by_hand():
+    chosen = placement.stripes("88877566s7788888", "stripes")
+    # per half six column boundaries of 16 bit-line pairs, the 96 sites beside the ring, four and
+    # three changes inside the two small columns (one of them beside the dummy), less the dummy's
+    # two sides and its place on the ring
+    assert placement.facing(chosen) == 2 * 6 * 16 * 2 + 96 + 8 + 7 - 2 - 1
+    for angle in placement.ANGLES:
+        assert np.all(np.abs(placement.errors(chosen, "linear", angle)[1:]) < 1e-9)
+
+
+def test_facing_pairs_rank_within_the_gradient_budget():
+    rings = next(p for p in placement.candidates() if p.name == "rings")
+    stripes = placement.stripes("88877566s7788888", "stripes")
+    outer = placement.stripes("5s88888888777766", "outer")
+    assert placement.facing(stripes) < placement.facing(rings) / 2
+    assert placement.worst(rings) < placement.worst(stripes) <= placement.GRADIENT_BUDGET
+    assert placement.facing(outer) < placement.facing(stripes)
+    assert placement.worst(outer) > placement.GRADIENT_BUDGET
+    assert [p.name for p in placement.rank([outer, rings, stripes])] == ["stripes", "rings", "outer"]
+
+
+@pytest.mark.parametrize("sequence", ["88877566s778888", "88877566s778888x", "88877566s7788887"])
+def test_garbled_stripes_fail(sequence):
+    with pytest.raises(PlacementError):
+        placement.stripes(sequence, "garbled")

@@ -1,4 +1,5 @@
-"""Common-centroid placement of a binary array's units, scored against rotated process gradients."""
+"""Common-centroid placement of a binary array's units, scored against rotated process gradients
+and against the charge that neighbouring units of different bit lines draw from the reference."""
 
 import math
 import sys
@@ -15,6 +16,9 @@ CORE_ROWS, CORE_COLS = 16, 32
 LINEAR = 1e-4
 QUADRATIC = 1e-5
 ANGLES = np.radians(np.arange(360))
+
+# a placement whose peak gradient error stays within this budget is judged by its facing pairs
+GRADIENT_BUDGET = 0.01
 
 
 class PlacementError(ValueError):
@@ -102,9 +106,39 @@ def worst(placement):
     return float(max(np.max(peaks) for peaks in score(placement).values()))
 
 
+def swing(label):
+    """How many of a unit's neighbours' coupling it moves: a bit line swings, the dummy and the ring do not."""
+    return 0 if label in (DUMMY, RING) else 1
+
+
+def facing(placement):
+    """Neighbouring sites on different nets, each counted by how many of its two nets swing.
+
+    Two bit lines that face each other cost twice what a bit line beside a fixed net costs,
+    because their final levels are independent.
+    """
+    grid = placement.grid
+    total = 0
+    for first, second in ((grid[:, :-1], grid[:, 1:]), (grid[:-1, :], grid[1:, :])):
+        for a, b in zip(first.ravel(), second.ravel()):
+            if a != b:
+                total += swing(a) + swing(b)
+    return total
+
+
 def rank(placements):
-    """Placements from best to worst; a tie keeps the one with the lower name first."""
-    return sorted(placements, key=lambda placement: (worst(placement), placement.name))
+    """Placements from best to worst: within the gradient budget, fewest facing pairs first.
+
+    A placement over the budget ranks behind every one within it, by its gradient error.
+    A tie keeps the one with the lower name first.
+    """
+    def key(placement):
+        error = worst(placement)
+        if error <= GRADIENT_BUDGET:
+            return (0, facing(placement), error, placement.name)
+        return (1, error, facing(placement), placement.name)
+
+    return sorted(placements, key=key)
 
 
 def _group_of_pair(index):
@@ -149,6 +183,35 @@ def blocks():
     return Placement(grid, "blocks")
 
 
+SMALL = "s"
+
+
+def stripes(sequence, name):
+    """Whole columns of the core's left half, outermost first, each mirrored through the centre.
+
+    A digit gives the column to that group. The column marked s holds groups 4 to 0 stacked
+    from the bottom, and its mirror holds them from the top, with the dummy opposite group 0.
+    """
+    rows, cols = CORE_ROWS + 2, CORE_COLS + 2
+    if len(sequence) != CORE_COLS // 2:
+        raise PlacementError(f"{name}: {len(sequence)} columns for a half of {CORE_COLS // 2}")
+    if any(label != SMALL and not label.isdigit() for label in sequence):
+        raise PlacementError(f"{name}: a column is a group's digit or {SMALL}")
+    small = [4] * 8 + [3] * 4 + [2] * 2 + [1, 0]
+    grid = np.full((rows, cols), RING, dtype=int)
+    for col, label in enumerate(sequence):
+        for row in range(CORE_ROWS):
+            mirror = (CORE_ROWS - 1 - row, CORE_COLS - 1 - col)
+            if label == SMALL:
+                first = small[row]
+                second = DUMMY if first == 0 else first
+            else:
+                first = second = int(label)
+            grid[row + 1, col + 1] = first
+            grid[mirror[0] + 1, mirror[1] + 1] = second
+    return Placement(grid, name)
+
+
 def candidates():
     def angle(x, y):
         return math.atan2(y, x) % math.pi
@@ -159,6 +222,9 @@ def candidates():
         symmetric(lambda x, y: (-max(abs(x), abs(2 * y)), angle(x, y)), "rings"),
         symmetric(lambda x, y: (-abs(x), y), "columns"),
         symmetric(lambda x, y: (-(x * x + 4 * y * y), angle(x, y)), "ellipse"),
+        stripes("88877566s7788888", "stripes"),
+        stripes("8885777766s88888", "stripes_wide"),
+        stripes("5s88888888777766", "stripes_outer"),
     ]
 
 
@@ -170,7 +236,7 @@ def main():
     chosen = best()
     for placement in rank(candidates()):
         peaks = score(placement)
-        print(f"{placement.name:8s} worst {worst(placement):.4f} LSB  linear "
+        print(f"{placement.name:13s} worst {worst(placement):.4f} LSB  facing {facing(placement):4d}  linear "
               + " ".join(f"{value:.4f}" for value in peaks["linear"])
               + "  quadratic " + " ".join(f"{value:.4f}" for value in peaks["quadratic"]))
     print(f"chosen = {chosen.name}")
