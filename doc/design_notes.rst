@@ -363,6 +363,71 @@ so that their tracks end at the nearest line. The script stops with the column's
 placement needs more slots. A unit alone on a short track also needed 0.8 um of Metal3 for
 M3.d, and the shield's positions are rounded to the 5 nm grid.
 
+Drawn array: groups in whole columns
+------------------------------------
+
+Each group of the array now holds whole columns, mirrored through the array's centre, so that
+most plates face plates of their own bit line. From the left edge to the centre, the columns of
+the left half hold groups 8, 8, 8, 7, 7, 5, 6 and 6, one column of the small groups, then 7, 7,
+8, 8, 8, 8 and 8. The right half is the point mirror. The small groups' column holds groups 4 to
+0 stacked from the bottom (8, 4, 2, 1 and 1 units), and its mirror holds them from the top, with
+the dummy opposite the unit of group 0. Linear gradients cancel for groups 1 to 8 as before, and
+the columns were chosen by their distance from the centre, so that the quadratic gradient of the
+scorer moves no group by more than 0.008 LSB.
+
+The placement scorer (``python3 -m wancal.placement``) counts facing pairs beside its gradient
+terms: neighbouring sites on different nets, with a pair of bit lines counted twice and a bit
+line beside the dummy or the ring once. Within a gradient budget of 0.01 LSB, the placement with
+the fewest facing pairs is drawn.
+
+========================  ===================  ============
+placement                 gradient error, LSB  facing pairs
+========================  ===================  ============
+rings (drawn before)      0.0033               1,340
+stripes (drawn)           0.0080               492
+stripes_wide              0.0230               428
+stripes_outer             0.0870               364
+========================  ===================  ============
+
+With groups in columns, the Metal4 shield under the gaps between rows and over the switch rows'
+bit lines no longer held the weights, because every track runs under its own group's plates. The
+shield loaded the bit lines with 168 fF to VSS, so it was removed from the core and kept under the
+ring. The charge estimate (``python3 -m wancal.charge``) reads the extracted array from
+``signoff extract signoff/wancal_array.toml``. The array bench ran at tt (``signoff sim
+signoff/wancal_array.toml array --corner tt``).
+
+===============================  ==============  ===============  ======================
+figure                           rings, shield   stripes, shield  stripes, ring shield
+===============================  ==============  ===============  ======================
+bit lines to fixed nets          523 fF          480 fF           312 fF
+between bit lines                579 fF          164 fF           166 fF
+weighted                         1,680 fF        809 fF           645 fF
+charge estimate, both arrays     1.45 pC         0.99 pC          0.90 pC
+weight_error, tt                 0.050 LSB       0.122 LSB        0.108 LSB
+top-plate parasitic, tt          2.62%           2.62%            2.01%
+===============================  ==============  ===============  ======================
+
+The drawn array (stripes with the shield under the ring only) passed ``signoff run
+signoff/wancal_array.toml``: DRC and LVS clean, weight_error 0.108, 0.079 and 0.137 LSB at tt,
+ss_cold and ff, a top-plate parasitic of 2.01% at tt (1.86% at ss_cold, 2.20% at ff), 7,876 um2,
+and the planted fault array_unit_on_next_bit_line caught by LVS.
+
+Drawn array: gate lines under the sheet move the weights
+--------------------------------------------------------
+
+With groups in columns, the weight error at tt rose from 0.050 to 0.108 LSB, mostly in group 8
+(+0.108 LSB), although the bit lines' own couplings to the top plate put group 8 within
+0.003 LSB of its weight.
+The cause is the switch rows of groups 3 to 8 under the array. When a group steps, its command
+inputs and gate lines swing by the supply, and their couplings to the top plate (tens of aF a
+net) inject about -0.09 fC, or -0.17 fC for group 8. That is -0.08 LSB on every group of the
+rows under the array whatever its size, and after normalisation to the mean unit group 8 gains
+the share of the other groups. Weights computed from the extracted capacitances with this
+injection match the array bench within 0.006 LSB for both column layouts and for the earlier
+drawing (0.051 against 0.050 LSB), whose static couplings cancelled part of it. The error is
+within the 0.25 LSB limit. A shield over the switch rows' local lines, or the lines of
+complementary gates laid side by side so that their swings cancel, would bring it down.
+
 Time step of the whole-converter runs
 -------------------------------------
 
