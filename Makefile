@@ -6,7 +6,7 @@ CORNER ?= tt
 
 RTL = rtl/startup_ctrl.sv rtl/startup_ctrl_cosim.sv
 
-.PHONY: all build netlists layout deps test convert wake wake-worst overrun supply crossings plots datasheet-table signoff clean model flow wake-gates
+.PHONY: all build netlists layout deps test charge convert wake wake-worst overrun supply crossings plots datasheet-table signoff clean model flow wake-gates
 
 all: build
 
@@ -38,6 +38,11 @@ build/gds/wancal_array.gds: scripts/layout_array.py wancal/layout.py wancal/plac
 build/gds/wancal_comparator.gds: scripts/layout_comparator.py wancal/layout.py spice/wancal_comparator.spice
 	mkdir -p $(dir $@)
 	$(KLAYOUT_PYTHON) scripts/layout_comparator.py $@
+
+# the reference charge of a conversion, estimated from the extracted array's capacitances
+charge: build/gds/wancal_array.gds
+	$(SIGNOFF) extract signoff/wancal_array.toml wancal_array
+	$(PYTHON) -m wancal.charge build/extracted/wancal_array.spice
 
 doc/wancal_array.png: build/gds/wancal_array.gds scripts/layout_png.py
 	klayout -zz -r scripts/layout_png.py -rd gds=$< -rd png=$@

@@ -392,8 +392,8 @@ stripes_outer             0.0870               364
 With groups in columns, the Metal4 shield under the gaps between rows and over the switch rows'
 bit lines no longer held the weights, because every track runs under its own group's plates. The
 shield loaded the bit lines with 168 fF to VSS, so it was removed from the core and kept under the
-ring. The charge estimate (``python3 -m wancal.charge``) reads the extracted array from
-``signoff extract signoff/wancal_array.toml``. The array bench ran at tt (``signoff sim
+ring. ``make charge`` extracts the array and prints the charge estimate
+(``python3 -m wancal.charge``). The array bench ran at tt (``signoff sim
 signoff/wancal_array.toml array --corner tt``).
 
 ===============================  ==============  ===============  ======================
