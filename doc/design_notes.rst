@@ -413,11 +413,12 @@ ss_cold and ff, a top-plate parasitic of 2.01% at tt (1.86% at ss_cold, 2.20% at
 and the planted fault array_unit_on_next_bit_line caught by LVS.
 
 The goal of 0.85 pC is not reached by the placement alone. The bit lines' 312 fF to fixed nets
-(mostly the switch slices, the ring and the VCM lines) set a floor of 0.73 pC, and every column
+(90 fF to VSS, most of it beside the ring, 120 fF to VCM, and the rest to the switches' supplies
+and gates) set a floor of 0.73 pC, and every column
 boundary between two groups adds about 0.6 fF a unit pair. Estimated without the core shield,
 stripes_wide gives 0.88 pC (quadratic gradient error 0.023 LSB) and stripes_outer 0.86 pC
-(0.087 LSB), both outside the scorer's gradient budget. The remaining charge lies in the
-switch slices' own wiring (bl8 alone has 40 fF to VCM).
+(0.087 LSB), both outside the scorer's gradient budget. Most of the rest lies in the switch
+slices and their lines (bl8 alone has 40 fF to VCM).
 
 Drawn array: gate lines under the sheet move the weights
 --------------------------------------------------------
