@@ -157,7 +157,7 @@ def draw_array(drawing, grid, line_ys):
             drawing.box(VIA[6], x - tv1, y - tv1, x + tv1, y + tv1)
 
     # Metal4 on VSS under the ring only. The core has no shield, because each column holds one
-    # group and its track, and a shield under the gaps loaded every bit line by about 170 fF
+    # group and its own track, and a shield under the gaps loaded the bit lines with about 170 fF
     drawing.region(METAL[4], band(PLATE))
     for k in range(1, grid.cols - 2, 2):
         x = (xs[k] + xs[k + 1]) / 2

@@ -107,7 +107,7 @@ def worst(placement):
 
 
 def swing(label):
-    """How many of a unit's neighbours' coupling it moves: a bit line swings, the dummy and the ring do not."""
+    """1 for a bit line, whose level swings in a conversion; 0 for the dummy on VCM and the ring on VSS."""
     return 0 if label in (DUMMY, RING) else 1
 
 
