@@ -410,7 +410,11 @@ top-plate parasitic, tt          2.62%           2.62%            2.01%
 The drawn array (stripes with the shield under the ring only) passed ``signoff run
 signoff/wancal_array.toml``: DRC and LVS clean, weight_error 0.108, 0.079 and 0.137 LSB at tt,
 ss_cold and ff, a top-plate parasitic of 2.01% at tt (1.86% at ss_cold, 2.20% at ff), 7,876 um2,
-and the planted fault array_unit_on_next_bit_line caught by LVS.
+and the planted fault array_unit_on_next_bit_line caught by LVS. The convert bench of the models
+configuration with both arrays extracted (``signoff sim signoff/wancal.toml convert --corner tt``,
+49 minutes of CPU) read q_ref_pc 0.926 pC against the estimate of 0.90 pC, which meets the row
+reference_charge (at most 1.0 pC at tt). It read codes 28, 345, 667 and 984, equal to the model's,
+a code error of 0.074 LSB, a conversion time of 164.5 ns and 46.8 uW from VDD.
 
 The goal of 0.85 pC is not reached by the placement alone. The bit lines' 312 fF to fixed nets
 (90 fF to VSS, most of it beside the ring, 120 fF to VCM, and the rest to the switches' supplies
