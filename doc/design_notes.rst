@@ -412,14 +412,14 @@ signoff/wancal_array.toml``: DRC and LVS clean, weight_error 0.108, 0.079 and 0.
 ss_cold and ff, a top-plate parasitic of 2.01% at tt (1.86% at ss_cold, 2.20% at ff), 7,876 um2,
 and the planted fault array_unit_on_next_bit_line caught by LVS. The convert bench of the models
 configuration with both arrays extracted (``signoff sim signoff/wancal.toml convert --corner tt``,
-49 minutes of CPU) read q_ref_pc 0.926 pC against the estimate of 0.90 pC, which meets the row
+50 minutes on one core) read q_ref_pc 0.926 pC against the estimate of 0.90 pC, which meets the row
 reference_charge (at most 1.0 pC at tt). It read codes 28, 345, 667 and 984, equal to the model's,
 a code error of 0.074 LSB, a conversion time of 164.5 ns and 46.8 uW from VDD.
 
 The goal of 0.85 pC is not reached by the placement alone. The bit lines' 312 fF to fixed nets
 (90 fF to VSS, most of it beside the ring, 120 fF to VCM, and the rest to the switches' supplies
-and gates) set a floor of 0.73 pC, and every column
-boundary between two groups adds about 0.6 fF a unit pair. Estimated without the core shield,
+and gates) set a floor of 0.73 pC, and every column boundary between two groups adds about
+0.6 fF a unit pair. Estimated without the core shield,
 stripes_wide gives 0.88 pC (quadratic gradient error 0.023 LSB) and stripes_outer 0.86 pC
 (0.087 LSB), both outside the scorer's gradient budget. Most of the rest lies in the switch
 slices and their lines (bl8 alone has 40 fF to VCM).
@@ -429,8 +429,7 @@ Drawn array: gate lines under the sheet move the weights
 
 With groups in columns, the weight error at tt rose from 0.050 to 0.108 LSB, mostly in group 8
 (+0.108 LSB), although the bit lines' own couplings to the top plate put group 8 within
-0.003 LSB of its weight.
-The cause is the switch rows of groups 3 to 8 under the array. When a group steps, its command
+0.003 LSB of its weight. The cause is the switch rows of groups 3 to 8 under the array. When a group steps, its command
 inputs and gate lines swing by the supply, and their couplings to the top plate (tens of aF a
 net) inject about -0.09 fC, or -0.17 fC for group 8. That is -0.08 LSB on every group of the
 rows under the array whatever its size, and after normalisation to the mean unit group 8 gains
