@@ -414,7 +414,10 @@ and the planted fault array_unit_on_next_bit_line caught by LVS. The convert ben
 configuration with both arrays extracted (``signoff sim signoff/wancal.toml convert --corner tt``,
 50 minutes on one core) read q_ref_pc 0.926 pC against the estimate of 0.90 pC, which meets the row
 reference_charge (at most 1.0 pC at tt). It read codes 28, 345, 667 and 984, equal to the model's,
-a code error of 0.074 LSB, a conversion time of 164.5 ns and 46.8 uW from VDD.
+a code error of 0.074 LSB, a conversion time of 164.5 ns and 46.8 uW from VDD. Its run at 4 MS/s
+(tclk 250 ns, tsamp 50 ns) read the same codes and 0.927 pC. The run folder's netlist of the
+array is the Magic extraction of this layout, although signoff labels the rows "on the
+schematic" for the blocks that have no layout.
 
 The goal of 0.85 pC is not reached by the placement alone. The bit lines' 312 fF to fixed nets
 (90 fF to VSS, most of it beside the ring, 120 fF to VCM, and the rest to the switches' supplies
