@@ -10,8 +10,9 @@ trim code is kept between bursts, and the first valid code follows within 2 us o
 
 Every figure in it comes from simulation. Sections that name no run give figures of the CI run
 of commit f451c6f (``.ci/run`` on a clean clone), made before the comparator and the sampling
-switch were drawn and the array redrawn; the table of electrical characteristics, the area and
-the power come from later runs, named where they stand.
+switch were drawn and the array redrawn. The table of electrical characteristics, the offset,
+the reference charge, the gain and the power come from the CI run of commit b0e7c36, with the
+three cells extracted, and other sections name their runs where they stand.
 
 Ports
 -----
@@ -195,10 +196,7 @@ Electrical characteristics
 --------------------------
 
 The table is typed by ``scripts/datasheet_table.py`` from the values that signoff wrote in the CI
-run of commit c2b94c2 (``make datasheet-table``), the first with the three drawn cells extracted.
-In that run four whole-converter runs stopped with "timestep too small" in the sampling switch's
-isolbox (convert at tt and ff, wake at ff samples 1 and 3), and their rows read "not measured";
-those decks now run at a tighter tolerance at tt and ff (README). The table gives one line for each row and
+run of commit b0e7c36 (``make datasheet-table``), with the three drawn cells extracted. The table gives one line for each row and
 corner, the rows of the specification first and the project's own after them, for the converter
 and then for the drawn array, comparator and switch. Where a row runs over mismatch samples, the
 minimum, median (as typical) and maximum over the samples are given. Where it runs without
@@ -221,7 +219,7 @@ ff      ff      1.32    -40    bcs
 The rows powerdown_current and sampling_gate_off are taken at ff and 85 C. The row
 trim_step_mismatch is not met. It reads 2.96 mV at ss_hot, mismatch sample 1, against 2.4 mV and
 stands in ``signoff/pending`` after three recorded attempts (design notes, "Trim step at ss_hot").
-The project row reference_charge is not met either (1.445 pC at ss_hot against 1.0 pC at tt).
+Every other row is met in the CI run of commit b0e7c36, from which the table below comes.
 
 .. include:: datasheet_table.rst
 
@@ -229,20 +227,20 @@ Offset before trim
 ------------------
 
 The comparator bench finds the trip point of the comparator at TRIM 32 with the half-step unit
-off (``offset_mv``, schematic). Its offset at each corner and mismatch sample, in mV, is given
-below (``run.log`` of each comparator run of the CI run of commit f451c6f).
+off (``offset_mv``, extracted comparator). Its offset at each corner and mismatch sample, in mV,
+is given below (``run.log`` of each comparator run of the CI run of commit b0e7c36).
 
 ======== ============ ======== ======== ========
 corner   no mismatch  sample 1 sample 2 sample 3
 ======== ============ ======== ======== ========
-tt       +0.92        -12.12   -0.21    -6.41
-ss_hot   +1.17        -19.73   +1.50    -10.20
-ss_cold  +1.02        -23.33   +1.51    -12.06
-ff       +0.69        -7.83    -1.87    -4.38
+tt       +1.34        +4.93    -20.97   +12.77
+ss_hot   +0.96        +5.98    -25.88   +18.80
+ss_cold  +0.70        +8.07    -22.55   +17.02
+ff       +1.08        +4.24    -16.72   +8.27
 ======== ============ ======== ======== ========
 
-The largest offset, -23.3 mV at ss_cold in sample 1, lies well inside the trim range at that
-corner (-60.9 to +58.8 mV). Sample 1 reads the most negative offset and sample 2 the highest at
+The largest offset, -25.9 mV at ss_hot in sample 2, lies well inside the trim range at that
+corner (-71.3 to +69.4 mV). Sample 2 reads the most negative offset and sample 3 the highest at
 every corner, so the twelve runs look like three mismatch draws seen at four corners. Three draws
 give no estimate of the offset's sigma.
 
@@ -250,41 +248,41 @@ Reference charge
 ----------------
 
 The convert bench integrates the current drawn from the VREFP pin over three whole periods, from
-the first rising edge of CLK to the fourth, and divides it by three (``q_ref_pc``, extracted arrays).
-The three conversions give codes near 26, 344 and 668.
+the first rising edge of CLK to the fourth, and divides it by three (``q_ref_pc``, extracted cells,
+CI run of b0e7c36). The three conversions give codes near 28, 345 and 667.
 
 ======================== ========== ======== ======== ========
 quantity                 tt         ss_hot   ss_cold  ff
 ======================== ========== ======== ======== ========
-VREFP charge (pC)        2.061      2.076    2.072    2.052
+VREFP charge (pC)        0.924      0.946    0.949    0.904
 ======================== ========== ======== ======== ========
 
-At 2 MS/s the reference source must therefore deliver about 4.1 uA on average. At 4 MS/s and tt
-the charge per conversion reads 2.061 pC, the same as at 2 MS/s.
+At 2 MS/s the reference source must therefore deliver about 1.85 uA on average. At 4 MS/s and tt
+the charge per conversion reads 0.925 pC.
 
 Gain error
 ----------
 
 The top-plate parasitic of the drawn arrays scales every DAC step by C / (C + Cp), while the
-sampled input is not scaled. At tt the inputs of -460.5 and +450.5 LSB convert to codes 26 and
-987, a gain of about 1.055 codes per LSB, so the gain error is about +5.5% (README, extracted
-arrays). The schematic arrays of the first landing gave about 1.04.
+sampled input is not scaled. At tt the inputs of -460.5 and +450.5 LSB convert to codes 28 and
+984, a gain of about 1.049 codes per LSB, so the gain error is about +4.9% (CI run of b0e7c36,
+extracted cells). The schematic arrays of the first landing gave about 1.04.
 
 Power
 -----
 
 The power is drawn from the VDD pin at 2 MS/s, averaged over the same three periods as the
-reference charge (``p_vdd_uw``, extracted arrays). The references and the bench's bias current
+reference charge (``p_vdd_uw``, extracted cells, CI run of b0e7c36). The references and the bench's bias current
 are not in it.
 
 ==================== =========== =======================
 corner               power (uW)  limit
 ==================== =========== =======================
-tt                   40.73       60 uW
-ss_hot               30.74       none at this corner
-ss_cold              29.80       none at this corner
-ff                   58.17       none at this corner
-tt at 4 MS/s         81.36       none (stretch row only)
+tt                   47.15       60 uW
+ss_hot               36.46       none at this corner
+ss_cold              35.48       none at this corner
+ff                   64.12       none at this corner
+tt at 4 MS/s         94.20       none (stretch row only)
 ==================== =========== =======================
 
 Each block's part at tt comes from its own bench at the converter's activity: ten decisions a

@@ -1537,14 +1537,23 @@ With reltol 1e-4 and xtrtol 70 the run takes as many points as at the default an
 trapezoidal rule ``signoff sim`` at tt and ff ran the six wake runs, convert at tt and at 4 MS/s
 (codes 25, 344, 668 and 987, 46.97 uW, 1.424 pC) and both over-range runs at tt through, and lost
 convert at ff (also at 4 MS/s) and over-range at ff, side +1. About one run in four at tt and ff
-stops under either rule, and no deck tried stopped under both.
+stops under either rule.
 
-The whole-converter benches therefore retry (``wancal/deck.py``). A run that stops with "timestep
+At ff the default stops nearly always. With the retry below, ``signoff sim`` at ff stopped gear in
+the wake runs of samples 1 and 3 (144.5 and 135.3 ns), in convert (584.9 ns, then the trapezoidal
+rule at 117.74 ns) and in both over-range runs of the per-side bench (602.4 ns). With a largest
+step of 50 ps at ff, the three wake runs (offset 0 LSB each) and convert at 4 MS/s (code error
+0.31 LSB) ran through without a stop. The other runs at ff, and the retries at tt, were ended
+unfinished to free the cores for CI. At tt with 100 ps, gear stopped convert at 4 MS/s (559.7 ns) and the over-range run
+(1.126 us) of the bench below, while the three wake runs and convert ran through. The decks therefore take at
+most 50 ps at ff (VDD above 1.3 V) and 100 ps elsewhere.
+
+The whole-converter benches also retry (``wancal/deck.py``). A run that stops with "timestep
 too small" is run again with the trapezoidal rule, and then with gear at reltol 1e-4, which never
 stopped. The log of each stopped run stays in the run folder, and the bench prints ``stops``, the
 number of runs that stopped before the one that gave its figures. Every corner runs at the
-default tolerance, so a run costs what it did before the switch was drawn unless it stops. The
-wake bench became a command bench (``wancal/benches/wake.py``) to retry. The over-range decks went
+default tolerance, so a run costs what it did before the switch was drawn unless it stops or runs
+at ff. The wake bench became a command bench (``wancal/benches/wake.py``) to retry. The over-range decks went
 back to the configuration's xtrtol of 7.
 
 Overrun sweep on the drawn cells
@@ -1575,3 +1584,24 @@ The pilots gave codes 331 and 691 at tt (grants 162.81 and 163.17 ns after the s
 332 and 691 at ss_cold (193.95 and 194.4 ns). Every step of both corners gave one of the two
 allowed outcomes, 9 of 11 with DONE at tt and 10 of 11 at ss_cold, the same pattern as on the
 schematic comparator, and no step gave a mixed code or a DONE with a wrong code.
+
+CI time with the drawn cells
+----------------------------
+
+The CI run of b0e7c36 passed in 78.4 minutes, over the 60 allowed. Its ngspice runs used 467
+minutes of CPU (README, "Cost of CI"), so eight cores cannot finish them in less than 58 minutes.
+The locked rows' runs start first, and with three runs a core the two over-range runs started 8
+minutes in. Each took 44 minutes of CPU, the longest of all: at tt the gear run stopped at
+1.144 us and the trapezoidal run then went through, and at ff the 50 ps step made the run dearer, as
+it made the wake runs (11.1 to 12.5 minutes at ff against 8.2 to 9.1 at the other corners). The spec check ended 73 minutes in, and the planted faults added 4 minutes (the four
+comparator runs of the trim fault).
+
+Two things would bring it back, and neither was done in this run. The first is the placement of
+the long runs: four over-range runs of one side each (about 22 to 27 minutes of CPU) in place of
+two of both sides, and the long runs of the command benches started ahead of the short ones. A
+model of the run that shares each core among its runs put the CI run at 66 to 74 minutes and such
+variants at 60 to 67, so the placement alone is not enough. The second is the CPU. In a search of
+the comparator bench the operating point before each transient took a quarter of the CPU
+(12 searches at tt, ngspice alone); a node set from one operating point saved only 6%, and KLU was
+slower than the default solver on this cell. Device bypass does not apply to the OSDI models, and
+made no difference to a wake run at tt.

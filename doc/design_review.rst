@@ -141,20 +141,28 @@ that does not exist yet is marked as open, and its row stands in ``signoff/pendi
    * - (finding 18) A differential input of 1.05 V stopped the whole-converter transient with "timestep too
        small" in the isolated p-well diode of the P-side sampling switch.
      - serious
-     - The circuit is unchanged. The whole-converter decks run with KLU, a 100 ps maximum step and
-       xtrtol 4, with which the same inputs ran through at tt and ff. Which of the solver and the
-       tolerance removed the stop was not separated (design note "Over-range input stopped the
-       transient"). With xtrtol 7, which CI now uses, the overrun pilot at tt (normal inputs) stopped
-       the same way at a latch decision and ran through with 4; the overrun configuration uses 4,
-       and the CI decks, which ran through at 7, stay at 7 (design note "Overrun pilot stopped in
-       the isolated p-well"). A deck at 7 may still stop; this stays open. The over-range run at
-       ff below full scale stopped again at 7 with the comparator's longer latch tail, and the
-       ``overrange`` bench now sets xtrtol 4 for its own runs, with which it ran through (design
-       note "Over-range run per side"). The cause in the circuit or in the use of the kit's
-       devices is not found.
-     - ``overrange`` bench at tt and ff, one run a side: a normal input, +1.05 V or -1.05 V, and
-       the normal input again; rows overrange_high, overrange_low and overrange_recovery at each
-       side.
+     - The circuit is unchanged. The diode only reports the stop: the same deck stopped with no
+       isolbox at all, and from the stop point Newton failed at every step, with itl4 100 and with
+       Sparse as well. Such points sit on fast edges of the SAR loop (a latch regenerating, RSTN
+       releasing the logic), and which one a run meets depends on every earlier step. At ff a
+       100 ps step spans most of the latch's regeneration and nearly every run stopped, so the
+       whole-converter decks take at most 50 ps there and 100 ps elsewhere. A run that still stops
+       is run again with the trapezoidal rule and then with gear at reltol 1e-4, and its bench
+       prints the number of stopped runs as ``stops`` (design note "Whole converter: runs that stop
+       at one point"). The over-range decks returned to xtrtol 7.
+     - ``overrange`` bench at tt and ff: a normal input, +1.05 V, the normal input, -1.05 V and the
+       normal input again in one run; rows overrange_high, overrange_low and overrange_recovery.
+       ``wake``, ``convert`` and ``overrange`` print ``stops``; ``tests/test_blocks.py`` holds the
+       retry to a stopped, a twice-stopped and a failed run.
+   * - (project finding) CI took 78.4 minutes, over its 60, with all three cells extracted: 467
+       minutes of ngspice CPU on eight cores, and the two over-range runs, each the longest run,
+       as its tail.
+     - serious
+     - Not fixed. The whole-converter decks no longer run at reltol 1e-4 (design note "Whole
+       converter: runs that stop at one point"), but a 50 ps step at ff and the over-range runs of
+       five conversions cost as much. The leads are in the design note "CI time with the drawn
+       cells".
+     - CI run of b0e7c36 (README, "Cost of CI").
    * - (project finding) ``make test`` in a clean clone stopped with "No module named pytest", because only CI
        installed the Python packages.
      - minor

@@ -21,14 +21,13 @@ INN -[boot N]+-TOPN-[CDAC N: 512 units, bottom-plate switches]   CKS, CALSH, PD
 ## Results
 
 The array, the comparator and the sampling switch are drawn. Unless a row names another run,
-every figure comes from the CI run of commit c2b94c2 (`.ci/run` on a clean clone with an empty
-HOME, started 2026-12-25 22:42 UTC, 8 cores), called "CI run" below, which ran the whole
-converter with all three cells extracted at the default tolerance. That CI run failed: four
-whole-converter runs (convert at tt and ff, wake at ff samples 1 and 3) stopped with "timestep
-too small" in the diodes of the switch's isolbox. The whole-converter decks now run at reltol
-1e-4 at tt and ff (design notes, "Whole converter with the extracted switch"), and the rows of those four runs
-come from `signoff sim` runs of this session on the final tree, named "final sim" below. No CI
-run of the final commit was completed in this session. A figure's source is one of:
+every figure comes from the CI run of commit b0e7c36 (`.ci/run` on a clean clone with an empty
+HOME, started 2026-12-26 05:16 UTC, 8 cores), called "CI run" below. It ran every row of the four
+configurations with all three cells extracted and passed, in 78.4 minutes, over the 60-minute
+limit (see "Cost of CI"). The whole-converter
+decks take at most 50 ps a step at ff and 100 ps elsewhere, and a run that stops with "timestep
+too small" is run again with the trapezoidal rule (design notes, "Whole converter: runs that stop
+at one point"). In the CI run only the over-range run at tt was run again. A figure's source is one of:
 
 - **extracted cells**: the whole converter, with both arrays, the comparator and the sampling
   switches simulated from their drawn layouts' capacitance-only extraction (the switch's netlist
@@ -43,18 +42,18 @@ Rows not met stand in `signoff/pending`. `doc/datasheet.rst` gives every row at 
 
 | row | limit | result | margin | where | source |
 |---|---|---|---|---|---|
-| function_typical: code error from the best-fit line | at most 1 LSB | 0.08 LSB (codes 25, 344, 668, 987) | 0.92 LSB | tt | extracted cells, final sim |
-| function_corners | at most 2 LSB | 0.32 (ss_hot, codes 27, 345, 668, 985), 0.32 (ss_cold), 0.08 (tt, final sim); ff not finished in the final sim | 1.68 LSB | four corners | extracted cells |
-| conversion_time | at most 400 ns | 194.6 ns (ss_hot), 197.0 ns (ss_cold) | 203 ns | slow corners | extracted cells |
-| power, VDD pin at 2 MS/s | at most 60 uW | 46.5 uW | 13.5 uW | tt | extracted cells, final sim |
-| reference_charge (project row) | at most 1.0 pC | 1.445 pC (ss_hot 1.443, 4 MS/s at tt 1.424); not met, pending | -0.45 pC | tt | extracted cells |
-| powerdown_current | at most 2 uA | 0.708 uA, with the controller's gate-level netlist on VDDL | 1.29 uA | ff, 85 C | extracted cells |
+| function_typical: code error from the best-fit line | at most 1 LSB | 0.074 LSB (codes 28, 345, 667, 984) | 0.93 LSB | tt | extracted cells |
+| function_corners | at most 2 LSB | 0.22 LSB (ff, codes 26, 344, 668, 986); 0.069 at ss_hot and ss_cold, 0.074 at tt | 1.78 LSB | four corners | extracted cells |
+| conversion_time | at most 400 ns | 194.6 ns (ss_hot), 197.3 ns (ss_cold) | 203 ns | slow corners | extracted cells |
+| power, VDD pin at 2 MS/s | at most 60 uW | 47.1 uW | 12.9 uW | tt | extracted cells |
+| reference_charge (project row) | at most 1.0 pC | 0.924 pC (0.904 at ff, 0.949 at ss_cold, 0.925 at 4 MS/s) | 0.076 pC | tt | extracted cells |
+| powerdown_current | at most 2 uA | 0.709 uA, with the controller's gate-level netlist on VDDL | 1.29 uA | ff, 85 C | extracted cells |
 | sampling_gate_off (project row) | at most 100 mV | 0.54 mV gate to input, n side | 99 mV | ff, 85 C | extracted cells |
-| offset_trimmed, wake bench | within +-2 LSB | CI run: -1 LSB (tt sample 1), +1 (tt sample 2, ss_hot sample 3), 0 in the others; final sim: 0, 0, 0 at ff, -1 to 0 at tt, 0 to +1 at ss_cold | 1 LSB | 4 corners x 3 mismatch samples | extracted cells |
-| wake_time, worst-phase bound | at most 2000 ns | 1109 ns (ss_cold sample 1); final sim: 836 to 1018 ns at ff, 871 to 1008 ns at tt, 954 to 1110 ns at ss_cold | 891 ns | 4 corners x 3 samples | extracted cells |
-| overrange_high / overrange_low (project rows) | 1023 / 0 | 1023 at +1.05 V / 0 at -1.05 V, one run a side | | tt, ff | extracted cells |
-| overrange_recovery (project row) | at most 1 LSB | 0 LSB on each side (668 before and after at tt, 669 at ff) | 1 LSB | tt, ff | extracted cells |
-| speed_4msps (stretch row) | at most 1 LSB | 0.08 LSB at 4 MS/s (codes 25, 344, 668, 987) | 0.92 LSB | tt | extracted cells |
+| offset_trimmed, wake bench | within +-2 LSB | -1 LSB (tt sample 3), 0 in the other eleven runs | 1 LSB | 4 corners x 3 mismatch samples | extracted cells |
+| wake_time, worst-phase bound | at most 2000 ns | 1109 ns (ss_cold sample 1); 836 to 1018 ns at ff, 871 to 1008 ns at tt | 891 ns | 4 corners x 3 samples | extracted cells |
+| overrange_high / overrange_low (project rows) | 1023 / 0 | 1023 at +1.05 V and 0 at -1.05 V, both sides in one run | | tt, ff | extracted cells |
+| overrange_recovery (project row) | at most 1 LSB | 1 LSB at ff (668, then 667 after +1.05 V, then 668 after -1.05 V); 0 at tt (667 each time) | 0 LSB | tt, ff | extracted cells |
+| speed_4msps (stretch row) | at most 1 LSB | 0.074 LSB at 4 MS/s (codes 28, 345, 667, 984) | 0.93 LSB | tt | extracted cells |
 | trim_range_low / trim_range_high | -50 / +50 mV | -53.0 / +52.0 mV | 3.0 / 2.0 mV | ff (narrowest) | extracted comparator |
 | trim_step (project row) | at most 2.4 mV | 2.35 mV | 0.05 mV | ss_hot (largest) | extracted comparator |
 | trim_step_mismatch (project row) | at most 2.4 mV | 2.96 mV at ss_hot sample 1, not met, out of reach after three attempts; 2.63 mV at ss_hot sample 2 and ss_cold sample 1 also over | -0.56 mV | 4 corners x 3 samples | extracted comparator |
@@ -62,15 +61,15 @@ Rows not met stand in `signoff/pending`. `doc/datasheet.rst` gives every row at 
 | tracking (switch configuration) | at most 0.5 LSB | 0.042 LSB | 0.46 LSB | ff (largest of four corners) | extracted switch |
 | logic_supply_settled (project row) | at least 95% | 100.2% of VDD when RSTN releases | 5.2% | ss_cold | schematic |
 | logic_supply_droop (project row) | at most 60 mV | 37.8 mV in one conversion | 22.2 mV | tt | schematic |
-| weight_error (array configuration) | at most 0.25 LSB | 0.061 LSB | 0.19 LSB | ff (largest of tt, ss_cold, ff) | extracted array |
+| weight_error (array configuration) | at most 0.25 LSB | 0.137 LSB | 0.11 LSB | ff (0.108 at tt, 0.079 at ss_cold) | extracted array |
 | DRC, LVS of `wancal_array` and `wancal_comparator` | no violation | no violation | | | drawn cells |
 | DRC and pex of `wancal_bootstrap` | no violation, netlist held to the schematic | no violation; LVS does not run (signoff reads no isolbox in a schematic), pending with a `tool:` reason | | | drawn switch |
 | latchup_tie_distance, wide_metal_space (array and comparator, `wancal.rules`) | 0 | 0 areas, 0 pairs in each | | | drawn cells |
 | ctrl_bench, ctrl_reset | 0 failures, 0 unknown outputs | 0, 0 | | RTL in Icarus | |
-| dnl_high / dnl_low | within +-0.7 LSB | +0.03 / -0.41 LSB | 0.29 LSB | ss_hot, ss_cold x 5 mismatch samples | model |
+| dnl_high / dnl_low | within +-0.7 LSB | +0.16 / -0.36 LSB | 0.34 LSB | ss_hot, ss_cold x 5 mismatch samples | model |
 | missing_codes | 0 | 0 in all ten runs | | ss_hot, ss_cold x 5 samples | model |
-| sndr (stretch row) | at least 58 dB | 59.24 dB (ss_hot sample 5) to 60.63 dB, tone at -1 dBFS, comparator noise an estimate from .noise | 1.2 dB | ss_hot, ss_cold x 5 samples | model |
-| model_agreement | at most 1 LSB | 0 at ss_hot and at 4 MS/s; 1 at ss_cold (code 28 against 27); 0 at tt (final sim); ff not finished in the final sim | 0 LSB | four corners | model against extracted cells |
+| sndr (stretch row) | at least 58 dB | 59.54 dB (ss_hot sample 5) to 60.55 dB, tone at -1 dBFS, comparator noise an estimate from .noise | 1.5 dB | ss_hot, ss_cold x 5 samples | model |
+| model_agreement | at most 1 LSB | 0 at tt and at 4 MS/s; 1 at ss_hot, ss_cold (code 983 against 982) and ff (668 against 667) | 0 LSB | four corners | model against extracted cells |
 | ctrl_setup_slack / ctrl_hold_slack | at least 0 | 0.149 ns (slow Liberty) / 0.134 ns (fast Liberty), 5% derate | | kit's stock OpenROAD flow | routed controller |
 | ctrl_route | 0 | 0 detailed-route violations | | | routed controller |
 
@@ -83,24 +82,31 @@ bit line (LVS) and the switch's wells drawn too close (DRC).
 
 | cell | size | area (um2) | wiring from extraction | configuration |
 |---|---|---|---|---|
-| `wancal_array` (two in the core) | 103.9 by 75.8 um | 7,876 (LVS) | 2,487 fF | SIGNOFF PASS |
+| `wancal_array` (two in the core) | 103.9 by 75.8 um | 7,876 (LVS) | 1,842 fF | SIGNOFF PASS |
 | `wancal_comparator` | 44.7 by 81.2 um | 3,628 (LVS) | 453 fF | SIGNOFF PASS |
 | `wancal_bootstrap` (two in the core) | 34.4 by 39.7 um | 1,365 | 120 fF | SIGNOFF OPEN (lvs, tool) |
 
-The array was redrawn with its switch slices under the units. Against the goals of one extracted
-array at tt:
+The array was redrawn with its switch slices under the units, and then with each group of units
+in whole columns mirrored through the centre, so that plates of different bit lines no longer face
+each other, and without the Metal4 shield in the core. Against the goals of one extracted array at
+tt:
 
 | figure | first drawing | redrawn | goal | run |
 |---|---|---|---|---|
-| reference charge per conversion, both arrays | 2.06 pC | 1.445 pC | at most 0.85 pC | CI run, convert at ss_hot; 1.424 pC at 4 MS/s at tt |
+| reference charge per conversion, both arrays | 2.06 pC | 0.924 pC | at most 0.85 pC | CI run, convert at tt |
 | area | 21,547 um2 | 7,876 um2 | at most 10,000 um2 | CI run, LVS |
-| top-plate parasitic | 4.36% | 2.62% | at most 3.5% | array bench at tt (design notes) |
-| weight_error | 0.016 LSB | 0.050 LSB | at most 0.25 LSB | CI run, tt |
+| top-plate parasitic | 4.36% | 2.01% | at most 3.5% | CI run, array bench at tt (1.86% at ss_cold, 2.20% at ff) |
+| weight_error | 0.016 LSB | 0.108 LSB | at most 0.25 LSB | CI run, tt |
 
-The charge goal is missed because neighbouring Metal5 plates of different groups face each other
-(186 fF between bit lines 7 and 8 alone), and the project row on it stands in `signoff/pending`
-(design notes, "Drawn array: plates of different bit lines face each other"). The comparator's
-load was narrowed from 7.1 to 5.1 um so that its drawn wiring keeps the trim gain, and its latch
+The project row reference_charge (at most 1.0 pC) is met. The 0.85 pC goal is missed by 9%: the
+schematic arrays' 0.56 pC and the bit lines' 312 fF to fixed nets, mostly in the switch slices and
+the ring, already come to about 0.73 pC, and placements that group the units further broke the gradient budget of the placement
+scorer (design notes, "Drawn array: groups in whole columns", and doc/attempts/reference_charge_*.rst).
+The weight error rose from 0.050 to 0.108 LSB at tt because the gate lines of the switch rows
+under the array now couple into the top plate without the shield (design notes, "Drawn array: gate
+lines under the sheet move the weights").
+
+The comparator's load was narrowed from 7.1 to 5.1 um so that its drawn wiring keeps the trim gain, and its latch
 nodes carry about 9 fF, which slows a decision by about 1.4 ns at the slow corners: the
 conversion time at ss_cold rose from 169 to 197 ns. On the drawn comparator the trimmed trip
 point moves by up to 2.8 mV across the input common-mode range in one mismatch sample (design
@@ -110,41 +116,39 @@ drawn wiring at ss_cold.
 Outside CI, `make wake-gates` ran the wake bench with the routed gate-level controller on VDDL in
 place of d_cosim at ss_cold and ff (schematic comparator and switch, first drawing of the array):
 the trim code (31) and the code (512) equal those of d_cosim, and READY came within 0.7 ns of it
-(design notes, "Gate-level controller in the wake bench"). `make overrun` was not run with the
-drawn comparator: the sweep of the design notes ("Overrun sweep") ran with the schematic blocks,
-the first drawing of the array and the comparator's latch tail at 0.13 um. `make crossings`
-records each block at the crossings of the ranges in `doc/crossings.rst`, on the schematic
+(design notes, "Gate-level controller in the wake bench"). `make overrun` stepped CLK through the
+end of the tenth decision at tt and ss_cold with the three cells extracted: every step gave a
+DONE with the right code or no DONE with D kept (design notes, "Overrun sweep on the drawn
+cells"). `make crossings` records each block at the crossings of the ranges in `doc/crossings.rst`, on the schematic
 comparator and switch; it was not run on the drawn cells.
 
 ### Cost of CI
 
-CPU minutes of each ngspice run of the CI run of c2b94c2, read from `/proc` every 20 s, at the
-default tolerance. signoff is given three runs a core, and the four configurations run side by
-side. A decision is one comparison of the comparator in the whole converter: a wake run makes 2
-warm-up decisions, 6 of the trim search and 10 of one conversion; a convert run makes the same 8
-and then 10 for each of four inputs, an over-range run 10 for each of three.
+CPU minutes of the ngspice runs of the CI run, read from `/proc` every 20 s. signoff is given
+three runs a core, and the four configurations run side by side. A decision is one comparison of
+the comparator in the whole converter: a wake run makes 2 warm-up decisions, 6 of the trim search
+and 10 of one conversion, a convert run the same 8 and then 10 for each of four inputs, and an
+over-range run 10 for each of five.
 
 | bench | runs in CI | decisions a run | minutes of CPU a run |
 |---|---|---|---|
-| wake | 12 (4 corners x 3 samples) | 18 | 7.6 to 8.6 |
-| convert, with the model's block decks | 4 corners | 48 | 23.4 (ss_hot), 24.8 (ss_cold) |
-| convert at 4 MS/s | 1 | 48 | 18.7 |
-| overrange, xtrtol 4 | 4 (tt, ff, one a side) | 38 | 21.6 to 22.2 |
-| powerdown | 1 | 0 | 1.6 |
-| sar | 2 (tt, ss_cold) | 10 | 2.3, 8.1 |
-| comparator, extracted | 16 in the models configuration, 4 in its own, 4 in the trim fault | | 2.9 to 3.7 |
-| model | 10, and 10 in the array's model fault | | 0.3 |
-| array (configuration `wancal_array`) | 3 | | 4.8 to 5.2 |
-| bootstrap (configuration `wancal_bootstrap`) | 4 | | 0.3 |
+| wake | 12 (4 corners x 3 samples) | 18 | 8.2 to 9.1 at tt and the slow corners, 11.1 to 12.5 at ff (50 ps) |
+| convert, with the model's block decks | 4 corners | 48 | 25.0 (ss_hot) to 36.9 (ff, 50 ps) |
+| convert at 4 MS/s | 1 | 48 | 19.5 |
+| overrange | 2 (tt, ff) | 58 | 44.1 (tt, a stopped gear run and the trapezoidal run), 44.6 (ff, 50 ps) |
+| comparator, extracted | 16 in the models configuration, 4 in its own, 4 in the trim fault | | 3.2 to 4.0 |
+| sar | 2 (tt, ss_cold) | 10 | 2.4, 8.7 |
+| array (configuration `wancal_array`) | 3 | | 5.4 to 5.6 |
+| model | 10, and 10 in the array's model fault | | 0.2 to 0.8 |
+| powerdown | 1 | 0 | 1.8 |
+| bootstrap (configuration `wancal_bootstrap`) | 4 | | 0.3 to 0.4 |
 
-The CI run used 372 minutes of ngspice CPU, with four whole-converter runs cut short by their
-stop, and took 54.9 minutes from the clone to its exit. The drawn comparator made each comparator
-run about a third dearer (2.0 to 2.8 minutes on the schematic) and added its own configuration's
-runs. The wake, convert and over-range decks now run at reltol 1e-4 at tt and ff, which took 2.2
-times the CPU of a wake at ff (design notes, "Whole converter with the extracted switch"). By that
-count CI needs some 650 minutes of CPU, about 80 to 90 minutes on 8 cores: over the 60-minute
-limit and 50 to 60 minutes over the 30-minute aim, and not yet measured. Bringing it back needs the cause of the stops in the
-isolbox, so that the decks return to the default tolerance, and then a cheaper decision.
+The CI run used 467 minutes of ngspice CPU, so eight cores need 58 minutes even if never one
+idles. The spec check of the models configuration took 73 minutes and its planted faults 4 more.
+Its last runs were the two over-range runs, which started 8 minutes in behind the locked rows'
+runs, shared the cores with up to 24 runs, and were the longest of all. Merging the two sides
+into one run saved CPU but made that tail. Going below 60 minutes needs both less CPU and the
+long runs started first (design notes, "CI time with the drawn cells").
 
 ## Use
 
@@ -167,6 +171,7 @@ reasons, and `signoff run` then ends with `SIGNOFF OPEN`.
 | `make overrun` | CLK stepped through the end of the tenth decision at tt and ss_cold, outside CI (results in `doc/design_notes.rst`) |
 | `make crossings` | each block's shortest bench at the crossings of the ranges, outside CI (results in `doc/crossings.rst`) |
 | `make signoff` | every row of `signoff/wancal.toml` at every corner |
+| `make charge` | the reference charge of a conversion estimated from the extracted array's capacitances |
 | `make layout` | the GDS of the array, the comparator and the sampling switch in `build/gds/`, and the switch's extracted netlist with its isolbox |
 | `make plots` | the datasheet's plots in `doc/`, each from its own `signoff sim` run (`PLOTS=trim` makes one) |
 | `make datasheet-table RUN=... SIGNOFF_OUT=...` | the datasheet's table of electrical characteristics from a run's `values.csv` files |
@@ -176,8 +181,8 @@ controller's routed netlist (the kit's stock OpenROAD flow), the generated netli
 drawn cells' layouts, runs the tests and then `signoff run` on the four configurations in
 `signoff/` side by side: `wancal.toml` (the converter), and `wancal_array.toml`,
 `wancal_comparator.toml` and `wancal_bootstrap.toml` (each drawn cell: DRC, LVS, extraction, its
-own rows and its planted layout fault). It took 54.9 minutes on 8 cores in the failed CI run of
-c2b94c2, before the whole-converter decks moved to reltol 1e-4 at tt and ff (see "Cost of CI").
+own rows and its planted layout fault). It took 78.4 minutes on 8 cores in the CI run of b0e7c36,
+over the 60-minute limit (see "Cost of CI").
 
 ## Files
 
