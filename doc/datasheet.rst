@@ -447,21 +447,21 @@ command is given with the plot. ``make plots PLOTS=trim`` makes one of them.
 .. figure:: trim_transfer.png
 
    Trip point of the comparator against the trim code, and the step from each code to the one
-   below, at four corners (schematic comparator, no mismatch). ``signoff sim signoff/wancal.toml
-   comparator --corner tt,ss_hot,ss_cold,ff --samples 0 -j 2``; the same four runs took 504 s of CPU in
-   the CI run, sharing the cores with its other runs.
+   below, at four corners (extracted comparator, no mismatch). ``signoff sim signoff/wancal.toml
+   comparator --corner tt,ss_hot,ss_cold,ff --samples 0 -j 2``; the same four runs took 3.6 to 4.0
+   minutes of CPU each in the CI run of b0e7c36, sharing the cores with its other runs.
 
 .. figure:: wake.png
 
-   One wake at tt, from EN to the first code, with an input of +0.5 LSB (extracted arrays, no
-   mismatch). READY rose 163.0 ns after EN with TRIM 31, and the input converted to 512 with DONE
-   545.8 ns after EN. ``signoff sim signoff/wancal.toml wake --corner tt --samples 0``, which took
-   about 6 minutes of CPU.
+   One wake at tt, from EN to the first code, with an input of +0.5 LSB (extracted cells, no
+   mismatch). READY rose 176.7 ns after EN with TRIM 31, and the input converted to 512 with DONE
+   561.9 ns after EN. ``signoff sim signoff/wancal.toml wake --corner tt --samples 0``, which took
+   about 8 minutes of CPU.
 
 .. figure:: model_linearity.png
 
-   DNL and INL of the model at ss_cold, two mismatch samples (model, with the extracted arrays'
-   weights). ``signoff sim signoff/wancal.toml model --corner ss_cold --samples 2``; ``signoff sim``
+   DNL and INL of the model at ss_cold, two mismatch samples (model, with the weights, offsets and
+   trim steps of the extracted cells). ``signoff sim signoff/wancal.toml model --corner ss_cold --samples 2``; ``signoff sim``
    takes no single sample.
 
 .. figure:: wancal_array.png

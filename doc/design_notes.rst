@@ -1499,7 +1499,9 @@ same convert deck at tt ran through in the work tree and stopped in CI. With the
 and reltol 1e-4 the three wake runs at ff ran through (offset 0 LSB in each, wake bound 836 to
 1018 ns) at 16.9 to 17.9 minutes of CPU each, 2.2 times the 7.6 to 8.6 minutes of a wake at the
 default (``signoff sim`` of ``wake`` at ff with three samples, eight runs sharing the cores). That
-puts CI over its 60-minute limit (README, "Cost of CI"); a fix at the cause would give it back.
+puts CI over its 60-minute limit (README, "Cost of CI"); a fix at the cause would give it back. The
+tighter tolerance was later replaced by a smaller step at ff and a retry (note "Whole converter:
+runs that stop at one point").
 
 Whole converter: runs that stop at one point
 --------------------------------------------
