@@ -3,12 +3,19 @@
 import sys
 
 from wancal import deck
-from wancal.benches import wake_gates, wake_post
+from wancal.benches import wake_post
+
+
+def body():
+    """The stimulus and control of benches/wake.sp, without its title, includes and end."""
+    lines = (deck.ROOT / "benches/wake.sp").read_text().splitlines()[1:]
+    return "\n".join(line for line in lines
+                     if not line.lower().startswith(".include") and line.strip().lower() != ".end")
 
 
 def main():
     try:
-        deck.run("wancal wake", wake_gates.body((deck.ROOT / "benches/wake.sp").read_text()))
+        deck.run("wancal wake", body())
         stops = deck.stops()
     except deck.SimulationError as error:
         sys.exit(f"wake: {error}")

@@ -3,26 +3,18 @@
 import sys
 
 from wancal import deck
-from wancal.benches import wake_post
+from wancal.benches import wake, wake_post
 
 LEVELS = ("wancal_cdac.spice", "wancal_core.spice", "wancal_gate_level.spice")
 
 
-def body(wake_deck):
-    """The stimulus and control of the wake deck, without its title, includes and end."""
-    lines = wake_deck.splitlines()[1:]
-    return "\n".join(line for line in lines
-                     if not line.lower().startswith(".include") and line.strip().lower() != ".end")
-
-
 def parts(settings):
-    wake = (deck.ROOT / "benches/wake.sp").read_text()
     return [
         f".include {settings['header']}",
         f".include {settings['netlist']}",
         "".join((deck.ROOT / "spice" / name).read_text() for name in LEVELS),
         (deck.ROOT / "benches/board.spice").read_text(),
-        body(wake),
+        wake.body(),
     ]
 
 
