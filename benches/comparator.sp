@@ -106,6 +106,7 @@ let cm = common_mode
 let found = 0
 let flag_low = 0
 let flag_high = 0
+let widened = 0
 
 * code 32 over the full range
 let bits = code
@@ -151,8 +152,19 @@ let nbias_mv = $nbias_value*1000
 * codes 0 to 63 in order
 * code 0 is searched below the centre, then each code from just under the previous
 * trip point. A result pinned at the lower bound marks a falling step.
+* the window of a code from 1 on is 6 mV from 1 mV under the previous trip point, 128 cells
+* of 47 uV after its 7 halvings. Where a code of the same carry (the same count of trailing
+* zeros) has been searched, its step predicts this one, and 4 halvings first search the 16
+* cells around the prediction, which missed by at most 3 cells at tt and ss_hot. A cell found
+* inside them is the cell that the 7 halvings of the whole window find, as both bisect the same
+* grid; one found on their edge, short of the window's own ends, may lie beyond them, and the
+* whole window is then searched again (widened_searches counts those). The trip points are the
+* same in a third fewer transients (design notes, "Comparator search with a predicted step").
+let class_step = vector(6)*0
+let class_seen = vector(6)*0
 let code = 0
 while code < 64
+  let narrow = 0
   if code = 0
     let low = center - 0.13
     let high = center - 0.02
@@ -161,9 +173,31 @@ while code < 64
     let low = trips[code - 1] - 0.001
     let high = trips[code - 1] + 0.005
     let steps = 7
+    let zeros = 0
+    let rest = code
+    while rest - 2*floor(rest/2) = 0
+      let rest = rest/2
+      let zeros = zeros + 1
+    end
+    if class_seen[zeros] > 0
+      let cell = (high - low)/128
+      let first = floor((trips[code - 1] + class_step[zeros] - low)/cell) - 8
+      if first < 0
+        let first = 0
+      end
+      if first > 112
+        let first = 112
+      end
+      let narrow = 1
+    end
   end
   let bound_low = low
   let bound_high = high
+  if narrow = 1
+    let low = bound_low + first*cell
+    let high = bound_low + (first + 16)*cell
+    let steps = 4
+  end
   let bits = code
   let level = floor(bits/32)*supply
   alter vtrim5 dc = $&level
@@ -177,23 +211,50 @@ while code < 64
   alter vtrim1 dc = $&level
   let level = (bits - 2*floor(bits/2))*supply
   alter vtrim0 dc = $&level
-  let step = 0
-  while step < steps
-    let middle = (low + high)/2
-    let plus = middle/2
-    let minus = -middle/2
-    alter vdiff_p dc = $&plus
-    alter vdiff_n dc = $&minus
-    tran 30p 6n
-    let result = v(xdut.latch_p)[length(time)-1] - v(xdut.latch_n)[length(time)-1]
-    set outcome = $&result
-    destroy all
-    if $outcome > 0
-      let high = middle
-    else
-      let low = middle
+  let searching = 1
+  while searching > 0
+    let step = 0
+    while step < steps
+      let middle = (low + high)/2
+      let plus = middle/2
+      let minus = -middle/2
+      alter vdiff_p dc = $&plus
+      alter vdiff_n dc = $&minus
+      tran 30p 6n
+      let result = v(xdut.latch_p)[length(time)-1] - v(xdut.latch_n)[length(time)-1]
+      set outcome = $&result
+      destroy all
+      if $outcome > 0
+        let high = middle
+      else
+        let low = middle
+      end
+      let step = step + 1
     end
-    let step = step + 1
+    let searching = 0
+    if narrow = 1
+      let cell_found = floor((low - bound_low)/cell + 0.5)
+      let edge_low = 0
+      let edge_high = 0
+      if cell_found = first
+        if first > 0
+          let edge_low = 1
+        end
+      end
+      if cell_found = first + 15
+        if first < 112
+          let edge_high = 1
+        end
+      end
+      if edge_low + edge_high > 0
+        let low = bound_low
+        let high = bound_high
+        let steps = 7
+        let narrow = 0
+        let searching = 1
+        let widened = widened + 1
+      end
+    end
   end
   let trips[$&code] = (low + high)/2
   if low - bound_low < 1e-4
@@ -201,6 +262,10 @@ while code < 64
   end
   if bound_high - high < 1e-4
     let flag_high = 1
+  end
+  if code > 0
+    let class_step[$&zeros] = trips[code] - trips[code - 1]
+    let class_seen[$&zeros] = 1
   end
   let code = code + 1
 end
@@ -418,6 +483,7 @@ echo "t_dec_ns = $&t_dec_ns"
 echo "t_int_ns = $&t_int_ns"
 echo "noise_est_uv = $&noise_est_uv"
 echo "e_decision_fj = $&e_decision_fj"
+echo "widened_searches = $&widened"
 
 * trip points of codes 0 to 63 in volts, one line for the datasheet's plot
 echo $&trips > trips.txt

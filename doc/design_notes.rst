@@ -1516,23 +1516,23 @@ KLU, stopped at the very same time. Any change to the steps before it avoids it.
 made with ngspice alone on the run folders' decks, to 175 ns for the wake and 200 ns for the
 convert deck:
 
-=========================================== ================== ================== ============
-change                                       wake, ff, sample 1 convert, ff        CPU
-=========================================== ================== ================== ============
-none, gear                                   stopped 169.6 ns   ran through        1
-none, trapezoidal rule                       ran through        stopped 117.74 ns  1.0
-trapezoidal, no isolbox                                         ran through
-trapezoidal, ideal 20 Ohm damping resistors                     ran through
-trapezoidal, no bond-wire inductance                            ran through        0.6
-trapezoidal, bridge edges 200 ps                                ran through
-trapezoidal, bridge input delay 1 or 100 ps                     stopped 117.74 ns
-maximum step 50 ps                           ran through                           1.4
-maximum step 30 ps                           ran through                           2.0
-xtrtol 1                                     ran through                           1.7
-gear of order 1                              ngspice crashed    ran through        3.0
-reltol 1e-4                                  ran through        ran through        2.0
-reltol 1e-4 and xtrtol 70                    ran through        ran through        1.9
-=========================================== ================== ================== ============
+===========================================  ==================  =================  ====
+change                                       wake, ff, sample 1  convert, ff        CPU
+===========================================  ==================  =================  ====
+none, gear                                   stopped 169.6 ns    ran through        1
+none, trapezoidal rule                       ran through         stopped 117.74 ns  1.0
+trapezoidal, no isolbox                                          ran through
+trapezoidal, ideal 20 Ohm damping resistors                      ran through
+trapezoidal, no bond-wire inductance                             ran through        0.6
+trapezoidal, bridge edges 200 ps                                 ran through
+trapezoidal, bridge input delay 1 or 100 ps                      stopped 117.74 ns
+maximum step 50 ps                           ran through                            1.4
+maximum step 30 ps                           ran through                            2.0
+xtrtol 1                                     ran through                            1.7
+gear of order 1                              ngspice crashed     ran through        3.0
+reltol 1e-4                                  ran through         ran through        2.0
+reltol 1e-4 and xtrtol 70                    ran through         ran through        1.9
+===========================================  ==================  =================  ====
 
 With reltol 1e-4 and xtrtol 70 the run takes as many points as at the default and still costs
 1.9 times the CPU, so the price of the tighter tolerance lies in Newton's iterations. With the
@@ -1607,3 +1607,73 @@ the comparator bench the operating point before each transient took a quarter of
 (12 searches at tt, ngspice alone); a node set from one operating point saved only 6%, and KLU was
 slower than the default solver on this cell. Device bypass does not apply to the OSDI models, and
 made no difference to a wake run at tt.
+
+Cost of the whole-converter runs
+--------------------------------
+
+The wake deck of the CI configuration at tt (three cells extracted, gear, KLU, xtrtol 7, 100 ps)
+was run alone in ngspice with ``rusage all``: 535 s of analysis, of which 474 s loading the matrix,
+that is evaluating some 2,240 PSP transistors (1,494 of them in the SAR logic) 32,222 times, at
+14.7 ms an iteration; factoring and solving the 9,249 equations took 37 s. 5,415 of its 8,295
+accepted points sat at the 100 ps step, 541 of its 666 ns: within each 16.5 ns decision cycle of
+the conversion the comparator, the logic and the array move for about 6 ns, and the 10 ns beside
+them run at the largest step. The cost is therefore Newton iterations times the transistors, and
+only the iterations can be cut.
+
+Variants of the same deck, one run each on copies (ngspice's counts; CPU seconds are not
+comparable between them, as up to five shared the cores):
+
+============================================  ==========  ====================================
+variant                                       iterations  result
+============================================  ==========  ====================================
+tt, as in CI                                  32,222      code 512, TRIM 31, READY 276.76 ns
+tt, trapezoidal rule                          31,568      the same
+tt, vntol 10 uV / 100 uV                      32,088 /    the same
+                                              31,645
+tt, abstol 100 pA                             29,895      the same
+tt, xtrtol 10                                 29,487      the same
+tt, xtrtol 10 and abstol 100 pA               27,112      the same, READY 276.62 ns, DONE
+                                                          within 0.22 ns
+tt, xtrtol 15 and abstol 100 pA               --          stopped at 555.7 ns, timestep too small
+tt, largest step 200 ps / 500 ps / 1 ns       --          stopped at 122.7 / 105.4 / 122.1 ns
+ff (50 ps), as in CI                          45,407      code 512, TRIM 31
+ff (50 ps), xtrtol 10 and abstol 100 pA       39,715      the same
+ss_cold, as in CI                             33,658      code 512, TRIM 31, READY 334.90 ns
+ss_cold, xtrtol 15 and abstol 100 pA          25,149      the same, READY 335.27 ns
+============================================  ==========  ====================================
+
+The runs with a larger step stopped where the SAR logic's latches first power up behind their
+supply switch (105 ns) or where the power block's Schmitt trigger flips (122 ns), each time with
+ngspice naming the isolated well's diode, as in the note "Whole converter: runs that stop at one
+point". xtrtol 15 cut the iterations further (22,961 against 25,291 for xtrtol 10 at tt, with EN
+moved to 20 ns) but stopped the run at tt above, so the configuration takes xtrtol 10, and the
+whole-converter decks (``wancal/deck.py``) take abstol 100 pA, a ten-thousandth of the 1 uA bias.
+Newton's voltage test, reltol 1e-3 and vntol 1 uV, is unchanged. The block benches keep ngspice's
+abstol of 1 pA.
+
+EN at 20 ns and the first sampling edge at 300 ns in place of 100 and 400 ns saved a further 7%
+at tt but was not kept: READY came 7 ns later, as the bias pin had had less time to settle, and at
+ss_cold READY rose 282 ns after EN, after the sampling edge at 300 ns, so the run reached its stop
+time with no conversion. With EN at 100 ns, READY at ss_cold leaves 65 ns before the edge at
+400 ns.
+
+The overrun bench (``make overrun``, outside CI) runs through the same ``deck.run`` and so now has
+the 100 pA abstol too; its record in "Overrun sweep on the drawn cells" was made before.
+
+Comparator search with a predicted step
+---------------------------------------
+
+Each comparator run searched the trip point of all 64 trim codes by bisection, 7 transients for
+each code from 1 on, each with its own operating point: 441 of its some 530 transients. The steps
+of a binary-weighted trim repeat with the carry: every code with the same count of trailing zeros
+steps by nearly the same amount. In the runs at tt and ss_hot (nominal and mismatch sample 1), the
+step of the last code of the same carry predicted each step within 3 cells of the 47 uV grid.
+
+The bench now searches the 16 cells around that prediction first, with 4 halvings that land on the
+grid of the whole window. A cell found inside them is the one that 7 halvings of the whole window
+find; one found on their edge, short of the window's own ends, may lie beyond, and the whole window
+is then searched again; ``widened_searches`` counts those. Codes 1, 2, 4, 8, 16 and 32, the first
+of each carry, are searched whole. The trip points of all 64 codes and every figure of the bench
+were the same as before, to the last printed digit, at tt (nominal) and ss_hot (nominal and
+sample 1, the run of the largest step, 2.96 mV), with no widened search. The run at tt took
+142 s against 202 s (one run each, ``signoff sim``).

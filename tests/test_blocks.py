@@ -304,3 +304,22 @@ def test_a_later_option_replaces_the_headers_method(signoff_folder):
         peaks[name] = measure.measures(deck.simulate("ring", [ring, *options, control], name))["peak"]
     assert peaks["gear"] != pytest.approx(peaks["trap"], rel=1e-4)
     assert peaks["both"] == pytest.approx(peaks["trap"], rel=1e-9)
+
+
+def test_whole_converter_decks_carry_the_tolerance_before_their_body(signoff_folder, monkeypatch):
+    fake_ngspice(monkeypatch, lambda text: "x = 1\n" if ".option method=trap" in text else STOPPED)
+    deck.run("wake", "* the body\n.control\n.endc")
+    lines = (signoff_folder / "run.sp").read_text().splitlines()
+    assert lines.count(deck.TOLERANCE) == 1
+    assert lines.index(deck.TOLERANCE) < lines.index("* the body") < lines.index(".option method=trap")
+
+
+def test_give_way_lowers_only_its_own_priority():
+    import os
+    import subprocess
+    import sys
+    own = os.nice(0)
+    code = "import os; from wancal import deck; before = os.nice(0); deck.give_way(); print(os.nice(0) - before)"
+    done = subprocess.run([sys.executable, "-c", code], cwd=deck.ROOT, capture_output=True, text=True, check=True)
+    assert int(done.stdout) == min(deck.YIELD, 19 - own)
+    assert os.nice(0) == own

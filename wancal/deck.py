@@ -22,6 +22,17 @@ INTEGRATION = (
 )
 STALL = re.compile(r"timestep too small", re.I)
 
+# Newton's absolute current tolerance of the whole-converter decks: 100 pA in place of ngspice's
+# 1 pA, a ten-thousandth of the 1 uA bias. With it and xtrtol 10 (signoff/wancal.toml) the
+# wake run at tt took 16% fewer Newton iterations, and at ff 13% fewer, with the same code and trim
+# code (design notes, "Cost of the whole-converter runs")
+TOLERANCE = ".option abstol=1e-10"
+
+# A wake run is short beside a convert or over-range run. It yields the processor to them, so that
+# sign-off's longest runs, which set the length of CI, are not slowed by the twelve wake runs
+# beside them (README, "Cost of CI"). Only the run's own priority is lowered.
+YIELD = 10
+
 
 class SimulationError(RuntimeError):
     pass
@@ -92,6 +103,11 @@ def stops(name="run"):
     return len(list(Path(environment()["dir"]).glob(f"{name}.stop*.log")))
 
 
+def give_way():
+    """Lower this process's priority by YIELD steps of nice; the ngspice runs it starts inherit it."""
+    os.nice(YIELD)
+
+
 def run(title, body, name="run", may_fail=(), retry=True):
     """Run the whole-converter deck in SIGNOFF_DIR and return the log's text; measures named in may_fail may fail."""
     settings = environment()
@@ -100,6 +116,7 @@ def run(title, body, name="run", may_fail=(), retry=True):
         f".include {settings['netlist']}",
         top_level(Path(settings["dir"])),
         (ROOT / "benches/board.spice").read_text(),
+        TOLERANCE,
         body,
     ]
     return simulate(title, parts, name, may_fail, retry)

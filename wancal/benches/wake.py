@@ -14,6 +14,7 @@ def body():
 
 
 def main():
+    deck.give_way()
     try:
         deck.run("wancal wake", body())
         stops = deck.stops()
