@@ -323,3 +323,24 @@ def test_give_way_lowers_only_its_own_priority():
     done = subprocess.run([sys.executable, "-c", code], cwd=deck.ROOT, capture_output=True, text=True, check=True)
     assert int(done.stdout) == min(deck.YIELD, 19 - own)
     assert os.nice(0) == own
+
+
+def test_echoed_figures_leave_out_ngspice_measures():
+    text = "delay_p             =  3.415700e-09\ntrim_low_mv = -62.9219\nwidened_searches = 0\n"
+    assert deck.echoed(text) == {"trim_low_mv": -62.9219, "widened_searches": 0.0}
+
+
+def test_echoed_figures_reject_a_garbled_value_or_none():
+    with pytest.raises(deck.SimulationError, match="trim_low_mv"):
+        deck.echoed("trim_low_mv = -62.9x\n")
+    with pytest.raises(deck.SimulationError):
+        deck.echoed("delay_p             =  3.415700e-09\n")
+
+
+def test_a_deck_body_drops_its_title_includes_and_end():
+    lines = deck.body("benches/comparator.sp").splitlines()
+    title = (deck.ROOT / "benches/comparator.sp").read_text().splitlines()[0]
+    assert title not in lines
+    assert ".end" not in [line.strip().lower() for line in lines]
+    assert ".endc" in lines
+    assert not any(line.lower().startswith(".include") for line in lines)

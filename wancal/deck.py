@@ -103,6 +103,30 @@ def stops(name="run"):
     return len(list(Path(environment()["dir"]).glob(f"{name}.stop*.log")))
 
 
+def body(path):
+    """The deck at path, relative to the project, without its title line, its includes and its end."""
+    lines = (ROOT / path).read_text().splitlines()[1:]
+    return "\n".join(line for line in lines
+                     if not line.lower().startswith(".include") and line.strip().lower() != ".end")
+
+
+def echoed(text):
+    """The figures that a deck's echo lines printed as "name = number", in order.
+
+    ngspice prints its own measures as the name padded to a column, then "=" and two spaces, so a
+    single space after "=" marks an echo line.
+    """
+    found = {}
+    for match in re.finditer(r"^(\w+) = (\S+)$", text, re.M):
+        try:
+            found[match[1]] = float(match[2])
+        except ValueError:
+            raise SimulationError(f"the figure {match[1]} reads {match[2]!r}, not a number") from None
+    if not found:
+        raise SimulationError("the deck printed no figure")
+    return found
+
+
 def give_way():
     """Lower this process's priority by YIELD steps of nice; the ngspice runs it starts inherit it."""
     os.nice(YIELD)

@@ -8,9 +8,7 @@ from wancal.benches import wake_post
 
 def body():
     """The stimulus and control of benches/wake.sp, without its title, includes and end."""
-    lines = (deck.ROOT / "benches/wake.sp").read_text().splitlines()[1:]
-    return "\n".join(line for line in lines
-                     if not line.lower().startswith(".include") and line.strip().lower() != ".end")
+    return deck.body("benches/wake.sp")
 
 
 def main():

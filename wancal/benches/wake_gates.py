@@ -14,6 +14,7 @@ def parts(settings):
         f".include {settings['netlist']}",
         "".join((deck.ROOT / "spice" / name).read_text() for name in LEVELS),
         (deck.ROOT / "benches/board.spice").read_text(),
+        deck.TOLERANCE,
         wake.body(),
     ]
 
