@@ -61,7 +61,10 @@ vhigh high 0 {vdd}
 vlow low 0 0
 xabsolute ramp low low high low low high low low high low low high low low high low low high low low high low low high low low high run vrefp vcm vrefn vdd vss wancal_array
 
-.tran 20p 770n
+* largest step 200 ps: the edges take their own short steps, and the settled plates between
+* them need none. At tt it gave weight_error 0.1099 LSB against 0.1080 with 20 ps, and Cp 2.0124%
+* against 2.0122%, in 47 s against 258 s (design notes, "Cost of the whole-converter runs")
+.tran 20p 770n 0 200p
 
 .control
 run

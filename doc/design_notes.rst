@@ -1677,3 +1677,46 @@ of each carry, are searched whole. The trip points of all 64 codes and every fig
 were the same as before, to the last printed digit, at tt (nominal) and ss_hot (nominal and
 sample 1, the run of the largest step, 2.96 mV), with no widened search. The run at tt took
 142 s against 202 s (one run each, ``signoff sim``).
+
+CI with the long runs first
+---------------------------
+
+The CI run of 412c615 (clean clone, empty HOME, started 2026-12-26 09:56 UTC) was the first with
+the whole-converter decks at abstol 100 pA and xtrtol 10, the comparator search from a predicted
+step, the models configuration given five runs a core and its wake runs at nice 10. It passed in
+60.1 minutes with exit 0: build and tests 1.2 minutes, the models configuration's spec check 54.5
+and its faults 4.3. Its ngspice runs took 404 minutes of CPU against 467 in the CI run of b0e7c36
+(CPU read from ``/proc`` every 20 s):
+
+=========================  ====================  ==================
+bench                      CPU a run, b0e7c36    CPU a run, 412c615
+=========================  ====================  ==================
+wake, tt and slow corners  8.2 to 9.1            7.3 to 8.4
+wake, ff                   11.1 to 12.5          10.6 to 12.1
+convert, tt and slow       25.0 (ss_hot) and up  21.6
+convert, ff                36.9                  33.1
+convert, 4 MS/s            19.5                  18.0
+over-range, tt             44.1 (one stop)       34.3 (one stop)
+over-range, ff             44.6                  40.6
+comparator                 3.2 to 4.0            2.5 to 3.1
+=========================  ====================  ==================
+
+The over-range run at ff, 40.6 minutes of CPU, ended last, 54 minutes in: the wake runs gave way,
+but the 16 comparator runs, the model runs and the other three configurations shared the cores
+with it for the first 15 minutes, when each of some 35 runs had a fifth of a core. The trim fault
+then took 4.3 minutes, as its faulted comparator widened 24 to 30 of its searches.
+
+Five changes followed, and the next CI run measures them:
+
+- the comparator runs of the models configuration run the same deck as a command bench
+  (``wancal/benches/comparator.py``) that gives way like the wake runs; at ss_hot, nominal and
+  mismatch samples 1 and 2, its trip points were the same as the deck's, to the last digit;
+- the three other configurations run at nice 5 in ``.ci/run``;
+- the trim fault moved to the comparator's own configuration, with a project row
+  trim_monotonic there; its spec check ends some 15 minutes in, so the fault's runs no longer
+  come after the models configuration's;
+- the array bench takes steps of up to 200 ps in place of 20 ps (see the comment in
+  ``benches/array.sp``): 47 s against 258 s at tt, weight_error 0.1099 against 0.1080 LSB;
+- the ff corner keeps 50 ps: the wake runs of ff samples 1 to 3 and the convert and over-range
+  decks of the CI run, run again at 100 ps with the new tolerances, all five stopped with
+  "timestep too small", at 199 to 515 ns.
