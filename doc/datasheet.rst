@@ -11,7 +11,7 @@ trim code is kept between bursts, and the first valid code follows within 2 us o
 Every figure in it comes from simulation. Sections that name no run give figures of the CI run
 of commit f451c6f (``.ci/run`` on a clean clone), made before the comparator and the sampling
 switch were drawn and the array redrawn. The table of electrical characteristics, the offset,
-the reference charge, the gain and the power come from the CI run of commit b0e7c36, with the
+the reference charge, the gain and the power come from the CI run of commit e1039fd, with the
 three cells extracted, and other sections name their runs where they stand.
 
 Ports
@@ -196,7 +196,7 @@ Electrical characteristics
 --------------------------
 
 The table is typed by ``scripts/datasheet_table.py`` from the values that signoff wrote in the CI
-run of commit b0e7c36 (``make datasheet-table``), with the three drawn cells extracted. The table gives one line for each row and
+run of commit e1039fd (``make datasheet-table``), with the three drawn cells extracted. The table gives one line for each row and
 corner, the rows of the specification first and the project's own after them, for the converter
 and then for the drawn array, comparator and switch. Where a row runs over mismatch samples, the
 minimum, median (as typical) and maximum over the samples are given. Where it runs without
@@ -219,7 +219,7 @@ ff      ff      1.32    -40    bcs
 The rows powerdown_current and sampling_gate_off are taken at ff and 85 C. The row
 trim_step_mismatch is not met. It reads 2.96 mV at ss_hot, mismatch sample 1, against 2.4 mV and
 stands in ``signoff/pending`` after three recorded attempts (design notes, "Trim step at ss_hot").
-Every other row is met in the CI run of commit b0e7c36, from which the table below comes.
+Every other row is met in the CI run of commit e1039fd, from which the table below comes.
 
 .. include:: datasheet_table.rst
 
@@ -228,7 +228,7 @@ Offset before trim
 
 The comparator bench finds the trip point of the comparator at TRIM 32 with the half-step unit
 off (``offset_mv``, extracted comparator). Its offset at each corner and mismatch sample, in mV,
-is given below (``run.log`` of each comparator run of the CI run of commit b0e7c36).
+is given below (``command.log`` of each comparator run of the CI run of commit e1039fd).
 
 ======== ============ ======== ======== ========
 corner   no mismatch  sample 1 sample 2 sample 3
@@ -249,40 +249,40 @@ Reference charge
 
 The convert bench integrates the current drawn from the VREFP pin over three whole periods, from
 the first rising edge of CLK to the fourth, and divides it by three (``q_ref_pc``, extracted cells,
-CI run of b0e7c36). The three conversions give codes near 28, 345 and 667.
+CI run of e1039fd). The three conversions give codes near 28, 345 and 667.
 
 ======================== ========== ======== ======== ========
 quantity                 tt         ss_hot   ss_cold  ff
 ======================== ========== ======== ======== ========
-VREFP charge (pC)        0.924      0.946    0.949    0.904
+VREFP charge (pC)        0.925      0.948    0.950    0.905
 ======================== ========== ======== ======== ========
 
 At 2 MS/s the reference source must therefore deliver about 1.85 uA on average. At 4 MS/s and tt
-the charge per conversion reads 0.925 pC.
+the charge per conversion reads 0.926 pC.
 
 Gain error
 ----------
 
 The top-plate parasitic of the drawn arrays scales every DAC step by C / (C + Cp), while the
 sampled input is not scaled. At tt the inputs of -460.5 and +450.5 LSB convert to codes 28 and
-984, a gain of about 1.049 codes per LSB, so the gain error is about +4.9% (CI run of b0e7c36,
+984, a gain of about 1.049 codes per LSB, so the gain error is about +4.9% (CI run of e1039fd,
 extracted cells). The schematic arrays of the first landing gave about 1.04.
 
 Power
 -----
 
 The power is drawn from the VDD pin at 2 MS/s, averaged over the same three periods as the
-reference charge (``p_vdd_uw``, extracted cells, CI run of b0e7c36). The references and the bench's bias current
+reference charge (``p_vdd_uw``, extracted cells, CI run of e1039fd). The references and the bench's bias current
 are not in it.
 
 ==================== =========== =======================
 corner               power (uW)  limit
 ==================== =========== =======================
-tt                   47.15       60 uW
-ss_hot               36.46       none at this corner
-ss_cold              35.48       none at this corner
-ff                   64.12       none at this corner
-tt at 4 MS/s         94.20       none (stretch row only)
+tt                   47.27       60 uW
+ss_hot               36.52       none at this corner
+ss_cold              35.50       none at this corner
+ff                   64.49       none at this corner
+tt at 4 MS/s         94.38       none (stretch row only)
 ==================== =========== =======================
 
 Each block's part at tt comes from its own bench at the converter's activity: ten decisions a

@@ -1720,3 +1720,17 @@ Five changes followed, and the next CI run measures them:
 - the ff corner keeps 50 ps: the wake runs of ff samples 1 to 3 and the convert and over-range
   decks of the CI run, run again at 100 ps with the new tolerances, all five stopped with
   "timestep too small", at 199 to 515 ns.
+
+The CI run of e1039fd (clean clone, empty HOME, started 2026-12-26 11:21 UTC), with those
+changes, passed in 57.4 minutes with exit 0: the models configuration's spec check 54.9 minutes
+and its faults 1.4, the comparator configuration's spec check 17.2 minutes and its faults, the
+trim fault among them, 18.8 more, beside the models configuration's runs. Its ngspice runs took
+409 minutes of CPU. In the first 19 minutes each long run had about 0.56 of a core, against 0.27
+in the run of 412c615, and the over-range run at ff again ended last, 55 minutes in, with 41.4
+minutes of CPU; the wake run of ff sample 1, which gave way to it, ended within a minute of it. The faulted
+comparator runs took 4.0 to 4.2 minutes of CPU each. Every row gave the same value as in the run
+of 412c615 except the array's, whose bench now takes steps of up to 200 ps: weight_error 0.110,
+0.083 and 0.133 LSB at tt, ss_cold and ff against 0.108, 0.079 and 0.137. The margin to 60
+minutes is 2.6 minutes; eight cores need 51 minutes for the CPU alone, so a larger margin needs
+less CPU, most of all in the over-range run at ff and the wake runs at ff, whose 50 ps step
+(kept, as every run at 100 ps stopped) costs about 40% more than 100 ps.

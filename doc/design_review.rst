@@ -158,11 +158,14 @@ that does not exist yet is marked as open, and its row stands in ``signoff/pendi
        minutes of ngspice CPU on eight cores, and the two over-range runs, each the longest run,
        as its tail.
      - serious
-     - Not fixed. The whole-converter decks no longer run at reltol 1e-4 (design note "Whole
-       converter: runs that stop at one point"), but a 50 ps step at ff and the over-range runs of
-       five conversions cost as much. The leads are in the design note "CI time with the drawn
-       cells".
-     - CI run of b0e7c36 (README, "Cost of CI").
+     - The whole-converter decks run at Newton's abstol of 100 pA and xtrtol 10 (a sixth fewer
+       iterations, the same codes), the comparator searches from a predicted step (a third fewer
+       transients, the same trip points), the array bench takes steps of up to 200 ps, the models
+       configuration starts all its runs at once while its wake and comparator runs give way to
+       the long ones, and the trim fault runs in the comparator's configuration (design notes,
+       "Cost of the whole-converter runs", "Comparator search with a predicted step" and "CI with
+       the long runs first"). The margin is 2.6 minutes.
+     - CI run of e1039fd: 57.4 minutes, 409 minutes of ngspice CPU (README, "Cost of CI").
    * - (project finding) ``make test`` in a clean clone stopped with "No module named pytest", because only CI
        installed the Python packages.
      - minor
@@ -221,7 +224,8 @@ that does not exist yet is marked as open, and its row stands in ``signoff/pendi
      - serious
      - ``scripts/layout_comparator.py`` reads every size from the schematic, and the fault
        rebuilds the layout (``build = "make -B layout"``).
-     - Fault ``trim_bits_exchanged`` in ``signoff/wancal.toml``, caught by trim_monotonic on the
+     - Fault ``trim_bits_exchanged`` in ``signoff/wancal_comparator.toml`` (in
+       ``signoff/wancal.toml`` until the CI run of 412c615), caught by trim_monotonic on the
        extracted comparator.
    * - (finding 22) The high side of the trim spans 31 steps, so 50 mV at ff needs 1.61 mV a step
        there and 2.19 mV at ss_hot, which leaves 9% for the bias draw (+15%) and the carry at

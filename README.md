@@ -21,13 +21,13 @@ INN -[boot N]+-TOPN-[CDAC N: 512 units, bottom-plate switches]   CKS, CALSH, PD
 ## Results
 
 The array, the comparator and the sampling switch are drawn. Unless a row names another run,
-every figure comes from the CI run of commit b0e7c36 (`.ci/run` on a clean clone with an empty
-HOME, started 2026-12-26 05:16 UTC, 8 cores), called "CI run" below. It ran every row of the four
-configurations with all three cells extracted and passed, in 78.4 minutes, over the 60-minute
-limit (see "Cost of CI"). The whole-converter
-decks take at most 50 ps a step at ff and 100 ps elsewhere, and a run that stops with "timestep
-too small" is run again with the trapezoidal rule (design notes, "Whole converter: runs that stop
-at one point"). In the CI run only the over-range run at tt was run again. A figure's source is one of:
+every figure comes from the CI run of commit e1039fd (`.ci/run` on a clean clone with an empty
+HOME, started 2026-12-26 11:21 UTC, 8 cores), called "CI run" below. It ran every row of the four
+configurations with all three cells extracted and passed, in 57.4 minutes (see "Cost of CI"). The
+whole-converter decks take at most 50 ps a step at ff and 100 ps elsewhere, at Newton's abstol of
+100 pA and xtrtol 10, and a run that stops with "timestep too small" is run again with the
+trapezoidal rule (design notes, "Whole converter: runs that stop at one point" and "Cost of the
+whole-converter runs"). In the CI run only the over-range run at tt was run again. A figure's source is one of:
 
 - **extracted cells**: the whole converter, with both arrays, the comparator and the sampling
   switches simulated from their drawn layouts' capacitance-only extraction (the switch's netlist
@@ -44,13 +44,13 @@ Rows not met stand in `signoff/pending`. `doc/datasheet.rst` gives every row at 
 |---|---|---|---|---|---|
 | function_typical: code error from the best-fit line | at most 1 LSB | 0.074 LSB (codes 28, 345, 667, 984) | 0.93 LSB | tt | extracted cells |
 | function_corners | at most 2 LSB | 0.22 LSB (ff, codes 26, 344, 668, 986); 0.069 at ss_hot and ss_cold, 0.074 at tt | 1.78 LSB | four corners | extracted cells |
-| conversion_time | at most 400 ns | 194.6 ns (ss_hot), 197.3 ns (ss_cold) | 203 ns | slow corners | extracted cells |
-| power, VDD pin at 2 MS/s | at most 60 uW | 47.1 uW | 12.9 uW | tt | extracted cells |
-| reference_charge (project row) | at most 1.0 pC | 0.924 pC (0.904 at ff, 0.949 at ss_cold, 0.925 at 4 MS/s) | 0.076 pC | tt | extracted cells |
+| conversion_time | at most 400 ns | 194.8 ns (ss_hot), 197.8 ns (ss_cold) | 202 ns | slow corners | extracted cells |
+| power, VDD pin at 2 MS/s | at most 60 uW | 47.3 uW | 12.7 uW | tt | extracted cells |
+| reference_charge (project row) | at most 1.0 pC | 0.925 pC (0.905 at ff, 0.950 at ss_cold, 0.926 at 4 MS/s) | 0.075 pC | tt | extracted cells |
 | powerdown_current | at most 2 uA | 0.709 uA, with the controller's gate-level netlist on VDDL | 1.29 uA | ff, 85 C | extracted cells |
 | sampling_gate_off (project row) | at most 100 mV | 0.54 mV gate to input, n side | 99 mV | ff, 85 C | extracted cells |
 | offset_trimmed, wake bench | within +-2 LSB | -1 LSB (tt sample 3), 0 in the other eleven runs | 1 LSB | 4 corners x 3 mismatch samples | extracted cells |
-| wake_time, worst-phase bound | at most 2000 ns | 1109 ns (ss_cold sample 1); 836 to 1018 ns at ff, 871 to 1008 ns at tt | 891 ns | 4 corners x 3 samples | extracted cells |
+| wake_time, worst-phase bound | at most 2000 ns | 1110 ns (ss_cold sample 1); 836 to 1018 ns at ff, 870 to 1007 ns at tt | 890 ns | 4 corners x 3 samples | extracted cells |
 | overrange_high / overrange_low (project rows) | 1023 / 0 | 1023 at +1.05 V and 0 at -1.05 V, both sides in one run | | tt, ff | extracted cells |
 | overrange_recovery (project row) | at most 1 LSB | 1 LSB at ff (668, then 667 after +1.05 V, then 668 after -1.05 V); 0 at tt (667 each time) | 0 LSB | tt, ff | extracted cells |
 | speed_4msps (stretch row) | at most 1 LSB | 0.074 LSB at 4 MS/s (codes 28, 345, 667, 984) | 0.93 LSB | tt | extracted cells |
@@ -61,7 +61,7 @@ Rows not met stand in `signoff/pending`. `doc/datasheet.rst` gives every row at 
 | tracking (switch configuration) | at most 0.5 LSB | 0.042 LSB | 0.46 LSB | ff (largest of four corners) | extracted switch |
 | logic_supply_settled (project row) | at least 95% | 100.2% of VDD when RSTN releases | 5.2% | ss_cold | schematic |
 | logic_supply_droop (project row) | at most 60 mV | 37.8 mV in one conversion | 22.2 mV | tt | schematic |
-| weight_error (array configuration) | at most 0.25 LSB | 0.137 LSB | 0.11 LSB | ff (0.108 at tt, 0.079 at ss_cold) | extracted array |
+| weight_error (array configuration) | at most 0.25 LSB | 0.133 LSB | 0.12 LSB | ff (0.110 at tt, 0.083 at ss_cold) | extracted array |
 | DRC, LVS of `wancal_array` and `wancal_comparator` | no violation | no violation | | | drawn cells |
 | DRC and pex of `wancal_bootstrap` | no violation, netlist held to the schematic | no violation; LVS does not run (signoff reads no isolbox in a schematic), pending with a `tool:` reason | | | drawn switch |
 | latchup_tie_distance, wide_metal_space (array and comparator, `wancal.rules`) | 0 | 0 areas, 0 pairs in each | | | drawn cells |
@@ -73,10 +73,11 @@ Rows not met stand in `signoff/pending`. `doc/datasheet.rst` gives every row at 
 | ctrl_setup_slack / ctrl_hold_slack | at least 0 | 0.149 ns (slow Liberty) / 0.134 ns (fast Liberty), 5% derate | | kit's stock OpenROAD flow | routed controller |
 | ctrl_route | 0 | 0 detailed-route violations | | | routed controller |
 
-The planted faults of every configuration were caught in the CI run: the trim fault with the
-comparator's layout rebuilt, the array's model fault and the logic fault in the models
-configuration, the comparator's dummy fingers on their device (LVS), the array's unit on the next
-bit line (LVS) and the switch's wells drawn too close (DRC).
+The planted faults of every configuration were caught in the CI run: the array's model fault and
+the logic fault in the models configuration, the trim fault (with the comparator's layout
+rebuilt, by the project row trim_monotonic) and the comparator's dummy fingers on their device
+(LVS) in the comparator's configuration, the array's unit on the next bit line (LVS) and the
+switch's wells drawn too close (DRC).
 
 ### Drawn cells
 
@@ -93,16 +94,16 @@ tt:
 
 | figure | first drawing | redrawn | goal | run |
 |---|---|---|---|---|
-| reference charge per conversion, both arrays | 2.06 pC | 0.924 pC | at most 0.85 pC | CI run, convert at tt |
+| reference charge per conversion, both arrays | 2.06 pC | 0.925 pC | at most 0.85 pC | CI run, convert at tt |
 | area | 21,547 um2 | 7,876 um2 | at most 10,000 um2 | CI run, LVS |
 | top-plate parasitic | 4.36% | 2.01% | at most 3.5% | CI run, array bench at tt (1.86% at ss_cold, 2.20% at ff) |
-| weight_error | 0.016 LSB | 0.108 LSB | at most 0.25 LSB | CI run, tt |
+| weight_error | 0.016 LSB | 0.110 LSB | at most 0.25 LSB | CI run, tt |
 
 The project row reference_charge (at most 1.0 pC) is met. The 0.85 pC goal is missed by 9%: the
 schematic arrays' 0.56 pC and the bit lines' 312 fF to fixed nets, mostly in the switch slices and
 the ring, already come to about 0.73 pC, and placements that group the units further broke the gradient budget of the placement
 scorer (design notes, "Drawn array: groups in whole columns", and doc/attempts/reference_charge_*.rst).
-The weight error rose from 0.050 to 0.108 LSB at tt because the gate lines of the switch rows
+The weight error rose from 0.050 to 0.108 LSB at tt (0.110 in the CI run, whose array bench takes steps of up to 200 ps) because the gate lines of the switch rows
 under the array now couple into the top plate without the shield (design notes, "Drawn array: gate
 lines under the sheet move the weights").
 
@@ -124,31 +125,38 @@ comparator and switch; it was not run on the drawn cells.
 
 ### Cost of CI
 
-CPU minutes of the ngspice runs of the CI run, read from `/proc` every 20 s. signoff is given
-three runs a core, and the four configurations run side by side. A decision is one comparison of
-the comparator in the whole converter: a wake run makes 2 warm-up decisions, 6 of the trim search
-and 10 of one conversion, a convert run the same 8 and then 10 for each of four inputs, and an
+CPU minutes of the ngspice runs of the CI run, read from `/proc` every 20 s. The models
+configuration is given five runs a core and starts all its long runs at once; its wake and
+comparator runs lower their own priority by ten steps of nice (`wancal/deck.py`, `give_way`), and
+the three other configurations run five steps lower, so that the convert and over-range runs,
+which set the length of CI, keep most of a core each. A decision is one comparison of the
+comparator in the whole converter: a wake run makes 2 warm-up decisions, 6 of the trim search and
+10 of one conversion, a convert run the same 8 and then 10 for each of four inputs, and an
 over-range run 10 for each of five.
 
 | bench | runs in CI | decisions a run | minutes of CPU a run |
 |---|---|---|---|
-| wake | 12 (4 corners x 3 samples) | 18 | 8.2 to 9.1 at tt and the slow corners, 11.1 to 12.5 at ff (50 ps) |
-| convert, with the model's block decks | 4 corners | 48 | 25.0 (ss_hot) to 36.9 (ff, 50 ps) |
-| convert at 4 MS/s | 1 | 48 | 19.5 |
-| overrange | 2 (tt, ff) | 58 | 44.1 (tt, a stopped gear run and the trapezoidal run), 44.6 (ff, 50 ps) |
-| comparator, extracted | 16 in the models configuration, 4 in its own, 4 in the trim fault | | 3.2 to 4.0 |
-| sar | 2 (tt, ss_cold) | 10 | 2.4, 8.7 |
-| array (configuration `wancal_array`) | 3 | | 5.4 to 5.6 |
-| model | 10, and 10 in the array's model fault | | 0.2 to 0.8 |
-| powerdown | 1 | 0 | 1.8 |
+| wake | 12 (4 corners x 3 samples) | 18 | 7.5 to 8.4 at tt and the slow corners, 10.3 to 11.9 at ff (50 ps) |
+| convert, with the model's block decks | 4 corners | 48 | 23.7 (tt) to 35.4 (ff, 50 ps) |
+| convert at 4 MS/s | 1 | 48 | 19.3 |
+| overrange | 2 (tt, ff) | 58 | 35.1 (tt, a stopped gear run and the trapezoidal run), 41.4 (ff, 50 ps) |
+| comparator, extracted | 16 in the models configuration, 4 in its own, 4 in the trim fault | | 2.5 to 2.8; 4.0 to 4.2 with the trim fault |
+| sar | 2 (tt, ss_cold) | 10 | 2.6, 8.3 |
+| array (configuration `wancal_array`) | 3 | | 0.9 to 1.0 |
+| model | 10, and 10 in the array's model fault | | 0.3 to 0.8 |
+| powerdown | 1 | 0 | 1.7 |
 | bootstrap (configuration `wancal_bootstrap`) | 4 | | 0.3 to 0.4 |
 
-The CI run used 467 minutes of ngspice CPU, so eight cores need 58 minutes even if never one
-idles. The spec check of the models configuration took 73 minutes and its planted faults 4 more.
-Its last runs were the two over-range runs, which started 8 minutes in behind the locked rows'
-runs, shared the cores with up to 24 runs, and were the longest of all. Merging the two sides
-into one run saved CPU but made that tail. Going below 60 minutes needs both less CPU and the
-long runs started first (design notes, "CI time with the drawn cells").
+The CI run took 57.4 minutes and used 409 minutes of ngspice CPU, against 78.4 minutes and 467 in
+the CI run of b0e7c36, before the changes of the design note "Cost of the whole-converter runs":
+Newton's abstol of 100 pA and xtrtol 10 in the whole-converter decks, the comparator's search from
+a predicted step (a third fewer transients, the same trip points), the array bench at steps of up
+to 200 ps, the priorities above, and the trim fault in the comparator's configuration, whose
+spec check ends long before the models configuration's. The models configuration's spec check took
+54.9 minutes and its faults 1.4. Its last run was the over-range run at ff, 41.4 minutes of CPU;
+eight cores need 51 minutes for the 409, so the margin to 60 minutes is 2.6 minutes, and CI time
+varied by some 4 minutes between runs of the same project before (design notes, "CI with three
+runs a core").
 
 ## Use
 
@@ -181,8 +189,8 @@ controller's routed netlist (the kit's stock OpenROAD flow), the generated netli
 drawn cells' layouts, runs the tests and then `signoff run` on the four configurations in
 `signoff/` side by side: `wancal.toml` (the converter), and `wancal_array.toml`,
 `wancal_comparator.toml` and `wancal_bootstrap.toml` (each drawn cell: DRC, LVS, extraction, its
-own rows and its planted layout fault). It took 78.4 minutes on 8 cores in the CI run of b0e7c36,
-over the 60-minute limit (see "Cost of CI").
+own rows and its planted layout fault). It took 57.4 minutes on 8 cores in the CI run of e1039fd
+(see "Cost of CI").
 
 ## Files
 
