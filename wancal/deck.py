@@ -28,9 +28,10 @@ STALL = re.compile(r"timestep too small", re.I)
 # code (design notes, "Cost of the whole-converter runs")
 TOLERANCE = ".option abstol=1e-10"
 
-# A wake run is short beside a convert or over-range run. It yields the processor to them, so that
-# sign-off's longest runs, which set the length of CI, are not slowed by the twelve wake runs
-# beside them (README, "Cost of CI"). Only the run's own priority is lowered.
+# A wake or comparator run is short beside a convert or over-range run. It yields the processor to
+# them, so that sign-off's longest runs, which set the length of CI, are not slowed by the twelve
+# wake and sixteen comparator runs beside them (README, "Cost of CI"). Only the run's own priority
+# is lowered.
 YIELD = 10
 
 
