@@ -44,7 +44,7 @@ Ports
      - Sampling clock. The input is tracked while CLK is high and sampled at its falling edge.
    * - EN
      - input
-     - High to run. Low for power-down.
+     - High to run. Low for power-down. EN must stay low until VDD is within 1.08 to 1.32 V.
    * - D[9:0]
      - output
      - Code of the last finished conversion, offset binary, valid when DONE rises.
@@ -96,6 +96,11 @@ Input and code
    * - over-range
      - saturates at 0 or 1023
 
+The offset after trim is given at an input common mode of 0.5 V, the level to which calibration
+ties both top plates. The trimmed comparator's trip point moves with the input common mode, so at
+0.475 or 0.525 V the offset after trim can exceed plus and minus 2 LSB with mismatch. At 0.525 V
+it fails that limit in a case at ss_cold.
+
 An input of +1.05 V converts to 1023 and -1.05 V to 0 at tt and ff, and a normal input converts
 to the same code just before and just after each of them (rows overrange_high, overrange_low and
 overrange_recovery, both sides in one run). Because of the gain error given below, codes 0 and 1023 are reached about
@@ -111,6 +116,11 @@ When EN rises, the bias branches start and a PMOS switch connects the logic supp
 The SAR logic and the controller are held in reset until VDDL has settled, which takes 23 ns at tt
 and 43 ns at ss_cold (bench ``sar``, schematic). The outputs and every switch of both arrays are
 held off until the reset has been released.
+
+EN must stay low until VDD is within 1.08 to 1.32 V. The reset delay follows VDD and does not
+watch its level, so a wake that starts while VDD ramps up searches the trim at a low supply. It
+keeps a wrong trim code, far beyond the offset limit of plus and minus 2 LSB, until EN falls and
+rises again.
 
 Calibration
 ~~~~~~~~~~~

@@ -262,6 +262,12 @@ that does not exist yet is marked as open, and its row stands in ``signoff/pendi
      - minor
      - The search window is 5.12 mV each way. The shift moves the codes of inputs at the ends of
        the common-mode range by about one LSB at that sample; its cause in the drawn cell is not
-       found, and no row holds it yet.
+       found, and no row holds it yet. The datasheet gives the offset after trim at an input common
+       mode of 0.5 V.
      - ``model`` bench at ss_hot and ss_cold with five samples (design note "Model bench: trip
        point outside its common-mode window").
+   * - (project finding) EN tied to VDD during a supply ramp: the trim search ran below 1.08 V
+       and kept a wrong code.
+     - minor
+     - The datasheet requires EN low until VDD reaches 1.08 V.
+     - None, no bench ramps VDD.

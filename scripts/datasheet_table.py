@@ -31,6 +31,10 @@ SOURCES = {
 }
 FIGURE_SOURCES = {"convert.model_err_lsb": "model against extracted cells"}
 
+# the wake bench calibrates and converts at the common mode of calibration alone, and the
+# trimmed offset moves with the input common mode, so the row states it
+ROW_CONDITIONS = {"offset_trimmed": ["input common mode 0.5 V"]}
+
 
 class TableError(ValueError):
     """The configuration or the values cannot give a table."""
@@ -143,7 +147,7 @@ def condition_text(row, corner, conditions, found):
     samples = row.get("samples")
     if row["no_corners"]:
         return "no process corner"
-    parts = [corner, *conditions]
+    parts = [corner, *conditions, *ROW_CONDITIONS.get(row["name"], [])]
     if samples is None:
         parts.append("no mismatch")
     elif found in (0, samples):

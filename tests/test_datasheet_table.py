@@ -28,8 +28,8 @@ def write(tmp_path, text, name="values.csv"):
 
 def test_known_answer():
     found = lines_by_place()
-    assert found[("offset_trimmed", "tt, 3 mismatch samples")] == ["-1", "0", "1", "-2 to 2", "LSB", "extracted cells"]
-    assert found[("offset_trimmed", "ss_hot, 2 of 3 mismatch samples")][:3] == ["-1", "0.5", "2"]
+    assert found[("offset_trimmed", "tt, input common mode 0.5 V, 3 mismatch samples")] == ["-1", "0", "1", "-2 to 2", "LSB", "extracted cells"]
+    assert found[("offset_trimmed", "ss_hot, input common mode 0.5 V, 2 of 3 mismatch samples")][:3] == ["-1", "0.5", "2"]
     assert found[("powerdown_current", "ff, temp=85, no mismatch")] == ["", "0.7124", "", "at most 2", "uA",
                                                                         "extracted cells"]
     assert found[("trim_range_high", "tt, no mismatch")][:4] == ["", "60.71", "", "at least 50"]

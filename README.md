@@ -4,7 +4,9 @@ Wancal is a 10-bit, 2 MS/s fully differential asynchronous SAR ADC hard macro on
 built from sg13_lv devices at 1.2 V. It digitises the laser-bias, received-power and
 temperature-sense voltages of an optical transceiver's monitor in short bursts and sleeps in
 between. Each time EN rises it trims its own comparator offset, and then delivers valid codes
-within 2 us.
+within 2 us. EN must stay low until VDD is within 1.08 to 1.32 V. A wake that starts while VDD
+ramps up searches the trim at a low supply and keeps a wrong trim code, far beyond the +-2 LSB
+offset, until EN falls and rises again.
 
 ```
            VREFP  VCM  VREFN             IBIAS          EN    CLK
@@ -49,7 +51,7 @@ Rows not met stand in `signoff/pending`. `doc/datasheet.rst` gives every row at 
 | reference_charge (project row) | at most 1.0 pC | 0.925 pC (0.905 at ff, 0.950 at ss_cold, 0.926 at 4 MS/s) | 0.075 pC | tt | extracted cells |
 | powerdown_current | at most 2 uA | 0.709 uA, with the controller's gate-level netlist on VDDL | 1.29 uA | ff, 85 C | extracted cells |
 | sampling_gate_off (project row) | at most 100 mV | 0.54 mV gate to input, n side | 99 mV | ff, 85 C | extracted cells |
-| offset_trimmed, wake bench | within +-2 LSB | -1 LSB (tt sample 3), 0 in the other eleven runs | 1 LSB | 4 corners x 3 mismatch samples | extracted cells |
+| offset_trimmed, wake bench | within +-2 LSB | -1 LSB (tt sample 3), 0 in the other eleven runs | 1 LSB | 4 corners x 3 mismatch samples, input common mode 0.5 V | extracted cells |
 | wake_time, worst-phase bound | at most 2000 ns | 1110 ns (ss_cold sample 1); 836 to 1018 ns at ff, 870 to 1007 ns at tt | 890 ns | 4 corners x 3 samples | extracted cells |
 | overrange_high / overrange_low (project rows) | 1023 / 0 | 1023 at +1.05 V and 0 at -1.05 V, both sides in one run | | tt, ff | extracted cells |
 | overrange_recovery (project row) | at most 1 LSB | 1 LSB at ff (668, then 667 after +1.05 V, then 668 after -1.05 V); 0 at tt (667 each time) | 0 LSB | tt, ff | extracted cells |
