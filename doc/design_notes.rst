@@ -1436,7 +1436,12 @@ mismatch draw of the extracted comparator differs from the schematic's, since it
 numbered anew, and sample 4 at ss_cold also moved by 1.4 to 1.9 mV. The search window at the
 ends of the common-mode range is now 5.12 mV each way. A common-mode shift of this size moves the
 codes of inputs at 0.475 and 0.525 V by about one LSB at that sample; the convert bench, which
-converts inputs at those common modes, draws no mismatch.
+converts inputs at those common modes, draws no mismatch. In the model bench of the CI run of
+dd3f074 (started 2026-12-27 03:09 UTC) the move at that sample is +2.30 mV at 0.475 V and
+-3.02 mV at 0.525 V, so at the ends of the range the offset after trim can exceed the limit of
+plus and minus 2 LSB that the wake bench meets at 0.5 V. No circuit change was made: the
+datasheet gives the offset after trim at an input common mode of 0.5 V and says that it moves at
+the ends.
 
 Layout builds of the planted faults broke each other
 ----------------------------------------------------
@@ -1734,3 +1739,45 @@ of 412c615 except the array's, whose bench now takes steps of up to 200 ps: weig
 minutes is 2.6 minutes; eight cores need 51 minutes for the CPU alone, so a larger margin needs
 less CPU, most of all in the over-range run at ff and the wake runs at ff, whose 50 ps step
 (kept, as every run at 100 ps stopped) costs about 40% more than 100 ps.
+
+Wake during a supply ramp
+-------------------------
+
+With EN tied to VDD while VDD ramps up, the trim search runs before VDD reaches 1.08 V and keeps a wrong trim code until EN falls and rises again. The cause
+is the reset delay of ``wancal_power`` (rhigh into the MIM capacitor, then the Schmitt trigger):
+it follows VDD and watches no supply level. The specification asks for nothing below 1.08 V, so
+the circuit is unchanged; the fix is in the datasheet and the README, which require EN low until
+VDD is within 1.08 to 1.32 V. No bench of the project ramps VDD with EN high; this case was not
+run here.
+
+CI on a slower machine
+----------------------
+
+Two CI runs of dd3f074 on a clean clone with an empty HOME, on 2026-12-27, failed. The runs
+started at 01:30 and 03:09 UTC ended with exit 1 after 93.9 and 93.7 minutes. The code is the
+same as that of e1039fd, whose CI run passed in 57.4 minutes. On this machine each ngspice run
+took 1.6 to 2.2 times the CPU of that run. These figures are from ``/proc``, read every 20 s in the
+run started at 03:09:
+
+- convert at tt 38.5 minutes against 23.7, at ff 57.8 against 35.4;
+- over-range at tt 58.4 against 35.1;
+- wake 12.9 to 14.6 minutes at tt and the slow corners against 7.5 to 8.4;
+- the faulted comparator runs 6.9 to 7.3 against 4.0 to 4.2;
+- SAR logic at ss_cold 17.8 against 8.3, power-down 3.7 against 1.7, array 1.8 to 1.9 against
+  0.9 to 1.0.
+
+The over-range run at ff (65.7 minutes of CPU when it was stopped) and the wake runs at ff, sample
+1 to 3 (about 17.6 minutes each, after giving way to the long runs) passed signoff's 90-minute limit
+of a command, so the rows offset_trimmed, wake_time and the three over-range rows gave no value. In the
+comparator's configuration, runs at nice 15 passed ngspice's 30-minute limit: in the first run the
+ff run of its spec check, and in the second the tt runs of the trim fault. Every row that gave a
+value in the second run gave that of the CI run of e1039fd: the table of electrical
+characteristics typed from its values differs from the committed one only in the rows without a
+value. trim_step_mismatch still reads 2.96 mV and stands in ``signoff/pending``.
+
+No fix is made. The time-outs are signoff's and are not raised, and a run of more than 60 minutes
+would break the CI budget anyway. The ngspice runs of the second run took 689 minutes of CPU,
+86 minutes on eight cores. CI fits 60 minutes on such a machine only with about a third less CPU,
+most of all in the over-range run at ff, which alone needs more than 60 minutes of one core here.
+The 50 ps step at ff costs about 40% more than 100 ps ("Cost of the whole-converter runs").
+

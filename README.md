@@ -92,9 +92,9 @@ switch's wells drawn too close (DRC).
 The array was redrawn with its switch slices under the units, and then with each group of units
 in whole columns mirrored through the centre, so that plates of different bit lines no longer face
 each other, and without the Metal4 shield in the core. Against the goals of one extracted array at
-tt:
+tt (first drawing: the runs of design notes, "Drawn array: switch rows under the units"):
 
-| figure | first drawing | redrawn | goal | run |
+| figure | first drawing | redrawn | goal | run of the redrawn figure |
 |---|---|---|---|---|
 | reference charge per conversion, both arrays | 2.06 pC | 0.925 pC | at most 0.85 pC | CI run, convert at tt |
 | area | 21,547 um2 | 7,876 um2 | at most 10,000 um2 | CI run, LVS |
@@ -105,16 +105,18 @@ The project row reference_charge (at most 1.0 pC) is met. The 0.85 pC goal is mi
 schematic arrays' 0.56 pC and the bit lines' 312 fF to fixed nets, mostly in the switch slices and
 the ring, already come to about 0.73 pC, and placements that group the units further broke the gradient budget of the placement
 scorer (design notes, "Drawn array: groups in whole columns", and doc/attempts/reference_charge_*.rst).
-The weight error rose from 0.050 to 0.108 LSB at tt (0.110 in the CI run, whose array bench takes steps of up to 200 ps) because the gate lines of the switch rows
+The weight error rose from 0.050 to 0.108 LSB at tt (array bench, `signoff sim signoff/wancal_array.toml array --corner tt`, before and after the redrawing; 0.110 in the CI run, whose array bench takes steps of up to 200 ps) because the gate lines of the switch rows
 under the array now couple into the top plate without the shield (design notes, "Drawn array: gate
 lines under the sheet move the weights").
 
 The comparator's load was narrowed from 7.1 to 5.1 um so that its drawn wiring keeps the trim gain, and its latch
-nodes carry about 9 fF, which slows a decision by about 1.4 ns at the slow corners: the
-conversion time at ss_cold rose from 169 to 197 ns. On the drawn comparator the trimmed trip
-point moves by up to 2.8 mV across the input common-mode range in one mismatch sample (design
-review). The switch's kick capacitor is 12 um, because 9 um did not flip its latch against the
-drawn wiring at ss_cold.
+nodes carry about 9 fF (its extraction, design notes, "Drawn comparator: load narrowed to hold the
+trim gain"): the conversion time at ss_cold rose from 169.1 ns (CI run of f451c6f,
+schematic comparator) to 197.8 ns (CI run). On the drawn comparator the
+trimmed trip point moves by up to 3.0 mV between an input common mode of 0.5 V and 0.525 V in one
+mismatch sample (ss_cold, sample 3; model bench, extracted comparator, CI run of dd3f074 started
+2026-12-27 03:09 UTC). The switch's kick capacitor is 12 um, because 9 um did not flip its latch
+against the drawn wiring at ss_cold (design notes, "Drawn sampling switch").
 
 Outside CI, `make wake-gates` ran the wake bench with the routed gate-level controller on VDDL in
 place of d_cosim at ss_cold and ff (schematic comparator and switch, first drawing of the array):
@@ -159,6 +161,15 @@ spec check ends long before the models configuration's. The models configuration
 eight cores need 51 minutes for the 409, so the margin to 60 minutes is 2.6 minutes, and CI time
 varied by some 4 minutes between runs of the same project before (design notes, "CI with three
 runs a core").
+
+CI of the same code failed on a slower machine. Two CI runs of dd3f074 on a clean clone with an
+empty HOME, on 2026-12-27 (started 01:30 and 03:09 UTC, 8 cores), ended with exit 1 after 93.9
+and 93.7 minutes. There each ngspice run took 1.6 to 2.2 times the CPU in the table above,
+689 minutes in all in the second run. The over-range and wake runs at ff passed signoff's
+90-minute limit, so offset_trimmed, wake_time and the over-range rows gave no value. In the
+comparator's configuration, runs passed ngspice's 30-minute limit. Every row that gave a value
+gave that of the CI run (design notes, "CI on a slower machine"). CI on that machine needs about
+a third less CPU; no change for this has been made.
 
 ## Use
 
