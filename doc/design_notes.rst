@@ -1754,7 +1754,8 @@ CI on a slower machine
 ----------------------
 
 Two CI runs of dd3f074 on a clean clone with an empty HOME, on 2026-12-27, failed. The runs
-started at 01:30 and 03:09 UTC ended with exit 1 after 93.9 and 93.7 minutes. The code is the
+started at 01:30 and 03:09 UTC ended with exit 1 after 93.9 and 93.7 minutes, and a third, of 023a976 (the same
+code, started 04:47 UTC), failed in the same way after 93.9 minutes. The code is the
 same as that of e1039fd, whose CI run passed in 57.4 minutes. On this machine each ngspice run
 took 1.6 to 2.2 times the CPU of that run. These figures are from ``/proc``, read every 20 s in the
 run started at 03:09:

@@ -164,7 +164,7 @@ runs a core").
 
 CI of the same code failed on a slower machine. Two CI runs of dd3f074 on a clean clone with an
 empty HOME, on 2026-12-27 (started 01:30 and 03:09 UTC, 8 cores), ended with exit 1 after 93.9
-and 93.7 minutes. There each ngspice run took 1.6 to 2.2 times the CPU in the table above,
+and 93.7 minutes, and one of 023a976 (same code, started 04:47 UTC) after 93.9. There each ngspice run took 1.6 to 2.2 times the CPU in the table above,
 689 minutes in all in the second run. The over-range and wake runs at ff passed signoff's
 90-minute limit, so offset_trimmed, wake_time and the over-range rows gave no value. In the
 comparator's configuration, runs passed ngspice's 30-minute limit. Every row that gave a value
