@@ -11,8 +11,9 @@ trim code is kept between bursts, and the first valid code follows within 2 us o
 Every figure in it comes from simulation. Sections that name no run give figures of the CI run
 of commit f451c6f (``.ci/run`` on a clean clone), made before the comparator and the sampling
 switch were drawn and the array redrawn. The table of electrical characteristics, the offset,
-the reference charge, the gain and the power come from the CI run of commit e1039fd, with the
-three cells extracted, and other sections name their runs where they stand.
+the reference charge, the gain and the power come from the CI runs of commits e1039fd and
+4e5c3df, which gave the same value in every row, with the three cells extracted, and other
+sections name their runs where they stand.
 
 Ports
 -----
@@ -206,7 +207,7 @@ Electrical characteristics
 --------------------------
 
 The table is typed by ``scripts/datasheet_table.py`` from the values that signoff wrote in the CI
-run of commit e1039fd (``make datasheet-table``), with the three drawn cells extracted. The table gives one line for each row and
+run of commit 4e5c3df (``make datasheet-table``), with the three drawn cells extracted. The table gives one line for each row and
 corner, the rows of the specification first and the project's own after them, for the converter
 and then for the drawn array, comparator and switch. Where a row runs over mismatch samples, the
 minimum, median (as typical) and maximum over the samples are given. Where it runs without
@@ -229,7 +230,7 @@ ff      ff      1.32    -40    bcs
 The rows powerdown_current and sampling_gate_off are taken at ff and 85 C. The row
 trim_step_mismatch is not met. It reads 2.96 mV at ss_hot, mismatch sample 1, against 2.4 mV and
 stands in ``signoff/pending`` after three recorded attempts (design notes, "Trim step at ss_hot").
-Every other row is met in the CI run of commit e1039fd, from which the table below comes.
+Every other row is met in the CI run of commit 4e5c3df, from which the table below comes.
 
 .. include:: datasheet_table.rst
 

@@ -1776,9 +1776,25 @@ value in the second run gave that of the CI run of e1039fd: the table of electri
 characteristics typed from its values differs from the committed one only in the rows without a
 value. trim_step_mismatch still reads 2.96 mV and stands in ``signoff/pending``.
 
-No fix is made. The time-outs are signoff's and are not raised, and a run of more than 60 minutes
-would break the CI budget anyway. The ngspice runs of the second run took 689 minutes of CPU,
-86 minutes on eight cores. CI fits 60 minutes on such a machine only with about a third less CPU,
-most of all in the over-range run at ff, which alone needs more than 60 minutes of one core here.
-The 50 ps step at ff costs about 40% more than 100 ps ("Cost of the whole-converter runs").
+The machine is not slower for sharing its cores: the array deck of a CI run folder at tt, run in
+ngspice on copies, took 99 s of CPU alone and 92 to 101 s each with eight copies at once, against
+0.9 to 1.0 minutes in the CI run of e1039fd. Its ngspice runs spend 55% of their time in the PSP
+model's code (``perf`` on the wake deck at tt, first 150 s), so the cost is still device
+evaluations.
 
+The fix is to the time-outs, which the project's configurations set: the wake, convert,
+over-range and comparator command benches of ``signoff/wancal.toml`` may run 180 minutes, and the
+comparator runs of ``signoff/wancal_comparator.toml`` 120. No limit, row, corner or deck changed.
+The CI run of 4e5c3df (clean clone, empty HOME, started 2026-12-27 08:10 UTC, the same machine)
+passed with exit 0 in 98.3 minutes, over the 60 allowed, and every row gave the value of the CI run
+of e1039fd (the table of electrical characteristics typed from it differs from that run's only in
+the conditions of offset_trimmed). Its ngspice runs took 709 minutes of CPU; the over-range run at
+ff, 70.5 of them, ended last, some 96 minutes in, and the wake runs, which gave way, took 12.8 to
+16.1 each and ended 87 to 95 minutes in.
+
+CI on this machine stays over 60 minutes. Eight cores need 89 minutes for the CPU, so it fits only
+with some 40% less, and the over-range and convert runs at ff each need more than 60 minutes of
+one core. The 50 ps step at ff costs about 40% more than 100 ps ("Cost of the whole-converter
+runs"), and in the wake deck at tt 5,415 of 8,295 accepted points sat at the largest step, where
+little moves (the same note); a shorter CI needs fewer points there, which ngspice's one largest
+step for the whole transient does not give.

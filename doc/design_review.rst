@@ -165,7 +165,9 @@ that does not exist yet is marked as open, and its row stands in ``signoff/pendi
        the long ones, and the trim fault runs in the comparator's configuration (design notes,
        "Cost of the whole-converter runs", "Comparator search with a predicted step" and "CI with
        the long runs first"). The margin is 2.6 minutes.
-     - CI run of e1039fd: 57.4 minutes, 409 minutes of ngspice CPU (README, "Cost of CI").
+     - CI run of e1039fd: 57.4 minutes, 409 minutes of ngspice CPU (README, "Cost of CI"). On a
+       machine where ngspice takes 1.7 times the CPU, the CI run of 4e5c3df took 98.3 minutes,
+       over the 60; open (design notes, "CI on a slower machine").
    * - (project finding) ``make test`` in a clean clone stopped with "No module named pytest", because only CI
        installed the Python packages.
      - minor

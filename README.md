@@ -26,6 +26,9 @@ The array, the comparator and the sampling switch are drawn. Unless a row names 
 every figure comes from the CI run of commit e1039fd (`.ci/run` on a clean clone with an empty
 HOME, started 2026-12-26 11:21 UTC, 8 cores), called "CI run" below. It ran every row of the four
 configurations with all three cells extracted and passed, in 57.4 minutes (see "Cost of CI"). The
+CI run of commit 4e5c3df (clean clone, empty HOME, started 2026-12-27 08:10 UTC), on a machine where
+ngspice takes some 1.7 times the CPU, gave the same value in every row and passed in 98.3 minutes,
+over the 60 allowed; `doc/datasheet_table.rst` is typed from it. The
 whole-converter decks take at most 50 ps a step at ff and 100 ps elsewhere, at Newton's abstol of
 100 pA and xtrtol 10, and a run that stops with "timestep too small" is run again with the
 trapezoidal rule (design notes, "Whole converter: runs that stop at one point" and "Cost of the
@@ -162,14 +165,30 @@ eight cores need 51 minutes for the 409, so the margin to 60 minutes is 2.6 minu
 varied by some 4 minutes between runs of the same project before (design notes, "CI with three
 runs a core").
 
-CI of the same code failed on a slower machine. Two CI runs of dd3f074 on a clean clone with an
-empty HOME, on 2026-12-27 (started 01:30 and 03:09 UTC, 8 cores), ended with exit 1 after 93.9
-and 93.7 minutes, and one of 023a976 (same code, started 04:47 UTC) after 93.9. There each ngspice run took 1.6 to 2.2 times the CPU in the table above,
-689 minutes in all in the second run. The over-range and wake runs at ff passed signoff's
-90-minute limit, so offset_trimmed, wake_time and the over-range rows gave no value. In the
-comparator's configuration, runs passed ngspice's 30-minute limit. Every row that gave a value
-gave that of the CI run (design notes, "CI on a slower machine"). CI on that machine needs about
-a third less CPU; no change for this has been made.
+On a slower machine CI does not fit 60 minutes. There each ngspice run takes 1.6 to 2.2 times the
+CPU in the table above (the array deck of a CI run folder at tt, run in ngspice on copies: 99 s of
+CPU alone and 92 to 101 s with eight copies at once, against 0.9 to 1.0 minutes in the CI run). Three CI runs of dd3f074 and 023a976 there, on 2026-12-27, ended with
+exit 1 after about 94 minutes: the over-range and wake runs at ff passed the 90-minute limit of
+their command benches, and the comparator configuration's runs their 30-minute limit, so rows gave
+no value. The whole-converter and comparator command benches may now run for 180 minutes and the
+comparator configuration's runs for 120, and no limit or row changed. The CI run of 4e5c3df on
+that machine then passed in 98.3 minutes with exit 0 and the same value in every row; its ngspice
+runs took 709 minutes of CPU (read from `/proc` every 20 s), the models configuration's spec
+check 94.6 minutes and its faults 2.1:
+
+| bench | minutes of CPU a run, CI run of 4e5c3df |
+|---|---|
+| wake | 12.8 to 14.6 at tt and the slow corners, 15.8 to 16.1 at ff |
+| convert | 39.4 to 40.0 at tt and the slow corners, 60.7 at ff, 31.6 at 4 MS/s |
+| overrange | 59.9 (tt, one stopped gear run and the trapezoidal run), 70.5 (ff), the last to end |
+| comparator | 4.5 to 5.6; 7.3 to 8.0 with the trim fault |
+| sar | 4.8 (tt), 16.0 (ss_cold) |
+| array | 1.7 to 1.9 |
+
+Eight cores need 89 minutes for that CPU, and the over-range run at ff alone more than 70. CI
+fits 60 minutes on such a machine only with some 40% less CPU, most of all in the whole-converter
+runs at ff, whose 50 ps step costs about 40% more than 100 ps; this is not done (design notes,
+"CI on a slower machine").
 
 ## Use
 
@@ -203,7 +222,8 @@ drawn cells' layouts, runs the tests and then `signoff run` on the four configur
 `signoff/` side by side: `wancal.toml` (the converter), and `wancal_array.toml`,
 `wancal_comparator.toml` and `wancal_bootstrap.toml` (each drawn cell: DRC, LVS, extraction, its
 own rows and its planted layout fault). It took 57.4 minutes on 8 cores in the CI run of e1039fd
-(see "Cost of CI").
+and 98.3 minutes, over the 60 allowed, in the CI run of 4e5c3df on a slower machine (see "Cost of
+CI").
 
 ## Files
 
