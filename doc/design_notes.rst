@@ -1790,7 +1790,8 @@ passed with exit 0 in 98.3 minutes, over the 60 allowed, and every row gave the 
 of e1039fd (the table of electrical characteristics typed from it differs from that run's only in
 the conditions of offset_trimmed). Its ngspice runs took 709 minutes of CPU; the over-range run at
 ff, 70.5 of them, ended last, some 96 minutes in, and the wake runs, which gave way, took 12.8 to
-16.1 each and ended 87 to 95 minutes in.
+16.1 each and ended 87 to 95 minutes in. The CI run of 1b4b710 (the same code and machine,
+started 09:53 UTC) passed in 87.3 minutes with the same table.
 
 CI on this machine stays over 60 minutes. Eight cores need 89 minutes for the CPU, so it fits only
 with some 40% less, and the over-range and convert runs at ff each need more than 60 minutes of

@@ -172,7 +172,8 @@ exit 1 after about 94 minutes: the over-range and wake runs at ff passed the 90-
 their command benches, and the comparator configuration's runs their 30-minute limit, so rows gave
 no value. The whole-converter and comparator command benches may now run for 180 minutes and the
 comparator configuration's runs for 120, and no limit or row changed. The CI run of 4e5c3df on
-that machine then passed in 98.3 minutes with exit 0 and the same value in every row; its ngspice
+that machine then passed in 98.3 minutes with exit 0 and the same value in every row (the CI run
+of 1b4b710, the same code, started 09:53 UTC, in 87.3 minutes with the same values); its ngspice
 runs took 709 minutes of CPU (read from `/proc` every 20 s), the models configuration's spec
 check 94.6 minutes and its faults 2.1:
 
